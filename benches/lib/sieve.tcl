@@ -1,0 +1,333 @@
+namespace eval sieve {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable leaves {compressor integ_lossy integ_lossless expander dac bias tone readout latch}
+    variable corners {
+        tt   {process tt vdd 1.8  temp 27  iref_scale 1.0}
+        slow {process ss vdd 1.62 temp -10 iref_scale 0.878}
+        fast {process ff vdd 1.98 temp 70  iref_scale 1.173}
+    }
+}
+
+# run conditions, from signoff or from the corner table
+proc sieve::setup {{work ""}} {
+    variable root
+    variable leaves
+    variable corners
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        foreach {key name} {dir DIR header HEADER netlist NETLIST vdd VDD temp TEMP corner CORNER iref_scale IREF_SCALE} {
+            if {![info exists ::env(SIGNOFF_$name)]} {
+                error "SIGNOFF_$name is not set"
+            }
+            dict set run $key $::env(SIGNOFF_$name)
+        }
+        dict set run seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+        return $run
+    }
+
+    set corner [expr {[info exists ::env(CORNER)] ? $::env(CORNER) : "tt"}]
+    if {![dict exists $corners $corner]} {
+        error "unknown corner $corner"
+    }
+    set dir [file join $root build $work $corner]
+    file mkdir $dir
+    set conditions [dict get $corners $corner]
+    set models [file join $root build models [dict get $conditions process].spice]
+    if {![file exists $models]} {
+        error "$models is missing: run make models"
+    }
+    set header [file join $dir header.spice]
+    write_file $header [join [list ".include $models" ".temp [dict get $conditions temp]" \
+        ".param vdd=[dict get $conditions vdd]" ".param iref_scale=[dict get $conditions iref_scale]"] \n]\n
+    set netlist [file join $dir cells.spice]
+    set text ""
+    foreach cell $leaves {
+        append text [read_file [file join $root cells $cell.spice]] \n
+    }
+    write_file $netlist $text
+    foreach name {.spiceinit} {
+        file copy -force [file join $root $name] [file join $dir $name]
+    }
+    return [dict create dir $dir header $header netlist $netlist corner $corner seed "" \
+        vdd [dict get $conditions vdd] temp [dict get $conditions temp] iref_scale [dict get $conditions iref_scale]]
+}
+
+proc sieve::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc sieve::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# the bench reference current, PTAT
+proc sieve::iref {temp scale} {
+    return [expr {1e-6 * ($temp + 273.15) / 300.15 * $scale}]
+}
+
+# includes every deck of a bench starts with, so all decks see one netlist
+proc sieve::preamble {run title} {
+    variable root
+    set lines [list $title]
+    lappend lines ".include \"[dict get $run header]\"" ".include \"[dict get $run netlist]\""
+    foreach level {core sieve_lock} {
+        lappend lines ".include \"[file join $root cells $level.spice]\""
+    }
+    lappend lines ".param vdd=[dict get $run vdd]"
+    return [join $lines \n]\n
+}
+
+proc sieve::ngspice {run name deck {minutes 15}} {
+    set dir [dict get $run dir]
+    set path [file join $dir $name.sp]
+    write_file $path $deck
+    set log [file join $dir $name.log]
+    set seconds [expr {$minutes * 60}]
+    if {[catch {exec -ignorestderr sh -c "cd '$dir' && timeout $seconds ngspice -b '$name.sp' > '$name.log' 2>&1"} message]} {
+        error "ngspice $name failed: $message (see $log)"
+    }
+    set text [read_file $log]
+    foreach pattern {{(?m)^Error[: ].*$} {(?m)^.*[Ff]atal.*$} {(?m)^.*simulation\(s\) aborted.*$} {(?m)^.*failed!\s*$} {(?m)^.*could not find a valid modelname.*$}} {
+        if {[regexp $pattern $text line]} {
+            error "ngspice $name: [string trim $line] (see $log)"
+        }
+    }
+    return $text
+}
+
+# name = number lines, as meas and print write them; the last one wins
+proc sieve::values {text} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([@A-Za-z_][\w.@\[\]]*)\s*=\s*([-+0-9.eE]+|nan|-?inf)(\s|$)} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "$name is not a number: $value"
+            }
+            dict set found [string tolower $name] $value
+        }
+    }
+    return $found
+}
+
+proc sieve::value {values name} {
+    set key [string tolower $name]
+    if {![dict exists $values $key]} {
+        error "no value for $name"
+    }
+    return [dict get $values $key]
+}
+
+# a code read from six levels, lsb first; a level near mid-rail is no code
+proc sieve::code {levels vdd} {
+    if {[llength $levels] != 6} {
+        error "a code has six bits, not [llength $levels]"
+    }
+    set code 0
+    set weight 1
+    foreach level $levels {
+        if {![string is double -strict $level]} {
+            error "bit level $level is not a number"
+        }
+        if {$level > 0.8 * $vdd} {
+            incr code $weight
+        } elseif {$level >= 0.2 * $vdd} {
+            error "bit level $level V is neither low nor high"
+        }
+        set weight [expr {$weight * 2}]
+    }
+    return $code
+}
+
+proc sieve::locked {cal_time_us code f0_khz} {
+    expr {$cal_time_us >= 0 && $cal_time_us <= 80 && $code > 0 && $code < 63 && abs($f0_khz - 600.0) <= 24.0}
+}
+
+# every deck of one run must see one mismatch draw
+proc sieve::same_draw {quantities} {
+    set first [lindex $quantities 0]
+    foreach other [lrange $quantities 1 end] {
+        if {abs($other - $first) > 1e-12 + 1e-9 * abs($first)} {
+            error "decks saw different mismatch draws: $quantities"
+        }
+    }
+    return $first
+}
+
+proc sieve::emit {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc sieve::bits {prefix count} {
+    set names {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend names $prefix$index
+    }
+    return $names
+}
+
+# top-level instance, with the bench's source and load impedances
+proc sieve::top {run {ramp 0}} {
+    set pins [concat {vdd vss iin iout iref} [bits code 6] [bits step 8] {sample_r sample_f strobe cal_en dec}]
+    set iref [iref [dict get $run temp] [dict get $run iref_scale]]
+    return [join [list \
+        "vss vss 0 0" \
+        [expr {$ramp ? "iref 0 iref_src pwl(0 0 5u $iref)" : "iref 0 iref_src dc $iref"}] \
+        "riref iref_src 0 1g" \
+        "ciref iref_src 0 1p" \
+        "rirefwire iref_src iref 1k" \
+        "rin iin 0 1g" \
+        "cin iin 0 0.5p" \
+        "vload iout iout_next 0" \
+        "vnext vdd_next 0 [dict get $run vdd]" \
+        "xnext iout_next iout_next vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
+        "xdut $pins sieve_lock"] \n]\n
+}
+
+# digital ports held by sources, for the small-signal decks
+proc sieve::held {run code cal_en} {
+    set vdd [dict get $run vdd]
+    set lines {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines "vcode$bit code$bit 0 [expr {(($code >> $bit) & 1) ? $vdd : 0}]"
+    }
+    foreach name [concat [bits step 8] {sample_r sample_f strobe}] {
+        lappend lines "v$name $name 0 0"
+    }
+    lappend lines "vcal_en cal_en 0 [expr {$cal_en ? $vdd : 0}]"
+    lappend lines "vsupply vdd 0 $vdd"
+    return [join $lines \n]\n
+}
+
+proc sieve::probe {} {
+    return "@m.xdut.xcore.xlossy.xref.msky130_fd_pr__nfet_01v8\[delvto\]"
+}
+
+# power-up and calibration with cal_ctrl in d_cosim; stimulus holds any extra source
+proc sieve::calibrate {run {stimulus ""}} {
+    variable root
+    set vvp [file join $root build rtl cal_ctrl_cosim]
+    if {![file exists $vvp]} {
+        error "$vvp is missing: run make rtl"
+    }
+    set link [file join [dict get $run dir] cal_ctrl_cosim]
+    file delete $link
+    file link -symbolic $link $vvp
+
+    set vdd [dict get $run vdd]
+    set period [expr {1.0 / 4.8e6}]
+    set deck [preamble $run "sieve-lock calibration from power-up"]
+    append deck ".include \"[file join $root benches cal_ctrl_cosim.spice]\"\n"
+    append deck [top $run 1]
+    append deck [join [list \
+        "vsupply vdd_src 0 pwl(0 0 5u $vdd)" \
+        "rsupply vdd_src vdd 10" \
+        "csupply vdd 0 100p" \
+        "vclock clk_src 0 pulse(0 $vdd 0 2n 2n [expr {$period / 2 - 2e-9}] $period)" \
+        "rclock clk_src clk 1k" \
+        "cclock clk 0 20f" \
+        "vreset rst_src 0 pwl(0 0 20u 0 20.002u $vdd)" \
+        "rreset rst_src rst_n 1k" \
+        "creset rst_n 0 20f" \
+        "xlogic vdd vss clk rst_n dec [bits code 6] [bits step 8] sample_r sample_f strobe cal_en cal_done cal_ctrl_cosim" \
+        $stimulus \
+        ".control" \
+        "tran 2n 100u 0 10n" \
+        "meas tran done_at when v(cal_done)=[expr {$vdd / 2}] rise=1" \
+        ] \n]\n
+    for {set bit 0} {$bit < 6} {incr bit} {
+        append deck "meas tran level$bit find v(code$bit) at=99u\n"
+    }
+    append deck "meas tran supply avg i(vsupply) from=90u to=100u\n"
+    append deck "print [probe]\n.endc\n.end\n"
+    set values [values [ngspice $run calibrate $deck]]
+
+    set levels {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend levels [value $values level$bit]
+    }
+    dict set result code [code $levels $vdd]
+    dict set result cal_time_us [expr {([value $values done_at] - 20e-6) * 1e6}]
+    dict set result idd_analog_ua [expr {-[value $values supply] * 1e6}]
+    dict set result draw [value $values [probe]]
+    return $result
+}
+
+# one subcircuit's text from a netlist
+proc sieve::subcircuit {text name} {
+    set block {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside && [regexp -nocase "^\\.subckt\\s+${name}(\\s|\$)" $line]} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend block $line
+            if {[regexp -nocase {^\.ends} $line]} {
+                return [join $block \n]
+            }
+        }
+    }
+    error "no subcircuit $name in the netlist"
+}
+
+# a copy of a block with Tian's probe between its loop node and the sink gate
+proc sieve::with_probe {block name net device} {
+    set lines {}
+    set found 0
+    foreach line [split $block \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s" $line]} {
+            regsub -nocase "^\\.subckt\\s+$name" $line ".subckt ${name}_tian" line
+        } elseif {[regexp -nocase "^$device\\s+(\\S+)\\s+$net\\s" $line -> drain]} {
+            regsub -nocase "^($device\\s+\\S+\\s+)$net\\s" $line "\\1${net}_probe " line
+            lappend lines $line "vtian $net ${net}_probe dc 0 ac \{vtian\}" "itian 0 $net dc 0 ac \{itian\}"
+            incr found
+            continue
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {
+        error "$name has no single $device with its gate on $net"
+    }
+    return [join $lines \n]
+}
+
+# double injection: loop gain and phase margin, as ngspice control lines
+# (tv ti - 1) / (tv + ti + 2) with tv = -ret / (ret - 1) and ti = -(1 - fwd) / fwd, cleared of fractions
+# so that a forward side drawing no current does not divide by zero
+proc sieve::tian {net source label} {
+    return [join [list \
+        "alterparam vtian=1" "alterparam itian=0" "reset" "ac dec 40 1k 1g" \
+        "alterparam vtian=0" "alterparam itian=1" "reset" "ac dec 40 1k 1g" \
+        "let ret = ac1.v($net)" \
+        "let fwd = ac2.i($source)" \
+        "let loop = (ret + fwd - 2 * ret * fwd) / (1 - ret - 3 * fwd + 2 * ret * fwd)" \
+        "let loop_db = db(loop)" \
+        "let loop_phase = 180 / pi * ph(loop)" \
+        "meas ac ${label}_crossing when loop_db=0 fall=1" \
+        "meas ac ${label}_phase find loop_phase when loop_db=0 fall=1" \
+        "let ${label}_margin = 180 + ${label}_phase" \
+        "print ${label}_margin"] \n]
+}
+
+# thd of the output for a sine input at 600 kHz, digital ports held at the code
+proc sieve::thd {run code amplitude label} {
+    set deck [preamble $run "sieve-lock distortion, $label"]
+    append deck [top $run] [held $run $code 0]
+    append deck "isine 0 iin dc 0 sin(0 $amplitude 600k)\n"
+    append deck "hsense out 0 vload 1\n"
+    append deck [join {
+        ".control"
+        "tran 2n 25u 0 5n"
+        "fourier 600k v(out)"
+    } \n]
+    append deck "\nprint [probe]\n.endc\n.end\n"
+    set text [ngspice $run thd_$label $deck]
+    if {![regexp {Total Harmonic Distortion:\s*([-+0-9.eE]+)\s*percent} $text -> percent]} {
+        error "distortion $label: no THD in the fourier output"
+    }
+    return [dict create thd_pct $percent draw [value [values $text] [probe]]]
+}

@@ -1,0 +1,56 @@
+source [file join [file dirname [info script]] lib sieve.tcl]
+
+set name [expr {[llength $argv] ? [lindex $argv 0] : "tune"}]
+set run [sieve::setup $name]
+
+# the carrier case: a 0.5 ua carrier at 600 khz already at iin when reset is released
+set stimulus [expr {$name eq "carrier" ? "icarrier 0 iin dc 0 sin(0 0.5u 600k 0 0 90)" : ""}]
+set calibration [sieve::calibrate $run $stimulus]
+set code [dict get $calibration code]
+
+# small-signal response with the digital ports held
+proc response {run code cal_en label} {
+    set deck [sieve::preamble $run "sieve-lock response, $label"]
+    append deck [sieve::top $run] [sieve::held $run $code $cal_en]
+    append deck "iac 0 iin dc 0 ac 1\n"
+    append deck [join {
+        ".control"
+        "op"
+        "ac lin 3000 250k 1.45meg"
+        "let gain = db(mag(i(vload)))"
+        "meas ac peak max gain"
+        "let edge = peak - 3.0103"
+        "meas ac low when gain=edge rise=1"
+        "meas ac high when gain=edge fall=last"
+    } \n]
+    append deck "\nprint [sieve::probe]\n.endc\n.end\n"
+    set text [sieve::ngspice $run response_$label $deck]
+    if {![regexp {(?m)^peak\s*=\s*(\S+)\s+at=\s*(\S+)} $text -> peak centre]} {
+        error "response $label: no peak in the sweep"
+    }
+    set values [sieve::values $text]
+    set low [sieve::value $values low]
+    set high [sieve::value $values high]
+    return [dict create f0_khz [expr {$centre / 1e3}] gain_db $peak q [expr {$centre / ($high - $low)}] \
+        draw [sieve::value $values [sieve::probe]]]
+}
+
+set locked [response $run $code 0 locked]
+set reset [response $run 32 0 reset]
+sieve::same_draw [list [dict get $calibration draw] [dict get $locked draw] [dict get $reset draw]]
+
+set logic [exec tclsh [file join $sieve::root flow idle_power.tcl] $sieve::root]
+set logic_ua [sieve::value [sieve::values $logic] logic_idle_ua]
+
+set f0 [dict get $locked f0_khz]
+sieve::emit code $code
+sieve::emit f0_khz $f0
+sieve::emit q [dict get $locked q]
+sieve::emit gain_db [dict get $locked gain_db]
+sieve::emit precal_error_pct [expr {([dict get $reset f0_khz] - 600.0) / 6.0}]
+sieve::emit cal_time_us [dict get $calibration cal_time_us]
+sieve::emit idd_analog_ua [dict get $calibration idd_analog_ua]
+puts "note: idd_logic_estimate_ua is an OpenSTA report_power estimate of the synthesised cal_ctrl with its clock gate closed"
+sieve::emit idd_logic_estimate_ua $logic_ua
+sieve::emit idd_ua [expr {[dict get $calibration idd_analog_ua] + $logic_ua}]
+sieve::emit locked [sieve::locked [dict get $calibration cal_time_us] $code $f0]

@@ -1,0 +1,39 @@
+.subckt readout vdd vss icopy vr vf sample_r sample_f en
+
+* load
+xload vdd icopy vss sky130_fd_pr__res_high_po w=0.35 l=112.5 $ 115 kohm, r k_c = 575 kohm with k_c = 5
+
+* sample drive
+xrise_nand_p1 rise_b sample_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long pfets, the short ones leak
+xrise_nand_p2 rise_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrise_nand_n1 rise_b sample_r rise_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, double width
+xrise_nand_n2 rise_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrise_inv_p rise rise_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrise_inv_n rise rise_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xfall_nand_p1 fall_b sample_f vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfall_nand_p2 fall_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfall_nand_n1 fall_b sample_f fall_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfall_nand_n2 fall_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfall_inv_p fall fall_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfall_inv_n fall fall_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* samplers
+* the pfets are long because a short one leaks nanoamperes into the hold capacitor at the fast corner.
+xrise_sw_n vr rise icopy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little load on the resistor
+xrise_sw_p vr rise_b icopy vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrise_hold vr vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5.4 ff, sets the lag with the load
+xfall_sw_n vf fall icopy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfall_sw_p vf fall_b icopy vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfall_hold vf vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+
+* estimated wire loads
+cw_icopy icopy vss 2f
+cw_vr vr vss 1f
+cw_vf vf vss 1f
+cw_rise rise vss 1f
+cw_rise_b rise_b vss 1f
+cw_fall fall vss 1f
+cw_fall_b fall_b vss 1f
+
+.ends readout

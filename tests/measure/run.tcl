@@ -1,0 +1,101 @@
+source [file join [file dirname [info script]] .. .. benches lib sieve.tcl]
+
+set passed 0
+set failed 0
+
+proc check {name condition} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL: $name"
+    }
+}
+
+proc fails {name script} {
+    global passed failed
+    if {[catch {uplevel 1 $script}]} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL: $name did not fail"
+    }
+}
+
+# values from ngspice output
+set text "Doing analysis\nf0                  =  6.012000e+05 at=  6.0e+05\npeak = -3.5e-01\n@m.x1.m1\[delvto\] = -6.6e-04\nq = 2.1\n"
+set values [sieve::values $text]
+check "meas line" {[sieve::value $values f0] == 601200.0}
+check "print line" {[sieve::value $values peak] == -0.35}
+check "device quantity" {[sieve::value $values {@m.x1.m1[delvto]}] == -6.6e-4}
+check "last value wins" {[sieve::value [sieve::values "a = 1\na = 2\n"] a] == 2}
+fails "missing value" {sieve::value $values gain}
+fails "garbled number" {sieve::values "gain = 1.2.3e\n"}
+
+# codes, lsb first
+check "code 27" {[sieve::code {1.8 1.8 0 1.8 1.8 0} 1.8] == 27}
+check "code 32" {[sieve::code {0 0 0 0 0 1.62} 1.62] == 32}
+check "code 1 is not 32" {[sieve::code {1.8 0 0 0 0 0} 1.8] == 1}
+fails "mid-rail bit" {sieve::code {0.9 0 0 0 0 0} 1.8}
+fails "five bits" {sieve::code {0 0 0 0 0} 1.8}
+fails "bit not a number" {sieve::code {0 x 0 0 0 0} 1.8}
+
+# lock rule
+check "locked" {[sieve::locked 48.7 27 601.0]}
+check "late" {![sieve::locked 80.5 27 601.0]}
+check "rail code low" {![sieve::locked 48.7 0 601.0]}
+check "rail code high" {![sieve::locked 48.7 63 601.0]}
+check "f0 high" {![sieve::locked 48.7 27 624.5]}
+check "f0 low" {![sieve::locked 48.7 27 575.5]}
+check "edge of band" {[sieve::locked 48.7 27 576.0]}
+check "never done" {![sieve::locked -20 27 600.0]}
+
+# mismatch draws, unequal in both orders
+check "same draw" {[sieve::same_draw {1e-3 1e-3 1e-3}] == 1e-3}
+fails "first differs" {sieve::same_draw {2e-3 1e-3 1e-3}}
+fails "last differs" {sieve::same_draw {1e-3 1e-3 2e-3}}
+
+# bench reference current
+check "ptat at 27 C" {abs([sieve::iref 27 1.0] - 1.0e-6 * 300.15 / 300.15) < 1e-12}
+check "ptat at -10 C, slow" {abs([sieve::iref -10 0.878] - 1e-6 * 263.15 / 300.15 * 0.878) < 1e-12}
+
+# subcircuits cut from a netlist
+set netlist ".subckt one a b\nxsink s drn 0 0 nfet\n.ends one\n.subckt two a\nxsink s drn 0 0 nfet\n.ends two\n"
+check "first subcircuit alone" {[sieve::subcircuit $netlist one] eq ".subckt one a b\nxsink s drn 0 0 nfet\n.ends one"}
+check "second subcircuit alone" {[sieve::subcircuit $netlist two] eq ".subckt two a\nxsink s drn 0 0 nfet\n.ends two"}
+fails "missing subcircuit" {sieve::subcircuit $netlist three}
+fails "prefix is not a name" {sieve::subcircuit $netlist tw}
+
+# probe insertion
+set block ".subckt blk vdd vss a\nxsink src drn vss vss nfet w=1\nxref drn a src vss nfet w=2\n.ends blk"
+set probed [sieve::with_probe $block blk drn xsink]
+check "probe renames" {[string match "*.subckt blk_tian*" $probed]}
+check "probe breaks gate" {[string match "*xsink src drn_probe vss*" $probed]}
+check "probe keeps drain side" {[string match "*xref drn a src*" $probed]}
+fails "no such sink" {sieve::with_probe $block blk drn xnone}
+
+# tian on a two-pole loop with a known phase margin
+set tau1 [expr {1.0 / (2 * acos(-1) * 1e3)}]
+set tau2 [expr {1.0 / (2 * acos(-1) * 1e6)}]
+set low 1e3
+set high 1e8
+for {set i 0} {$i < 100} {incr i} {
+    set omega [expr {sqrt($low * $high)}]
+    set gain [expr {100.0 / sqrt((1 + pow($omega * $tau1, 2)) * (1 + pow($omega * $tau2, 2)))}]
+    if {$gain > 1} { set low $omega } else { set high $omega }
+}
+set expected [expr {180 - (atan($omega * $tau1) + atan($omega * $tau2)) * 180 / acos(-1)}]
+set dir [file join $sieve::root build tests measure]
+file mkdir $dir
+file copy -force [file join $sieve::root .spiceinit] $dir
+set deck "two-pole loop\n.param vtian=0 itian=0\ng1 a 0 b 0 1m\nr1 a 0 100k\nc1 a 0 [expr {$tau1 / 1e5}]\n"
+append deck "e2 c 0 a 0 1\nr2 c d 1k\nc2 d 0 [expr {$tau2 / 1e3}]\n"
+append deck "vtian d b dc 0 ac \{vtian\}\nitian 0 d dc 0 ac \{itian\}\n.control\nop\n"
+append deck [sieve::tian d vtian pm] "\n.endc\n.end\n"
+set run [dict create dir $dir]
+set margin [sieve::value [sieve::values [sieve::ngspice $run tian $deck]] pm_margin]
+check "tian phase margin $margin against $expected" {abs($margin - $expected) < 0.5}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
