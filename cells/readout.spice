@@ -1,19 +1,28 @@
 .subckt readout vdd vss icopy vr vf sample_r sample_f en
 
 * load
-xload vdd icopy vss sky130_fd_pr__res_high_po w=0.35 l=112.5 $ 115 kohm, r k_c = 575 kohm with k_c = 5
+xload vdd icopy vss sky130_fd_pr__res_high_po w=0.35 l=140.6 $ 144 kohm, r k_c = 575 kohm with the expander's copy ratio of 4
+
+* hold delay
+* Both samplers hold about 26 ns after the tone's crossings. The copy lags the tone by about
+* 6 deg more than the filter's own phase at its gain peak (input node, local loops, copy path),
+* and holding later by the same time puts the lock at the peak. Equal for both samplers.
+xrise_delay sample_r rise_late vss sky130_fd_pr__res_high_po w=0.35 l=97.6 $ 100 kohm
+xrise_delay_cap rise_late vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6 $ 0.38 pf, 0.69 rc = 26 ns
+xfall_delay sample_f fall_late vss sky130_fd_pr__res_high_po w=0.35 l=97.6
+xfall_delay_cap fall_late vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
 
 * sample drive
-xrise_nand_p1 rise_b sample_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long pfets, the short ones leak
+xrise_nand_p1 rise_b rise_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long pfets, the short ones leak
 xrise_nand_p2 rise_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrise_nand_n1 rise_b sample_r rise_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, double width
+xrise_nand_n1 rise_b rise_late rise_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, double width
 xrise_nand_n2 rise_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrise_inv_p rise rise_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrise_inv_n rise rise_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xfall_nand_p1 fall_b sample_f vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfall_nand_p1 fall_b fall_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfall_nand_p2 fall_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfall_nand_n1 fall_b sample_f fall_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfall_nand_n1 fall_b fall_late fall_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfall_nand_n2 fall_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfall_inv_p fall fall_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfall_inv_n fall fall_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

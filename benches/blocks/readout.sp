@@ -5,7 +5,7 @@ readout block bench
 .param vsupply=1.8
 .temp 27
 
-.param kc=5
+.param kc=4
 .param phi=0
 .param io=0.95u
 .param tclk={1/4.8meg}
@@ -32,7 +32,7 @@ xdut vdd 0 icopy vr vf sample_r sample_f en readout
 
 .control
 set num_threads=1
-let kc = 5
+let kc = 4
 let io = 0.95e-6
 let phis = vector(5) - 2
 let diffs = vector(5)
