@@ -12,7 +12,8 @@ append deck [join {
     ".control"
     "op"
     "ac lin 3000 250k 1.45meg"
-    "meas ac gain_peak max mag(v(out))"
+    "let gain = mag(v(out))"
+    "meas ac gain_peak max gain"
     "noise v(out) iac lin 901 300k 1.2meg 901"
     "setplot noise2"
     "print all"
@@ -23,29 +24,24 @@ set gain [sieve::value $values gain_peak]
 set noise [expr {[sieve::value $values onoise_total] / $gain}]
 
 # share of each block, from the per-device totals
-set shares [dict create]
-dict for {name value} $values {
-    if {[regexp {^onoise_total_[a-z]\.xdut\.(?:xcore\.)?(x[a-z_]+)\.x[^.]*\.[a-z0-9_]+$} $name -> block]} {
-        dict incr shares $block 0
-        dict set shares $block [expr {[dict get $shares $block] + $value * $value}]
-    } elseif {[regexp {^onoise_total_[a-z]\.xdut\.(?:xcore\.)?(x[a-z_]+)\.[a-z0-9_]+$} $name -> block]} {
-        dict incr shares $block 0
-        dict set shares $block [expr {[dict get $shares $block] + $value * $value}]
-    }
-}
 set total_power [expr {pow([sieve::value $values onoise_total], 2)}]
 set counted 0.0
-dict for {block power} $shares {
+dict for {block power} [sieve::noise_shares $values] {
     sieve::emit share_${block}_pct [expr {100.0 * $power / $total_power}]
     set counted [expr {$counted + $power}]
 }
 sieve::emit share_other_pct [expr {100.0 * ($total_power - $counted) / $total_power}]
 
 # the 1 % THD input, by bisection on a log scale
-set low 0.1e-6
+set low 0.02e-6
 set high 2.0e-6
 set draws [list [dict get $calibration draw] [sieve::value $values [sieve::probe]]]
-for {set step 0} {$step < 6} {incr step} {
+set result [sieve::thd $run $code $low lowest]
+lappend draws [dict get $result draw]
+if {[dict get $result thd_pct] > 1.0} {
+    error "THD is [dict get $result thd_pct] % already at [expr {$low * 1e6}] uA, below the search range"
+}
+for {set step 0} {$step < 7} {incr step} {
     set amplitude [expr {sqrt($low * $high)}]
     set result [sieve::thd $run $code $amplitude step$step]
     lappend draws [dict get $result draw]

@@ -2,6 +2,7 @@
 
 * i_o from the dac
 xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; every pfet source in the filter copies this diode
+xvbpcap vbp vss sky130_fd_pr__cap_mim_m3_1 w=49.8 l=49.8 ; 5 pf, filters the dac's noise above 250 khz, where it would reach every current
 
 * vref, on a raised source
 xpref vref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 i_o halves the impedance of vref

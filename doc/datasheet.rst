@@ -53,7 +53,7 @@ While cal_en is high the compressor cuts iin off, so a carrier already present a
 Performance at typical
 ----------------------
 
-Figures from ``make tune`` at tt, 1.8 V, 27 C (schematic):
+Figures from the tune bench of ``signoff run signoff/sieve_lock.toml`` at tt, 1.8 V, 27 C (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -62,16 +62,16 @@ Figures from ``make tune`` at tt, 1.8 V, 27 C (schematic):
      - value
      - specification
    * - calibrated code
-     - 32
+     - 29
      - 1 to 62
    * - f0
-     - 616.9 kHz
+     - 597.7 kHz
      - 576 to 624 kHz
    * - Q
-     - 2.16
+     - 2.15
      - 1.7 to 2.3
    * - gain at f0
-     - -0.15 dB
+     - -0.14 dB
      - -1 to +1 dB
    * - f0 at code 32, before calibration
      - +2.8 %
@@ -80,7 +80,7 @@ Figures from ``make tune`` at tt, 1.8 V, 27 C (schematic):
      - 48.75 us
      - 80 us at most
    * - supply current after calibration
-     - 17.44 uA analog plus 0.077 uA logic (estimate)
+     - 16.89 uA analog plus 0.077 uA logic (estimate)
      - 20 uA at most
 
 The logic's part is an estimate from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, not a simulation. The whole set of rows at every corner, with mismatch, is in the sign-off table that ``make test`` leaves in ``build/signoff/sieve_lock/spec/table.md``, and the rows not met are listed in ``signoff/pending``.
@@ -88,6 +88,8 @@ The logic's part is an estimate from OpenSTA's report_power on the synthesised c
 Known limits
 ------------
 
-The locked f0 sits above 600 kHz because the measured path lags the filter's gain peak. At typical, code 32, the copy's phase crosses zero at 590 kHz while the output peaks at 617 kHz, a gap of 4.5 %. The lag comes from the input node, the integrators' local loops and the copy path. The search's one-step floor, which always errs low, takes part of it back.
+The measured path lags the filter's gain peak. At typical, code 32, the copy's phase crosses zero at 590 kHz while the output peaks at 617 kHz. The lag comes from the input node, the integrators' local loops and the copy path. Both samplers therefore hold about 26 ns after the tone's crossings, set by an RC of res_high_po and MIM, and the lock then falls within 0.4 % of 600 kHz at typical. The delay moves with the resistor, capacitor and gate-threshold corners.
 
-The exponential devices depart from the ideal law by 4 to 5 % in ln-slope over 0.3 to 2.3 times their bias, against the 1 % the design review asked for.
+The slow corner needs more current than code 63 gives, and the fast corner locks at code 4, so the DAC's range is not centred on the corners' needs. The gain at f0 moves by -2.3 and +1.3 dB at the slow and fast corners, and Q leaves its range in 6 of 20 mismatch samples.
+
+The exponential devices depart from the ideal law by 4 to 5 % in ln-slope over 0.3 to 2.3 times their bias, against the 1 % the design review asked for, and the THD at 0.5 uA peak is 3.6 % at typical.

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The readout copy's gate load on v1 is present while the code is found and gone afterwards, so f0 moves after calibration.
      - high
      - The copy is cascoded and switched off at its cascode gate.
-     - tune bench prints calpath_shift_pct, the f0 shift at the locked code between calibration path on and off. The readout block bench measures the lag.
+     - ``make review`` (core at code 27 with the input switch closed, f0 from the -3 dB points): the copy moves f0 by -0.067 % (limit 0.1 %). The readout block bench measured a lag of 2.8 ns at typical with a 115 kohm load. The load is now 144 kohm for a copy ratio of 4, and the readout bench has not been run again since.
    * - 3
      - The f0 error budget took the step and the tone images too small.
      - high
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - At the ss, -10 C, passives-low crossing the readout swing falls under 200 mV.
      - medium
      - The readout is sized for 200 mV at that crossing.
-     - readout block bench. The crossing runs outside CI are not run yet.
+     - readout block bench: 178 mV at the crossing, with R k_c held at 575 kohm so that the load stays above 0.45 V at the other extreme (0.473 V). The two limits cannot both be met with a plain resistive load, so this case is still open. The crossing runs outside CI are not run yet.
    * - 8
      - The noise budget counted every source as if it sat at the input.
      - medium
@@ -55,8 +55,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - 9
      - A carrier already present at iin during calibration shifts the measured phase and locks the filter far off frequency.
      - high
-     - Not built yet: the external input must be disconnected from the compressor while cal_en is high, leaving the tone connected.
-     - Listed in signoff/pending. A calibration run with a 0.5 uA carrier at iin is to come with the fix.
+     - The compressor cuts iin off through a transmission gate while cal_en is high, and the tone drives the log node v0 directly.
+     - carrier bench (the tune bench with a 0.5 uA carrier at 600 kHz, leading by 90 deg, at iin from power-up), row function_carrier at typical.
    * - 10
      - vref, as the gate voltage of a diode with its source at vss, leaves no room for the device that sinks each integrator's source node, and a compressor without a vref port cannot follow a raised reference.
      - high

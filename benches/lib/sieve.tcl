@@ -326,8 +326,37 @@ proc sieve::thd {run code amplitude label} {
     } \n]
     append deck "\nprint [probe]\n.endc\n.end\n"
     set text [ngspice $run thd_$label $deck]
-    if {![regexp {Total Harmonic Distortion:\s*([-+0-9.eE]+)\s*percent} $text -> percent]} {
-        error "distortion $label: no THD in the fourier output"
+    return [dict create thd_pct [thd_percent $text] draw [value [values $text] [probe]]]
+}
+
+# the THD that ngspice's fourier command prints, in percent
+proc sieve::thd_percent {text} {
+    if {![regexp {(?m)^\s*No\. Harmonics:\s*\d+,\s*THD:\s*(\S+)\s*%} $text -> percent]} {
+        error "no THD in the fourier output"
     }
-    return [dict create thd_pct $percent draw [value [values $text] [probe]]]
+    if {![string is double -strict $percent]} {
+        error "THD is not a number: $percent"
+    }
+    return $percent
+}
+
+# integrated output noise power of each block of the top, from ngspice's per-device totals;
+# a device's parts (1overf, id, thermal and so on) are left out, since its total holds them
+proc sieve::noise_shares {values} {
+    set shares [dict create]
+    set device {(?:\.m\.[\w.]+\.msky130_fd_pr__[np]fet_01v8|_r\.[\w.]+\.r(?:body|head))}
+    dict for {name value} $values {
+        if {![regexp "^onoise_total${device}\$" $name]} {
+            continue
+        }
+        if {![regexp {^onoise_total(?:\.m|_r)\.xdut\.(?:xcore\.)?(x[a-z_]+)\.} $name -> block]} {
+            set block bench
+        }
+        set power [expr {$value * $value}]
+        dict set shares $block [expr {[dict exists $shares $block] ? [dict get $shares $block] + $power : $power}]
+    }
+    if {![dict size $shares]} {
+        error "no per-device noise totals in the output"
+    }
+    return $shares
 }

@@ -33,6 +33,31 @@ check "last value wins" {[sieve::value [sieve::values "a = 1\na = 2\n"] a] == 2}
 fails "missing value" {sieve::value $values gain}
 fails "garbled number" {sieve::values "gain = 1.2.3e\n"}
 
+# thd from the fourier table
+set table "Fourier analysis for v(out):\n  No. Harmonics: 10, THD: 3.63572 %, Gridsize: 200, Interpolation Degree: 1\n"
+check "thd" {[sieve::thd_percent $table] == 3.63572}
+check "thd is not the fundamental" {[sieve::thd_percent [string map {3.63572 0.5} $table]] == 0.5}
+fails "no fourier table" {sieve::thd_percent "Doing analysis\n"}
+fails "garbled thd" {sieve::thd_percent [string map {3.63572 3.6.3} $table]}
+
+# noise shares by block
+set text "onoise_total = 5e-09
+onoise_total.m.xdut.xcore.xlossy.xref.msky130_fd_pr__nfet_01v8 = 3e-09
+onoise_total.m.xdut.xcore.xlossy.xref.msky130_fd_pr__nfet_01v8.id = 2.9e-09
+onoise_total.m.xdut.xbias.xref.msky130_fd_pr__nfet_01v8 = 4e-09
+onoise_total_r.xdut.xreadout.xload.rbody = 1e-12
+onoise_total_r.xdut.xreadout.xload.rbody_thermal = 1e-12
+onoise_total.m.xnext.msky130_fd_pr__pfet_01v8 = 2e-10
+onoise_total_rin = 1e-11
+"
+set shares [sieve::noise_shares [sieve::values $text]]
+check "lossy share" {abs([dict get $shares xlossy] - 9e-18) < 1e-24}
+check "bias share" {abs([dict get $shares xbias] - 16e-18) < 1e-24}
+check "resistor share" {abs([dict get $shares xreadout] - 1e-24) < 1e-30}
+check "bench device" {abs([dict get $shares bench] - 4e-20) < 1e-26}
+check "parts not counted twice" {[dict size $shares] == 4}
+fails "no device totals" {sieve::noise_shares [sieve::values "onoise_total = 1e-9\n"]}
+
 # codes, lsb first
 check "code 27" {[sieve::code {1.8 1.8 0 1.8 1.8 0} 1.8] == 27}
 check "code 32" {[sieve::code {0 0 0 0 0 1.62} 1.62] == 32}

@@ -17,13 +17,24 @@ The analog IP is `cells/sieve_lock.spice`, one hand-written SPICE subcircuit a b
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads, at the typical corner (tt, 1.8 V, 27 C). Each names the run that made it.
+Every figure below comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads, and was made by `signoff run signoff/sieve_lock.toml` (the tune, loop, startup and carrier benches at tt, slow and fast, with 20 mismatch samples at tt) and by `signoff sim signoff/sieve_lock.toml linearity --corner tt`. The rows not met and the parts not built yet are listed in `signoff/pending`, so the verdict is not SIGNOFF PASS.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| calibrated code | see below | 1 to 62 | `make tune` (tune bench) |
+| row | specification | tt | slow | fast | mismatch (20 at tt) |
+|---|---|---|---|---|---|
+| f0, calibrated | 576 to 624 kHz | 597.7 | 586.9 | 595.3 | 591.3 to 611.7 |
+| calibrated code | 1 to 62 | 29 | 63 | 4 | 21 to 34 |
+| f0 before calibration (code 32) | reported | +2.8 % | -24.5 % | +41.2 % | |
+| Q | 1.7 to 2.3 | 2.15 | 2.04 | 2.30 | 1.84 to 2.69 (not met) |
+| gain at f0 | -1 to +1 dB | -0.14 | -2.34 (not met) | +1.25 (not met) | |
+| THD, 0.5 uA peak | 1 % at most | 3.64 (not met) | | | |
+| calibration time | 80 us at most | 48.75 | 48.75 | 48.75 | |
+| supply current after calibration | 20 uA at most | 16.96 | | | |
+| function (locked) | 1 | 1 | 0 (not met) | 1 | all 1 |
+| least phase margin of the local loops | 45 deg at least | 49.1 | 48.8 | 49.0 | |
+| start-up from zero state | 20 us at most | 15.9 | 13.1 | 10.3 | |
+| lock with a 0.5 uA carrier at iin | 1 | 1 | | | |
 
-The table is filled from `build/signoff/sieve_lock/spec/table.md` after a whole sign-off run; the rows not met and the parts not built yet are listed in `signoff/pending`.
+The supply figure is 16.89 uA of analog current from the transient plus an OpenSTA estimate of 0.077 uA for the logic with its clock gate closed.
 
 ## Tools
 
