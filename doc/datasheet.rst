@@ -71,7 +71,7 @@ Figures from the tune bench of ``signoff run signoff/sieve_lock.toml`` at tt, 1.
      - 2.15
      - 1.7 to 2.3
    * - gain at f0
-     - -0.14 dB
+     - -0.13 dB
      - -1 to +1 dB
    * - f0 at code 32, before calibration
      - +2.8 %

@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - Exponential devices sized for an inversion coefficient of 0.1 leave a large second harmonic.
      - high
      - Every exponential device is a unit of w/l = 200 (l = 0.5 um), an inversion coefficient near 0.01 by the EKV specific current.
-     - ``make review`` (exp_law deck): the ln-slope of each term over 0.3 to 2.3 times its bias departs from its slope at bias by 4.4 % (lossy input term), 4.6 % (lossy state term) and 5.2 % (lossless input term), against the 1 % the review asked for. The model's gm/Id is 7 % below its weak-inversion peak at 1 uA for this size. Still open. Row thd is run by the linearity bench.
+     - ``make review`` (exp_law deck): the ln-slope of each term over 0.3 to 2.3 times its bias departs from its slope at bias by 4.4 % (lossy input term), 4.6 % (lossy state term) and 5.2 % (lossless input term), against the 1 % the review asked for. The model's gm/Id is 7 % below its weak-inversion peak at 1 uA for this size. Still open. The linearity bench gives a THD of 3.63 % at typical, 2.80 % at slow and 5.99 % at fast (row thd, 1 %).
    * - 5
      - The slow corner's code sits near the rail, and mismatch takes it to 63.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The noise budget counted every source as if it sat at the input.
      - medium
      - Noise is budgeted with the weights of each source's position.
-     - noise bench prints each block's share at typical and slow (rows noise and dynamic_range).
+     - noise bench (sign-off run): 2.83 nA rms at typical and 3.24 nA at slow against 3 nA. Shares of the output noise power at typical: lossless integrator 28.8 %, lossy integrator 27.7 %, bias 18.3 %, expander 13.0 %, compressor 6.3 %, DAC 5.8 %. The slow corner misses, and the budget's fallback (the lossless state at Q I_o) is not built yet. Dynamic range 31.5 dB at typical.
    * - 9
      - A carrier already present at iin during calibration shifts the measured phase and locks the filter far off frequency.
      - high

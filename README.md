@@ -17,16 +17,18 @@ The analog IP is `cells/sieve_lock.spice`, one hand-written SPICE subcircuit a b
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads, and was made by `signoff run signoff/sieve_lock.toml` (the tune, loop, startup and carrier benches at tt, slow and fast, with 20 mismatch samples at tt) and by `signoff sim signoff/sieve_lock.toml linearity --corner tt`. The rows not met and the parts not built yet are listed in `signoff/pending`, so the verdict is not SIGNOFF PASS.
+Every figure below comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads, and was made by `signoff run signoff/sieve_lock.toml` (the tune, loop, startup and carrier benches at tt, slow and fast, with 20 mismatch samples at tt) and the linearity and noise benches, all in that run. The rows not met and the parts not built yet are listed in `signoff/pending`, so the verdict is not SIGNOFF PASS.
 
 | row | specification | tt | slow | fast | mismatch (20 at tt) |
 |---|---|---|---|---|---|
-| f0, calibrated | 576 to 624 kHz | 597.7 | 586.9 | 595.3 | 591.3 to 611.7 |
-| calibrated code | 1 to 62 | 29 | 63 | 4 | 21 to 34 |
+| f0, calibrated | 576 to 624 kHz | 597.7 | 586.9 | 595.7 | 588.1 to 605.7 |
+| calibrated code | 1 to 62 | 29 | 63 | 4 | 22 to 34 |
 | f0 before calibration (code 32) | reported | +2.8 % | -24.5 % | +41.2 % | |
-| Q | 1.7 to 2.3 | 2.15 | 2.04 | 2.30 | 1.84 to 2.69 (not met) |
-| gain at f0 | -1 to +1 dB | -0.14 | -2.34 (not met) | +1.25 (not met) | |
-| THD, 0.5 uA peak | 1 % at most | 3.64 (not met) | | | |
+| Q | 1.7 to 2.3 | 2.15 | 2.04 | 2.3006 (not met) | 1.91 to 2.54 (not met) |
+| gain at f0 | -1 to +1 dB | -0.13 | -2.34 (not met) | +1.25 (not met) | |
+| THD, 0.5 uA peak | 1 % at most | 3.63 (not met) | 2.80 (not met) | 5.99 (not met) | |
+| noise, 300 kHz to 1.2 MHz, input-referred | 3 nA rms at most | 2.83 | 3.24 (not met) | | |
+| dynamic range (stretch) | 46 dB at least | 31.5 | 31.9 | | |
 | calibration time | 80 us at most | 48.75 | 48.75 | 48.75 | |
 | supply current after calibration | 20 uA at most | 16.96 | | | |
 | function (locked) | 1 | 1 | 0 (not met) | 1 | all 1 |
