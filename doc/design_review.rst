@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The readout copy's gate load on v1 is present while the code is found and gone afterwards, so f0 moves after calibration.
      - high
      - The copy is cascoded and switched off at its cascode gate.
-     - ``make review`` (core at code 27 with the input switch closed, f0 from the -3 dB points): the copy moves f0 by -0.067 % (limit 0.1 %). The readout block bench measured a lag of 2.8 ns at typical with a 115 kohm load. The load is now 144 kohm for a copy ratio of 4, and the readout bench has not been run again since.
+     - ``make review`` (core at code 27 with the input switch closed, f0 from the -3 dB points): the copy moves f0 by -0.083 % (limit 0.1 %), with the readout block as the load. The readout block bench measured a lag of 2.8 ns at typical with a 115 kohm load. The load is now 144 kohm for a copy ratio of 4, and the readout bench has not been run again since.
    * - 3
      - The f0 error budget took the step and the tone images too small.
      - high
