@@ -19,7 +19,7 @@ rin iin 0 1g
 cin iin 0 0.5p
 vload iout iout_next 0
 vnext vdd_next 0 {vdd}
-xnext iout_next iout_next vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnext iout_next iout_next vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * reset code, calibration path off
 vcode0 code0 0 0

@@ -12,19 +12,13 @@ xpassn iin enb v0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xpassp iin en v0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * log pair
-xin v0 v0 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 ; diode, v0 = vref + n ut ln(x/io); w/l 200 keeps 1 ua near weak inversion
-xref refd vref src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 ; matched to xin, held at i_o
+xin v0 v0 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200.58 ps=200.58 ; diode, v0 = vref + n ut ln(x/io); w/l 200 keeps 1 ua near weak inversion
+xref refd vref src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200.58 ps=200.58 ; matched to xin, held at i_o
 xcasc drn vcasc refd vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; keeps the drain swing off vref through cgd
 xload drn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; i_o into the reference side
 
 * source-node loop
-xsink src drn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; narrow and long, so drn sits well above src
-xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; dominant pole of the loop, sized for 45 deg with the input at 1.7 times bias
+xsink src drn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; weak inversion, so drn moves little and xcomp draws little from xref
+xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; dominant pole; the second is at v0, so this loop needs more than the others
 
-* estimated wire loads
-cw1 v0 vss 20f
-cw0 iin vss 5f
-cw2 src vss 15f
-cw3 drn vss 5f
-cw9 refd vss 5f
 .ends compressor

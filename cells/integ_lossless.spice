@@ -1,32 +1,39 @@
-.subckt integ_lossless vdd vss v1 v2 vref vbp vcasc
+.subckt integ_lossless vdd vss v1 v2 vref vbp vcasc vbn
 
 * reference side, held at i_o
 xload drn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the vbp diode
-xref drn v2 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 ; unit exponential device
+xref drn v2 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200.58 ps=200.58 ; unit exponential device
 
 * source-node loop
-xsink src drn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; narrow and long: a wide sink lets a collapsed v2 latch at the rail
-xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; dominant pole of the loop
+xsink src drn lim vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; weak inversion at 3 i_o
+xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
+* sink current limit, near 16 i_o
+* Without it a collapsed v2 latches: src at vss, xbal sinking all that the mirror gives.
+xlim lim vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* release of a high v2
+* Far above vref, v2 turns both terms off and nothing pulls it back, while xstate in the lossy
+* integrator holds v1 at its source node. src then rises with v2 and xrelease brings v2 down.
+* At the operating point src sits near 0.2 v and xrelease leaks under 1e-4 of i_o.
+xrelease v2 src vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * terms into c2
-xin pos v1 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 ; +i_o e^((v1-v2)/n ut)
-xbal bald vref src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 ; -i_o e^((vref-v2)/n ut), keeps the integrator lossless
-xcasc v2 vcasc bald vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; keeps the drain swing off vref through cgd
+xin inc v1 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200.58 ps=200.58 ; +i_o e^((v1-v2)/n ut)
+xinc pos vcasc inc vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; same drain voltage as xbal, so v1 rests exactly at vref
+xbal bald vref src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200.58 ps=200.58 ; -i_o e^((vref-v2)/n ut), keeps the integrator lossless
+xcasc v2 vcasc bald vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; keeps the swing of v2 off vref and off the ratio
 
-* positive term mirrored onto c2
-xpdiode pos pos vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small, so the mirror pole stays far above f0
-xpout v2 pos vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to xpdiode
+* positive term mirrored onto c2, cascoded so that its gain is exactly one
+xpdiode pd pos vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcd pos vbp pd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpout po pos vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpco v2 vbp po vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * c2, half of c1
-xc2a v2 vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
-xc2b v2 vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
-xc2c v2 vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
-xc2d v2 vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+xc2a v2 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
+xc2b v2 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
+xc2c v2 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
+xc2d v2 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
 
-* estimated wire loads
-cw1 v2 vss 30f
-cw2 src vss 15f
-cw3 pos vss 10f
-cw4 drn vss 5f
-cw5 bald vss 5f
 .ends integ_lossless

@@ -1,36 +1,45 @@
-.subckt integ_lossy vdd vss v0 v1 v2 vref vbp vbn
+.subckt integ_lossy vdd vss v0 v1 v2 vref vbp vbn vcasc
 
 * reference side, held at i_o
 xload drn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the vbp diode
-xref drn v1 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 ; unit exponential device
+xref drn v1 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200.58 ps=200.58 ; unit exponential device
 
 * source-node loop
-xsink src drn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; narrow and long: a wide sink lets a collapsed v1 latch at the rail
-xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; dominant pole of the loop
+xsink src drn lim vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; weak inversion at 6 i_o, so drn moves little and xcomp draws little from xref
+xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
+* sink current limit
+* A wide sink can pull src to vss when a state collapses, and the terms then run far out of
+* weak inversion and hold the state at the rail. xlim caps the sink near 40 i_o and sits
+* in triode, a few millivolts, in normal operation.
+xlim lim vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * terms into c1
-xin pos v0 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 ; +i_o e^((v0-v1)/n ut)
-xbal pos vref src vss sky130_fd_pr__nfet_01v8 w=210 l=0.5 ad=60.9 as=60.9 pd=420.58 ps=420.58 ; +2.1 i_o e^((vref-v1)/n ut), balances the state term and adds 0.1 of loss against the loop's excess phase
-xstate v1 v2 src vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58 ; -2 i_o e^((v2-v1)/n ut)
-xloss v1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=4 ad=0.64 as=0.64 pd=4.98 ps=4.98 ; plain -1.1 i_o, so the extra 0.1 balances at rest
+* The cascodes hold the drains of xin, xbal and xstate at one voltage, near that of xref, so
+* drain-induced barrier lowering cannot move their ratios.
+xin posc v0 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200.58 ps=200.58 ; +i_o e^((v0-v1)/n ut)
+xbal posc vref src vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=40 ad=58 as=58 pd=400.58 ps=400.58 ; +2 i_o e^((vref-v1)/n ut), balances the state term
+xstate statec v2 src vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=40 ad=58 as=58 pd=400.58 ps=400.58 ; -2 i_o e^((v2-v1)/n ut)
+xposc pos vcasc posc vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xstatec v1 vcasc statec vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xloss v1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; plain -i_o
 
-* positive terms mirrored onto c1
-xpdiode pos pos vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3.1 i_o, short to keep the input term's mirror pole high
-xpout v1 pos vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matched to xpdiode
+* positive terms mirrored onto c1, cascoded
+* The cascodes hold both mirror drains at the same voltage. Without them the 60 mV between
+* pos and v1 cost 3 % of mirror gain, which removed a tenth of the loss.
+xpdiode pd pos vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; short and near weak inversion, for a mirror pole far above f0
+xpcd pos vbp pd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpout po pos vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpco v1 vbp po vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* c1, 12.1 pf of mim; the device gates on v1 bring it to the centred value for n of 1.5
-xc1a v1 vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
-xc1b v1 vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
-xc1c v1 vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
-xc1d v1 vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
-xc1e v1 vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
-xc1f v1 vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
-xc1g v1 vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
-xc1h v1 vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+* c1, about 11.5 pf of mim, 5 % small because extraction adds about 5 % of metal4 over each plate
+xc1a v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
+xc1b v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
+xc1c v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
+xc1d v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
+xc1e v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
+xc1f v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
+xc1g v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
+xc1h v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
 
-* estimated wire loads
-cw1 v1 vss 40f
-cw2 src vss 20f
-cw3 pos vss 10f
-cw4 drn vss 5f
 .ends integ_lossy

@@ -18,8 +18,8 @@ vref vref 0 {vstate}
 v1 v1 0 {vstate}
 v2 v2 0 {vstate}
 vin vin 0 {vstate}
-xlossy vdd 0 vin v1 v2 vref vbp vbn integ_lossy
-xlossless vdd 0 vin l2 vref vbp vcasc integ_lossless
+xlossy vdd 0 vin v1 v2 vref vbp vbn vcasc integ_lossy
+xlossless vdd 0 vin l2 vref vbp vcasc vbn integ_lossless
 vl2 l2 0 {vstate}
 
 .control

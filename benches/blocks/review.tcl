@@ -49,7 +49,7 @@ foreach copy_on {0 1} {
         "iac 0 iin dc 0 ac 1" \
         "vload iout iout_next 0" \
         "vnext vdd_next 0 [dict get $run vdd]" \
-        "xnext iout_next iout_next vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
+        "xnext iout_next iout_next vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58" \
         ".control" "op" "ac lin 3000 250k 1.45meg" "let gain = db(mag(i(vload)))" "meas ac peak max gain" \
         "let edge = peak - 3.0103" "meas ac low when gain=edge rise=1" "meas ac high when gain=edge fall=last" ".endc" ".end"] \n]
     set values [sieve::values [sieve::ngspice $run copy_$copy_on $deck]]

@@ -1,12 +1,37 @@
 Integrator held at the rail by its own source node
 ==================================================
 
-With wider sinks on the integrators' source nodes (w = 8 um, l = 1 um, chosen to make the loops faster), the calibration ended at code 63 with 54 uA of supply current, and the operating point with the calibration path off had v2 at 30 mV.
+Each integrator's source node is held by a flipped follower: the reference device (gate on the state) keeps I_o, and the sink (gate on drn) takes the rest of the source current. A sink in weak inversion keeps drn and the loop error small, but it can carry almost any current, and a second operating point then appears.
 
-Cause
+Collapsed v2
+------------
+
+With weak-inversion sinks (w = 30 and 60 um, l = 0.5 um) and no guard, the operating point at typical, code 29, had v2 at 13 mV, src of the lossless integrator at 3 mV and 41 uA in its sink (schematic, held-code deck). The THD deck at that point read 2.95 %, because the lossless state no longer integrated.
+
+When v2 collapses, xref turns off, drn rises to vdd and the sink pulls src to vss. xin and xbal then run far out of weak inversion (20 uA each), the positive-term mirror saturates, and xbal sinks everything the mirror delivers, so v2 stays at the rail. A narrow sink (w = 1 um, l = 2 um, the first cut) cannot reach that state but leaves the loop gain at 4 to 6 at 600 kHz (see the note on the source-node loops).
+
+An nfet from vdd to the state with its gate on drn (w = 2 um) freed the state at first, but with the cascoded positive-term mirror the start-up deck at typical still ended with v2 at 0.38 V and 245 uA of supply current, and a ten-times wider one ended at 0.46 V. The latch current simply grew with the device meant to break it.
+
+Fix: each integrator's sink has a series nfet on vbn (xlim), which caps the sink near 40 I_o (lossy) and 16 I_o (lossless) and sits in triode at 14 to 20 mV in normal operation. The currents of the collapsed state then stay near weak inversion, where the ratio of xin to xbal follows e^((v1 - vref)/n U_T) and v2 is pushed back up.
+
+High v2
+-------
+
+With the limit in place, the THD deck's transient at typical, code 29, started from a second operating point with v2 at 1.05 V and v1 at 0.17 V, and its output carried 0.1 nA (THD 32 %). Far above vref, v2 turns both lossless terms off, nothing pulls it back, and xstate in the lossy integrator (gate on v2) holds v1 at its source node.
+
+Fix: xrelease (w = 0.42 um, l = 4 um) pulls v2 down with its gate on the lossless source node, which rises with v2. At the operating point src sits near 0.2 V and xrelease is off.
+
+Check
 -----
-When a state collapses, the device whose gate is that state turns off, its loop node rises to vdd and the sink pulls the source node to vss. The balancing device, whose gate is on vref, then carries a large current out of the state's capacitor and holds it at the rail. A wide sink can carry that current, so the circuit has a second stable state.
 
-Fix
----
-The integrators keep narrow, long sinks (w = 1 um, l = 2 um), which cannot carry the latch current. The expander, whose reference gate is vref and cannot collapse, keeps its wide sink.
+Start-up from zero state, whole circuit at code 32, startup testbench, schematic:
+
+========  ============  =====================  ===============
+corner    settle (us)   output current (uA)    I_o (uA)
+========  ============  =====================  ===============
+tt        13.8          1.004                  1.006
+slow      18.9          0.768                  0.775
+fast      10.3          1.347                  1.349
+========  ============  =====================  ===============
+
+Before the drain cascodes the output at typical settled 10 % below I_o, from drain-induced barrier lowering between the lossless terms. The slow corner leaves 1.1 us to the specification's 20 us.
