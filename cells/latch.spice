@@ -18,6 +18,9 @@ xreset_or out_r clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 xreset_of out_f clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xreset_sr stage_r clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xreset_sf stage_f clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The tail is held at vdd between strobes so that the input pair stays off. A floating tail
+* follows the higher input and couples one held voltage into the other.
+xreset_tail tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output inverters
 * the inverters give both comparator outputs a load that does not depend on the held state,

@@ -1,26 +1,29 @@
 .subckt readout vdd vss icopy vr vf sample_r sample_f en
 
 * load
-xload vdd icopy vss sky130_fd_pr__res_high_po w=0.35 l=140.6 $ 144 kohm, r k_c = 575 kohm with the expander's copy ratio of 4
+xload vdd icopy vss sky130_fd_pr__res_high_po w=0.35 l=176 $ about 190 kohm at 27 c, 200 mV peak at ss, -10 C and passives low
 
 * hold delay
-* Both samplers hold about 26 ns after the tone's crossings. The copy lags the tone by about
+* Both samplers hold about 36 ns after the tone's crossings. The copy lags the tone by about
 * 6 deg more than the filter's own phase at its gain peak (input node, local loops, copy path),
 * and holding later by the same time puts the lock at the peak. Equal for both samplers.
-xrise_delay sample_r rise_late vss sky130_fd_pr__res_high_po w=0.35 l=97.6 $ 100 kohm
-xrise_delay_cap rise_late vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6 $ 0.38 pf, 0.69 rc = 26 ns
-xfall_delay sample_f fall_late vss sky130_fd_pr__res_high_po w=0.35 l=97.6
-xfall_delay_cap fall_late vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+* The capacitor is a gate, not MIM, so that its corner does not add to the resistor's, and the
+* nand's pfet on the delayed node is low-threshold so that its trip point stays near mid-supply
+* at ss, -10 C and 1.62 V, where a standard pfet moved the hold 13 ns later.
+xrise_delay sample_r rise_late vss sky130_fd_pr__res_high_po w=0.35 l=136.6 $ 140 kohm
+xrise_delay_cap vss rise_late vss vss sky130_fd_pr__nfet_01v8 w=6.8 l=6.8 ad=1.97 as=1.97 pd=14.18 ps=14.18 $ about 0.35 pf in inversion
+xfall_delay sample_f fall_late vss sky130_fd_pr__res_high_po w=0.35 l=136.6
+xfall_delay_cap vss fall_late vss vss sky130_fd_pr__nfet_01v8 w=6.8 l=6.8 ad=1.97 as=1.97 pd=14.18 ps=14.18
 
 * sample drive
-xrise_nand_p1 rise_b rise_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long pfets, the short ones leak
+xrise_nand_p1 rise_b rise_late vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long pfets, the short ones leak
 xrise_nand_p2 rise_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrise_nand_n1 rise_b rise_late rise_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, double width
 xrise_nand_n2 rise_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrise_inv_p rise rise_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrise_inv_n rise rise_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xfall_nand_p1 fall_b fall_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfall_nand_p1 fall_b fall_late vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfall_nand_p2 fall_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfall_nand_n1 fall_b fall_late fall_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfall_nand_n2 fall_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -28,12 +31,15 @@ xfall_inv_p fall fall_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.
 xfall_inv_n fall fall_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * samplers
-* the pfets are long because a short one leaks nanoamperes into the hold capacitor at the fast corner.
-xrise_sw_n vr rise icopy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little load on the resistor
-xrise_sw_p vr rise_b icopy vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrise_hold vr vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5.4 ff, sets the lag with the load
-xfall_sw_n vf fall icopy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfall_sw_p vf fall_b icopy vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The switches are low-threshold devices because the load sits near 0.9 V at ss, 1.62 V and -10 C,
+* where both standard devices of a transmission gate are below threshold. Off, each switch is
+* held well beyond zero gate drive, so the low threshold adds no hold leakage. The pfets are
+* long because a short one leaks nanoamperes into the hold capacitor at the fast corner.
+xrise_sw_n vr rise icopy vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little load on the resistor
+xrise_sw_p vr rise_b icopy vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrise_hold vr vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5.4 ff beside the latch's input gate
+xfall_sw_n vf fall icopy vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfall_sw_p vf fall_b icopy vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfall_hold vf vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
 * estimated wire loads

@@ -1,40 +1,35 @@
 #!/usr/bin/env tclsh
-# Runs the tone, readout and latch block benches over the corners, the readout
-# swing extremes and the latch mismatch seeds. Run from the project root:
-#   tclsh benches/blocks/calpath_sweep.tcl ?tone? ?readout? ?latch? ?mismatch?
+# usage, from the project root: tclsh benches/blocks/calpath_sweep.tcl ?tone? ?readout? ?latch? ?mismatch?
+# The models here keep the passives typical. The passive corners and the crossings run through
+# benches/crossings/crossings.toml.
 
-set work build/calpath
+set work build/calpath/sweep
 file mkdir $work
 
 set corners {
-    tt   {model tt vdd 1.8  temp 27}
-    slow {model ss vdd 1.62 temp -10}
-    fast {model ff vdd 1.98 temp 70}
+    tt   {model tt vdd 1.8  temp 27  iref_scale 1.0   io_cal 0.955e-6}
+    slow {model ss vdd 1.62 temp -10 iref_scale 0.878 io_cal 0.951e-6}
+    fast {model ff vdd 1.98 temp 70  iref_scale 1.173 io_cal 0.946e-6}
 }
 
-# deck variants
+# deck variants, with the conditions that signoff would supply
 
-proc variant {bench name settings} {
+proc variant {bench name settings {seed ""}} {
     global work
     set channel [open benches/blocks/$bench.sp r]
     set text [read $channel]
     close $channel
-    dict for {key value} $settings {
-        switch -- $key {
-            model {regsub {build/models/tt\.spice} $text "build/models/$value.spice" text}
-            vdd {
-                regsub -line {^\.param vsupply=.*$} $text ".param vsupply=$value" text
-                regsub -line {^let vsupply = .*$} $text "let vsupply = $value" text
-            }
-            temp {regsub -line {^\.temp .*$} $text ".temp $value" text}
-            iref {regsub -line {^\.param iref=.*$} $text ".param iref=$value" text}
-            io {
-                regsub -line {^\.param io=.*$} $text ".param io=$value" text
-                regsub -line {^let io = .*$} $text "let io = $value" text
-            }
-            seed {regsub -line {^\.temp (.*)$} $text ".temp \\1\n.option seed=$value" text}
-            mismatch_only {regsub -line {^set mismatch_only = .*$} $text "set mismatch_only = $value" text}
-        }
+    set header [list ".include build/models/[dict get $settings model].spice" \
+        ".temp [dict get $settings temp]" \
+        ".param vdd=[dict get $settings vdd]" \
+        ".param iref_scale=[dict get $settings iref_scale]" \
+        ".param io_cal=[dict get $settings io_cal]"]
+    if {$seed ne ""} {
+        lappend header ".option seed=$seed"
+    }
+    regsub -line {^\.include build/models/tt\.spice$} $text [join $header \n] text
+    if {$seed ne ""} {
+        regsub -line {^set mismatch_only = .*$} $text "set mismatch_only = 1" text
     }
     set path $work/$bench.$name.sp
     set channel [open $path w]
@@ -69,7 +64,7 @@ proc launch {} {
 proc collect {channel tag} {
     global running results done
     while {[gets $channel line] >= 0} {
-        if {[regexp {^(tone|readout|latch): } $line]} {
+        if {[regexp {^([a-z_0-9]+) = ([-+0-9.eE]+)\s*$} $line]} {
             dict lappend results $tag $line
         }
     }
@@ -87,32 +82,18 @@ proc collect {channel tag} {
 set wanted $argv
 if {[llength $wanted] == 0} {set wanted {tone readout latch mismatch}}
 
-if {"tone" in $wanted} {
-    dict for {corner settings} $corners {
-        set current [dict get {tt 0.95u slow 0.78u fast 1.15u} $corner]
-        submit "tone $corner" [variant tone $corner [dict merge $settings [list iref $current]]]
-    }
-}
-
-if {"readout" in $wanted} {
-    submit "readout tt" [variant readout tt [dict get $corners tt]]
-    # the models file keeps the resistor typical, so the current carries the resistor corner
-    submit "readout swing, slow, I_o 0.78 uA, resistor -15 %" \
-        [variant readout swing [dict merge [dict get $corners slow] {io 0.663u}]]
-    submit "readout headroom, tt 70 C 1.62 V, I_o 1.15 uA, resistor +15 %" \
-        [variant readout headroom {vdd 1.62 temp 70 io 1.3225u}]
-}
-
-if {"latch" in $wanted} {
-    dict for {corner settings} $corners {
-        submit "latch $corner" [variant latch $corner $settings]
+foreach bench {tone readout latch} {
+    if {$bench in $wanted} {
+        dict for {corner settings} $corners {
+            submit "$bench $corner" [variant $bench $corner $settings]
+        }
     }
 }
 
 if {"mismatch" in $wanted} {
+    set settings [dict merge [dict get $corners tt] {model tt_mm}]
     for {set seed 1} {$seed <= 20} {incr seed} {
-        submit [format "mismatch %02d" $seed] \
-            [variant latch seed$seed [list model tt_mm seed $seed mismatch_only 1]]
+        submit [format "mismatch %02d" $seed] [variant latch seed$seed $settings $seed]
     }
 }
 
@@ -125,7 +106,7 @@ set offsets {}
 foreach tag [lsort [dict keys $results]] {
     if {[string match "mismatch *" $tag]} {
         foreach line [dict get $results $tag] {
-            if {[regexp {offset_mv = (\S+)} $line -> value]} {
+            if {[regexp {^offset_mv = (\S+)} $line -> value]} {
                 lappend offsets $value
                 puts "$tag: offset_mv = $value"
             }

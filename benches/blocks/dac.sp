@@ -3,19 +3,14 @@ dac block testbench
 .include build/models/tt.spice
 .include cells/dac.spice
 
-.param supply = 1.8
-.param celsius = 27
-.param iref_scale = 1.0
-.temp 27
-
 * supplies
-Vdd vdd 0 {supply}
+Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vdac_supply vdd dac_vdd 0
 
 * ptat reference with its source impedance
-Iref vdd ref_source {1u * (celsius + 273.15) / 300.15 * iref_scale}
-Rref vdd ref_source 10meg
+Biref vdd ref_source i = 1u * (temper + 273.15) / 300.15 * iref_scale
+Rref vdd ref_source 1g
 Vref_sense ref_source ref_pin 0
 
 * code inputs
@@ -43,10 +38,15 @@ let level = 0
 let high = 0
 let reference = 0
 let margin0 = 1
+let margin32 = 1
 let margin63 = 1
+let cascode0 = 1
+let cascode32 = 1
+let cascode63 = 1
 let own0 = 0
 let own63 = 0
 let sat = vector(11)
+let trio = vector(3)
 let io0 = 0
 let io63 = 0
 let mirror0 = 0
@@ -79,8 +79,8 @@ while code < 64
   op
   let current[code] = i(Vload_sense)
 
-  * saturation margin, vds - vdsat of the conducting devices, at the end codes
-  if code = 0 | code = 63
+  * saturation margin, vds - vdsat of the conducting devices, at codes 0, 32 and 63
+  if code = 0 | code = 32 | code = 63
     let sat = vector(11) * 0 + 1
     let sat[0] = v(io) - v(xdac.mirror_base) - @m.xdac.xcascode_base.msky130_fd_pr__nfet_01v8[vdsat]
     let sat[1] = v(xdac.mirror_base) - @m.xdac.xbase1.msky130_fd_pr__nfet_01v8[vdsat]
@@ -95,11 +95,26 @@ while code < 64
       let sat[7] = v(xdac.mirror0) - @m.xdac.xbit0_1.msky130_fd_pr__nfet_01v8[vdsat]
       let sat[8] = v(xdac.mirror5) - @m.xdac.xbit5_1.msky130_fd_pr__nfet_01v8[vdsat]
       let margin63 = vecmin(sat)
+      let trio[0] = sat[0]
+      let trio[1] = sat[5]
+      let trio[2] = sat[6]
+      let cascode63 = vecmin(trio)
       let own63 = i(Vdac_supply)
       let io63 = v(io)
       let mirror63 = v(xdac.mirror5)
-    else
+    end
+    if code = 32
+      let sat[6] = v(io) - v(xdac.mirror5) - @m.xdac.xcascode5.msky130_fd_pr__nfet_01v8[vdsat]
+      let sat[8] = v(xdac.mirror5) - @m.xdac.xbit5_1.msky130_fd_pr__nfet_01v8[vdsat]
+      let margin32 = vecmin(sat)
+      let trio[0] = sat[0]
+      let trio[1] = sat[6]
+      let trio[2] = sat[6]
+      let cascode32 = vecmin(trio)
+    end
+    if code = 0
       let margin0 = vecmin(sat)
+      let cascode0 = sat[0]
       let own0 = i(Vdac_supply)
       let io0 = v(io)
       let mirror0 = v(xdac.mirror_base)
@@ -143,7 +158,15 @@ let iref_ua = reference * 1e6
 let ratio0 = current[0] / reference
 let ratio63 = current[63] / reference
 let own_ua = 1e6 * (own0 + own63 + abs(own0 - own63)) / 2
-let margin_mv = 1000 * (margin0 + margin63 - abs(margin0 - margin63)) / 2
+let trio[0] = margin0
+let trio[1] = margin32
+let trio[2] = margin63
+let margin_mv = 1000 * vecmin(trio)
+let cascode0_mv = 1000 * cascode0
+let cascode32_mv = 1000 * cascode32
+let cascode63_mv = 1000 * cascode63
+let base_ratio = current[0] / reference
+let step_ratio = (current[63] - current[0]) / 63 / reference
 echo "iref_ua = $&iref_ua"
 echo "io_code0_ua = $&io_code0"
 echo "io_code1_ua = $&io_code1"
@@ -162,6 +185,11 @@ echo "io_v_code63 = $&io63"
 echo "mirror_v_code0 = $&mirror0"
 echo "mirror_v_code63 = $&mirror63"
 echo "sat_margin_mv = $&margin_mv"
+echo "cascode_margin_code0_mv = $&cascode0_mv"
+echo "cascode_margin_code32_mv = $&cascode32_mv"
+echo "cascode_margin_code63_mv = $&cascode63_mv"
+echo "base_ratio = $&base_ratio"
+echo "step_ratio = $&step_ratio"
 echo "own_supply_ua = $&own_ua"
 echo "rout_up_pct = $&rout_up"
 echo "rout_down_pct = $&rout_down"

@@ -3,7 +3,7 @@
 
 set mode [expr {$argc > 0 ? [lindex $argv 0] : "all"}]
 set deck benches/blocks/dac.sp
-set work build/dac
+set work build/calpath/dac
 file mkdir $work
 
 set handle [open $deck]
@@ -12,29 +12,20 @@ close $handle
 
 # corner name, models, supply, temperature, iref_scale
 set corners {
-    {tt   tt    1.8  27  1.0}
-    {slow ss    1.62 -10 0.878}
-    {fast ff    1.98 70  1.173}
+    {tt   tt 1.8  27  1.0}
+    {slow ss 1.62 -10 0.878}
+    {fast ff 1.98 70  1.173}
 }
 
+# the conditions that signoff would supply, in place of the deck's own model line
 proc make_deck {template models supply celsius scale seed} {
-    set lines {}
-    foreach line [split $template \n] {
-        switch -glob -- $line {
-            ".include build/models/*" {
-                lappend lines ".include build/models/$models.spice"
-                if {$seed ne ""} {
-                    lappend lines ".option seed=$seed"
-                }
-            }
-            ".param supply =*"     { lappend lines ".param supply = $supply" }
-            ".param celsius =*"    { lappend lines ".param celsius = $celsius" }
-            ".param iref_scale =*" { lappend lines ".param iref_scale = $scale" }
-            ".temp *"              { lappend lines ".temp $celsius" }
-            default                { lappend lines $line }
-        }
+    set header [list ".include build/models/$models.spice" ".temp $celsius" \
+        ".param vdd=$supply" ".param iref_scale=$scale"]
+    if {$seed ne ""} {
+        lappend header ".option seed=$seed"
     }
-    return [join $lines \n]
+    regsub -line {^\.include build/models/tt\.spice$} $template [join $header \n] text
+    return $text
 }
 
 proc run_deck {path} {
@@ -65,25 +56,32 @@ if {$mode in {corners all}} {
 }
 
 if {$mode in {mismatch all}} {
-    set worst_dnl 0
-    set worst_inl 0
-    set failures 0
-    for {set seed 1} {$seed <= 20} {incr seed} {
-        set path $work/dac_mm$seed.sp
-        set handle [open $path w]
-        puts $handle [make_deck $template tt_mm 1.8 27 1.0 $seed]
-        close $handle
-        set result [run_deck $path]
-        set dnl [dict get $result dnl_max]
-        set inl [dict get $result inl_max]
-        set monotonic [dict get $result monotonic]
-        puts [format "seed %2d  dnl_max = %.3f  inl_max = %.3f  monotonic = %s  io_code63_ua = %s" \
-            $seed $dnl $inl $monotonic [dict get $result io_code63_ua]]
-        if {$dnl > $worst_dnl} { set worst_dnl $dnl }
-        if {$inl > $worst_inl} { set worst_inl $inl }
-        if {!$monotonic} { incr failures }
+    foreach corner $corners {
+        lassign $corner name models supply celsius scale
+        set worst_dnl 0
+        set worst_inl 0
+        set failures 0
+        for {set seed 1} {$seed <= 20} {incr seed} {
+            set path $work/dac_${name}_mm$seed.sp
+            set handle [open $path w]
+            puts $handle [make_deck $template ${models}_mm $supply $celsius $scale $seed]
+            close $handle
+            set result [run_deck $path]
+            foreach figure {dnl_max inl_max monotonic base_ratio step_ratio} {
+                if {![dict exists $result $figure]} {
+                    error "$name seed $seed printed no $figure"
+                }
+            }
+            set dnl [dict get $result dnl_max]
+            set inl [dict get $result inl_max]
+            puts [format "%s seed %2d  dnl_max = %.3f  inl_max = %.3f  monotonic = %s  base_ratio = %s  step_ratio = %s" \
+                $name $seed $dnl $inl [dict get $result monotonic] [dict get $result base_ratio] [dict get $result step_ratio]]
+            if {$dnl > $worst_dnl} { set worst_dnl $dnl }
+            if {$inl > $worst_inl} { set worst_inl $inl }
+            if {![dict get $result monotonic]} { incr failures }
+        }
+        puts "${name}_mismatch_dnl_max = $worst_dnl"
+        puts "${name}_mismatch_inl_max = $worst_inl"
+        puts "${name}_mismatch_nonmonotonic = $failures"
     }
-    puts "mismatch_dnl_max = $worst_dnl"
-    puts "mismatch_inl_max = $worst_inl"
-    puts "mismatch_nonmonotonic = $failures"
 }

@@ -2,15 +2,13 @@ latch block bench
 
 .include build/models/tt.spice
 .include cells/latch.spice
-.param vsupply=1.8
-.temp 27
 
 .param cm=1.0
 .param diff=2m
 .param tclk={1/4.8meg}
 .param tstrobe={8*tclk}
 
-vdd vdd 0 {vsupply}
+vdd vdd 0 {vdd}
 
 * held voltages, the case flips sign between the two strobes
 vr_source r_source 0 pwl(0 {cm - diff/2} 1u {cm - diff/2} 1.01u {cm + diff/2})
@@ -18,30 +16,36 @@ vf_source f_source 0 pwl(0 {cm + diff/2} 1u {cm + diff/2} 1.01u {cm - diff/2})
 rr r_source vr 10k
 rf f_source vf 10k
 
-vstrobe strobe 0 pulse(0 {vsupply} 0.1u 2n 2n {tclk-2n} {tstrobe})
+vstrobe strobe 0 pulse(0 {vdd} 0.1u 2n 2n {tclk-2n} {tstrobe})
 
 xdut vdd 0 vr vf strobe dec latch
 
 .control
 set num_threads=1
 set mismatch_only = 0
-let vsupply = 1.8
+* vectors kept across runs are made first, in the constants plot
+let vsupply = 0
+let cms = vector(4)
+let diffs = vector(4)
+let wrong = 0
+let slowest = 0
+let i = 0
+let j = 0
+let cm_now = 0
+let diff_now = 0
+op
+let vsupply = v(vdd)
 
 * decisions
 if $mismatch_only = 0
-  let cms = vector(4)
   let cms[0] = 0.6
   let cms[1] = 0.7
   let cms[2] = 1.3
   let cms[3] = vsupply - 0.2
-  let diffs = vector(4)
   let diffs[0] = 2e-3
   let diffs[1] = -2e-3
   let diffs[2] = 0.5e-3
   let diffs[3] = -0.5e-3
-  let wrong = 0
-  let slowest = 0
-  let i = 0
   while i < 4
     let j = 0
     while j < 4
@@ -66,12 +70,17 @@ if $mismatch_only = 0
       end
       let diff_mv = diff_now*1e3
       let idle_na = -idle_current*1e9
-      echo "latch: cm_v = $&cm_now diff_mv = $&diff_mv dec = $&decision decision_ns = $&t_decide_ns idle_na = $&idle_na"
+      echo "cm_v = $&cm_now"
+      echo "diff_mv = $&diff_mv"
+      echo "decision = $&decision"
+      echo "decision_ns = $&t_decide_ns"
+      echo "idle_na = $&idle_na"
       let j = j + 1
     end
     let i = i + 1
   end
-  echo "latch: wrong_decisions = $&wrong slowest_decision_ns = $&slowest"
+  echo "wrong_decisions = $&wrong"
+  echo "slowest_decision_ns = $&slowest"
 end
 
 * offset by bisection, one strobe from reset per trial
@@ -100,7 +109,7 @@ while $trial < 9
   set trial = "$&next"
 end
 let offset_mv = ($lower + $upper)/2*1e3
-echo "latch: offset_mv = $&offset_mv"
+echo "offset_mv = $&offset_mv"
 .endc
 
 .end

@@ -1,76 +1,150 @@
-readout block bench
+readout block testbench
 
 .include build/models/tt.spice
 .include cells/readout.spice
-.param vsupply=1.8
-.temp 27
+.include cells/latch.spice
 
-.param kc=4
-.param phi=0
-.param io=0.95u
-.param tclk={1/4.8meg}
-.param ttone={8*tclk}
-.param trise={2*ttone}
-.param tfall={2.5*ttone}
+.param kc = 4
+.param phi = 0
+.param tclk = {1/4.8meg}
+.param ttone = {8*tclk}
+.param trise = {3*ttone}
+.param tfall = {trise + 4*tclk}
+.param tstrobe = {tfall + tclk}
 
-vdd vdd 0 {vsupply}
+vsupply vdd 0 {vdd}
+vio io_level 0 {io_cal}
 
-* filter copy stand-in, current sunk from icopy
-iin icopy 0 sin({kc*io} {kc*0.5*io} 600k 0 0 {phi})
-ccopy icopy 0 5f
+* expander copy stand-in
+* The copy current is drawn through a replica of the copy cascode, with the copy device's drain
+* junction on its source, so that the load sees the copy's real output node.
+icopy cmid 0 sin({kc*io_cal} {kc*0.5*io_cal} 600k 0 0 {phi})
+xcopy_junction cmid 0 0 0 sky130_fd_pr__nfet_01v8 w=400 l=0.5 ad=116 as=116 pd=800.58 ps=800.58
+xcopy_cascode icopy vcasc cmid 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+cw_cmid cmid 0 10f
+cw_icopy icopy 0 10f
 
-* latch input stand-in
-clatch_r vr 0 5f
-clatch_f vf 0 5f
+* cascode bias as the bias block makes it
+icasc vdd vcasc {io_cal/2}
+xcasc_upper vcasc vcasc casc_mid 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcasc_lower casc_mid casc_mid 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* logic, each sample falls at a zero crossing of the sine
-ven en 0 {vsupply}
-vsample_r sample_r 0 pulse(0 {vsupply} {trise-tclk-1n} 2n 2n {tclk-2n} 1)
-vsample_f sample_f 0 pulse(0 {vsupply} {tfall-tclk-1n} 2n 2n {tclk-2n} 1)
+* logic, timed as cal_ctrl times it
+* sample_r falls at the rising crossing of the copy current and sample_f four clocks later
+venable enable_src 0 {vdd}
+vsample_r sample_r_src 0 pulse(0 {vdd} {trise-tclk} 1n 1n {tclk-1n} 1)
+vsample_f sample_f_src 0 pulse(0 {vdd} {tfall-tclk} 1n 1n {tclk-1n} 1)
+vstrobe strobe_src 0 pulse(0 {vdd} {tstrobe} 1n 1n {tclk-1n} 1)
+renable enable_src en 1k
+rsample_r sample_r_src sample_r 1k
+rsample_f sample_f_src sample_f 1k
+rstrobe strobe_src strobe 1k
 
 xdut vdd 0 icopy vr vf sample_r sample_f en readout
+xlatch vdd 0 vr vf strobe dec latch
 
 .control
 set num_threads=1
-let kc = 4
-let io = 0.95e-6
-let phis = vector(5) - 2
+* vectors kept across runs are made first, in the constants plot
+let swing_peak_mv = 0
+let load_dc_v = 0
+let load_min_v = 0
+let load_max_v = 0
+let cascode_vds_min_mv = 0
+let cascode_vds_mean_mv = 0
+let copy_drain_min_v = 0
+let drift_r_mv = 0
+let drift_f_mv = 0
+let hold_delay_r_ns = 0
+let hold_delay_f_ns = 0
+let phis = vector(5)*5 - 10
 let diffs = vector(5)
 let j = 0
 while j < 5
   let phi = phis[j]
   alterparam phi = $&phi
   reset
-  tran 0.05n 4.6u 0 0.1n
-  meas tran held_r find v(vr) at=4.5u
-  meas tran held_f find v(vf) at=4.5u
-  let d = held_r - held_f
-  let diffs[j] = d
-  let d_mv = d*1e3
-  echo "readout: phi_deg = $&phi vr_minus_vf_mv = $&d_mv"
+  tran 0.05n 6.3u 0 0.1n
+  let supply = v(vdd)[0]
+  let io = v(io_level)[0]
+  let period = 1/600e3
+  let tclk = period/8
+  let t_rise = 3*period
+  let t_fall = t_rise + 4*tclk
+  let t_strobe = t_fall + tclk
+  let t_rise_held = t_rise + 60e-9
+  let t_fall_held = t_fall + 60e-9
+  meas tran held_r find v(vr) at=$&t_strobe
+  meas tran held_f find v(vf) at=$&t_strobe
+  let diffs[j] = held_r - held_f
   if j = 2
-    meas tran vmax max v(icopy) from=1.6667u to=3.3333u
-    meas tran vmin min v(icopy) from=1.6667u to=3.3333u
-    let swing_mv = (vmax - vmin)/2*1e3
-    echo "readout: swing_peak_mv = $&swing_mv load_min_v = $&vmin load_max_v = $&vmax"
+    * swing over the period before the first hold
+    let t_swing = t_rise - period
+    meas tran load_max max v(icopy) from=$&t_swing to=$&t_rise
+    meas tran load_min min v(icopy) from=$&t_swing to=$&t_rise
+    meas tran load_mean avg v(icopy) from=$&t_swing to=$&t_rise
+    let cascode_vds = v(icopy) - v(cmid)
+    meas tran cascode_vds_min min cascode_vds from=$&t_swing to=$&t_rise
+    meas tran cascode_vds_mean avg cascode_vds from=$&t_swing to=$&t_rise
+    meas tran cmid_min min v(cmid) from=$&t_swing to=$&t_rise
+
+    * drift of each hold between its hold and the strobe
+    meas tran taken_r find v(vr) at=$&t_rise_held
+    meas tran taken_f find v(vf) at=$&t_fall_held
+    let t_late = t_strobe - 10e-9
+    meas tran before_r find v(vr) at=$&t_late
+    meas tran before_f find v(vf) at=$&t_late
+
+    * hold delay, sample edge to the sampling gate
+    let half = supply/2
+    meas tran hold_delay_r trig v(sample_r) val=$&half fall=1 targ v(xdut.rise) val=$&half fall=1
+    meas tran hold_delay_f trig v(sample_f) val=$&half fall=1 targ v(xdut.fall) val=$&half fall=1
+
+    let swing_peak_mv = (load_max - load_min)/2*1e3
+    let load_dc_v = load_mean
+    let load_min_v = load_min
+    let load_max_v = load_max
+    let cascode_vds_min_mv = cascode_vds_min*1e3
+    let cascode_vds_mean_mv = cascode_vds_mean*1e3
+    let copy_drain_min_v = cmid_min
+    let drift_r_mv = (before_r - taken_r)*1e3
+    let drift_f_mv = (before_f - taken_f)*1e3
+    let hold_delay_r_ns = hold_delay_r*1e9
+    let hold_delay_f_ns = hold_delay_f*1e9
   end
   let j = j + 1
 end
 
-* lag from a straight-line fit of the difference against phi
+* lock point from a straight-line fit of the held difference against phi
 let mean_phi = mean(phis)
 let mean_diff = mean(diffs)
 let slope = mean((phis - mean_phi)*(diffs - mean_diff))/mean((phis - mean_phi)^2)
-let phi_zero = mean_phi - mean_diff/slope
-let lag_ns = phi_zero/360/600e3*1e9
-let slope_mv = slope*1e3
-echo "readout: slope_mv_per_deg = $&slope_mv phi_zero_deg = $&phi_zero lag_ns = $&lag_ns"
+let phi_zero_deg = mean_phi - mean_diff/slope
+let lock_lag_ns = phi_zero_deg/360/600e3*1e9
+let slope_mv_per_deg = slope*1e3
+let residual = diffs - (slope*(phis - mean_phi) + mean_diff)
+let fit_error_mv = vecmax(abs(residual))*1e3
 
-* load resistance
+echo "swing_peak_mv = $&swing_peak_mv"
+echo "load_dc_v = $&load_dc_v"
+echo "load_min_v = $&load_min_v"
+echo "load_max_v = $&load_max_v"
+echo "cascode_vds_min_mv = $&cascode_vds_min_mv"
+echo "cascode_vds_mean_mv = $&cascode_vds_mean_mv"
+echo "copy_drain_min_v = $&copy_drain_min_v"
+echo "drift_r_mv = $&drift_r_mv"
+echo "drift_f_mv = $&drift_f_mv"
+echo "hold_delay_r_ns = $&hold_delay_r_ns"
+echo "hold_delay_f_ns = $&hold_delay_f_ns"
+echo "slope_mv_per_deg = $&slope_mv_per_deg"
+echo "fit_error_mv = $&fit_error_mv"
+echo "phi_zero_deg = $&phi_zero_deg"
+echo "lock_lag_ns = $&lock_lag_ns"
+
+* load resistance at the operating point
 op
-let rload = (v(vdd) - v(icopy))/(kc*io)
-let rload_k = rload/1e3
-echo "readout: r_load_kohm = $&rload_k"
+let r_load_kohm = (v(vdd) - v(icopy))/(4*v(io_level))/1e3
+echo "r_load_kohm = $&r_load_kohm"
 .endc
 
 .end

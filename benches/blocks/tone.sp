@@ -2,34 +2,30 @@ tone block bench
 
 .include build/models/tt.spice
 .include cells/tone.spice
-.param vsupply=1.8
-.temp 27
-
-.param iref=0.95u
 .param tclk={1/4.8meg}
 .param ttone={8*tclk}
 .param tstart=1u
 
 * supplies
-vtone vdd_tone 0 {vsupply}
-vbench vdd 0 {vsupply}
+vtone vdd_tone 0 {vdd}
+vbench vdd 0 {vdd}
 
 * bias block stand-in
-iref pdiode 0 {iref}
+iref pdiode 0 {io_cal}
 xbias_diode pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbias_out bias_out pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vibias bias_out ibias 0
 
 * logic
-ven en 0 {vsupply}
-vstep0 step0 0 pulse(0 {vsupply} {tstart+0*tclk} 2n 2n {tclk-2n} {ttone})
-vstep1 step1 0 pulse(0 {vsupply} {tstart+1*tclk} 2n 2n {tclk-2n} {ttone})
-vstep2 step2 0 pulse(0 {vsupply} {tstart+2*tclk} 2n 2n {tclk-2n} {ttone})
-vstep3 step3 0 pulse(0 {vsupply} {tstart+3*tclk} 2n 2n {tclk-2n} {ttone})
-vstep4 step4 0 pulse(0 {vsupply} {tstart+4*tclk} 2n 2n {tclk-2n} {ttone})
-vstep5 step5 0 pulse(0 {vsupply} {tstart+5*tclk} 2n 2n {tclk-2n} {ttone})
-vstep6 step6 0 pulse(0 {vsupply} {tstart+6*tclk} 2n 2n {tclk-2n} {ttone})
-vstep7 step7 0 pulse(0 {vsupply} {tstart+7*tclk} 2n 2n {tclk-2n} {ttone})
+ven en 0 {vdd}
+vstep0 step0 0 pulse(0 {vdd} {tstart+0*tclk} 2n 2n {tclk-2n} {ttone})
+vstep1 step1 0 pulse(0 {vdd} {tstart+1*tclk} 2n 2n {tclk-2n} {ttone})
+vstep2 step2 0 pulse(0 {vdd} {tstart+2*tclk} 2n 2n {tclk-2n} {ttone})
+vstep3 step3 0 pulse(0 {vdd} {tstart+3*tclk} 2n 2n {tclk-2n} {ttone})
+vstep4 step4 0 pulse(0 {vdd} {tstart+4*tclk} 2n 2n {tclk-2n} {ttone})
+vstep5 step5 0 pulse(0 {vdd} {tstart+5*tclk} 2n 2n {tclk-2n} {ttone})
+vstep6 step6 0 pulse(0 {vdd} {tstart+6*tclk} 2n 2n {tclk-2n} {ttone})
+vstep7 step7 0 pulse(0 {vdd} {tstart+7*tclk} 2n 2n {tclk-2n} {ttone})
 
 * filter input stand-in
 vtoneout toneout fin 0
@@ -60,10 +56,12 @@ let amplitude = 2*sqrt(sum_s^2 + sum_c^2)/period
 let lag_deg = 180/pi*atan(-sum_c/sum_s)
 let lag_ns = lag_deg/360*period*1e9
 let io_ua = io_avg*1e6
-echo "tone: io_ua = $&io_ua"
+echo "io_ua = $&io_ua"
 let ratio = amplitude/io_avg
-echo "tone: fundamental_over_io = $&ratio (0.5 ideal, 0.4872 for the ideal staircase)"
-echo "tone: fundamental_lag_deg = $&lag_deg  lag_ns = $&lag_ns"
+* 0.5 is ideal, 0.4872 for the ideal staircase
+echo "fundamental_over_io = $&ratio"
+echo "fundamental_lag_deg = $&lag_deg"
+echo "fundamental_lag_ns = $&lag_ns"
 
 * step levels and settling
 * a step that stays inside the band reads a settling time of zero.
@@ -86,7 +84,11 @@ while k < 8
   let settle_ns = (settle - ta)*1e9
   let settle_fine_ns = (settle_fine - ta)*1e9
   let level_over_io = level/io_avg
-  echo "tone: step $&k level_over_io = $&level_over_io error_pct = $&error_pct settle_ns = $&settle_ns (0.5 % of I_o: $&settle_fine_ns)"
+  echo "step = $&k"
+  echo "level_over_io = $&level_over_io"
+  echo "level_error_pct = $&error_pct"
+  echo "settle_ns = $&settle_ns"
+  echo "settle_fine_ns = $&settle_fine_ns"
   if abs(error_pct) gt worst_level
     let worst_level = abs(error_pct)
   end
@@ -95,15 +97,15 @@ while k < 8
   end
   let k = k + 1
 end
-echo "tone: worst_level_error_pct = $&worst_level"
-echo "tone: worst_settle_ns = $&worst_settle"
+echo "worst_level_error_pct = $&worst_level"
+echo "worst_settle_ns = $&worst_settle"
 
 * off current
 alter ven = 0
 op
 let idd_off = -i(vtone) + i(vibias)
 let idd_off_na = idd_off*1e9
-echo "tone: off_current_na = $&idd_off_na"
+echo "off_current_na = $&idd_off_na"
 .endc
 
 .end

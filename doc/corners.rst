@@ -1,0 +1,454 @@
+Corners and crossings
+=====================
+
+The blocks of the calibration path (DAC, tone, readout and latch) are run through their own testbenches at the three corners of the specification and at the crossings that its ranges allow. These runs are outside CI. They use the configuration ``benches/crossings/crossings.toml``, which declares the corners below and one bench for each block, and every figure here comes from the schematic with junction areas and estimated wire loads.
+
+Each table row was made by one command of this form, with the bench and corner of that row:
+
+.. code-block:: sh
+
+   signoff sim benches/crossings/crossings.toml BENCH --corner CORNER -j 1 --out FOLDER
+
+A mismatch run adds ``--samples 20``, which draws fixed seeds.
+
+Conditions
+----------
+
+The tuning current io_cal is the current that the calibration settles at. It is 0.955 uA at typical, scaled by the capacitor corner (1.126 high, 0.874 low), the slope factor (1.311 at ss, 1.289 at ff) and the absolute temperature. The readout and tone testbenches are biased with it, and the DAC testbench takes I_ref = 1 uA (T / 300.15 K) iref_scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - vdd (V)
+     - temp (C)
+     - res and cap
+     - iref_scale
+     - io_cal (uA)
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+     - 1.0
+     - 0.955
+   * - slow
+     - ss
+     - 1.62
+     - -10
+     - high
+     - 0.878
+     - 0.951
+   * - fast
+     - ff
+     - 1.98
+     - 70
+     - low
+     - 1.173
+     - 0.946
+   * - fast_low_supply
+     - ff
+     - 1.62
+     - 70
+     - low
+     - 1.173
+     - 0.946
+   * - slow_passives_low
+     - ss
+     - 1.62
+     - -10
+     - low
+     - 0.878
+     - 0.738
+   * - fast_passives_high
+     - ff
+     - 1.98
+     - 70
+     - high
+     - 1.173
+     - 1.219
+   * - fast_passives_high_low_supply
+     - ff
+     - 1.62
+     - 70
+     - high
+     - 1.173
+     - 1.219
+
+The slow corner is also the slow and cold crossing. fast_low_supply is the fast and hot crossing at low supply, and slow_passives_low and fast_passives_high set the passives against the transistors. The last row combines every extreme that lowers the readout load at once, and goes beyond the crossings that the specification asks for.
+
+DAC
+---
+The DAC testbench sweeps all 64 codes at the operating point, loaded by a pfet diode of the size that the bias block uses (w = 2 um, l = 4 um), and feeds I_ref from a current source with 1 Gohm across it. The base and the step are the fitted I_o = I_ref (base + code step), which a behavioural model can take as its parameters. The cascode margin is V_DS - V_DSAT of the conducting output cascodes, and the saturation margin is the least V_DS - V_DSAT over every conducting device of the DAC, both at codes 0, 32 and 63.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - I_ref (uA)
+     - code 0 (uA)
+     - code 32 (uA)
+     - code 63 (uA)
+     - base
+     - step
+     - largest DNL (step)
+     - monotonic
+     - least cascode margin (mV)
+     - least saturation margin (mV)
+   * - tt
+     - 1.001
+     - 0.652
+     - 1.008
+     - 1.353
+     - 0.65094
+     - 0.011109
+     - 0.003
+     - yes
+     - 291
+     - 124
+   * - slow
+     - 0.771
+     - 0.502
+     - 0.776
+     - 1.041
+     - 0.65076
+     - 0.011102
+     - 0.014
+     - yes
+     - 129
+     - 91
+   * - fast
+     - 1.343
+     - 0.874
+     - 1.352
+     - 1.814
+     - 0.65123
+     - 0.011112
+     - 0.003
+     - yes
+     - 431
+     - 149
+
+The least cascode margin is at code 63 at every corner. At the slow corner the load diode holds the output at 0.32 V for code 63, and the output cascodes keep 129 mV above their saturation voltage. The testbench also moves the output 0.2 V below the diode's level at code 63, which changes the current by 3.8 % at the slow corner and by 0.04 % at typical, so the slow corner has little room left below the diode.
+
+Twenty mismatch samples (seeds 1 to 20) at each corner give the spread below. Every sample is monotonic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest DNL (step)
+     - largest INL (step)
+     - base, least to most
+     - step, least to most
+     - least cascode margin at code 63 (mV)
+   * - tt
+     - 0.300
+     - 0.221
+     - 0.64766 to 0.65565
+     - 0.011065 to 0.011157
+     - 266
+   * - slow
+     - 0.323
+     - 0.247
+     - 0.64713 to 0.65600
+     - 0.011055 to 0.011156
+     - 110
+   * - fast
+     - 0.269
+     - 0.196
+     - 0.64832 to 0.65541
+     - 0.011072 to 0.011154
+     - 403
+
+At the crossings the DAC testbench gives the same base and step as at the corner of its process (ff at 1.62 V: base 0.65106, step 0.011107), and stays monotonic. The least cascode margin at code 63 falls to 81 mV in ff at 1.62 V and 70 C, where the 1.62 V supply leaves the least room under the load diode.
+
+Tone
+----
+
+The tone testbench biases the block from a pfet copy of io_cal, as the bias block does, and loads its output with an nfet diode held near the compressor's input level. It runs six tone periods and judges the last: the fundamental against I_o (0.4872 for an ideal eight-step staircase), the fundamental's lag behind the ideal staircase, the worst step level against its ideal, the time each step takes to settle within 1 % of I_o, and the supply current with the enable low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - I_o (uA)
+     - fundamental / I_o
+     - lag (deg)
+     - worst level error (%)
+     - slowest settling to 1 % (ns)
+     - off current (nA)
+   * - tt
+     - 0.958
+     - 0.4884
+     - 0.26
+     - 1.37
+     - 26
+     - 0.07
+   * - slow
+     - 0.949
+     - 0.4897
+     - 0.23
+     - 1.54
+     - 207
+     - 0.05
+   * - fast
+     - 0.953
+     - 0.4857
+     - 0.52
+     - 1.26
+     - 50
+     - 0.26
+   * - fast_low_supply
+     - 0.948
+     - 0.4888
+     - 0.24
+     - 1.24
+     - 30
+     - 0.21
+   * - slow_passives_low
+     - 0.737
+     - 0.4899
+     - 0.25
+     - 1.62
+     - 208
+     - 0.05
+   * - fast_passives_high
+     - 1.227
+     - 0.4866
+     - 0.44
+     - 1.21
+     - 40
+     - 0.26
+   * - fast_passives_high_low_supply
+     - 1.221
+     - 0.4890
+     - 0.23
+     - 1.20
+     - 25
+     - 0.21
+
+The tone works at every corner and crossing. At ss and -10 C two steps (0 and 7) still carry a slow tail and reach 1 % of I_o only at the end of their 208 ns, as recorded in the note Tone steps drifting within a step. The tail is small enough that the fundamental stays within 0.5 % of the ideal staircase and lags it by 0.25 deg.
+
+Readout
+-------
+
+The readout testbench draws the copy current (4 io_cal, with 2 io_cal peak at 600 kHz) through a replica of the expander's copy cascode, with the copy device's drain junction on its source and its gate on the two nfet diodes at io_cal / 2 of the bias block's cascode bias. The samples and the strobe come through 1 kohm with 1 ns edges, timed as cal_ctrl times them: sample_r falls at the current's rising crossing, sample_f four clocks later and the strobe one clock after that. The latch is the load on the hold nodes. The least level is the lowest load voltage over a tone period, and the least cascode V_DS is that of the copy cascode over the same period. The hold drift is the change of each held voltage from 60 ns after its hold to just before the strobe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - swing (mV peak)
+     - DC level (V)
+     - least level (V)
+     - least cascode V_DS (mV)
+     - rise hold drift (mV)
+     - fall hold drift (mV)
+     - load (kohm)
+   * - tt
+     - 336
+     - 1.13
+     - 0.79
+     - 377
+     - -0.03
+     - -0.00
+     - 191
+   * - slow
+     - 363
+     - 0.89
+     - 0.53
+     - 67
+     - -0.01
+     - -0.00
+     - 207
+   * - fast
+     - 301
+     - 1.38
+     - 1.08
+     - 727
+     - -0.06
+     - -0.01
+     - 173
+   * - fast_low_supply
+     - 301
+     - 1.02
+     - 0.72
+     - 371
+     - -0.04
+     - -0.01
+     - 173
+   * - slow_passives_low
+     - 211
+     - 1.20
+     - 0.99
+     - 522
+     - -0.05
+     - -0.01
+     - 155
+   * - fast_passives_high
+     - 518
+     - 0.94
+     - 0.43
+     - 78
+     - 0.08
+     - 0.07
+     - 231
+   * - fast_passives_high_low_supply
+     - 504
+     - 0.58
+     - 0.09
+     - 3
+     - 0.02
+     - 0.01
+     - 231
+
+
+The swing is 200 mV or more at every corner and crossing. The copy cascode's gate comes from the bias block's replica of the core cascodes (w = 10 um over w = 20 um, both at l = 0.5 um), which keeps the copy cascode saturated down to the least load level at every corner and crossing of the specification, with 67 mV left at the slow corner and 78 mV at ff, 1.98 V and 70 C with the passives high. With the earlier bias of two w = 1 um, l = 1 um diodes (vcasc of 1.45 V at the slow corner) the cascode had left saturation near the current peak in both cases. At ff, 1.62 V and 70 C with the passives high, beyond the specification's crossings, the load and the copy device's drain fall to about 0.09 V near the current peak, so the copy itself leaves saturation there. Its lock phase stays within 1.3 deg of typical in this testbench, but the case is not mended. A plain resistor cannot meet it together with the slow, passives-low crossing, because I_o R_load differs by a factor of 2.46 between the two.
+
+Lock error
+----------
+
+The lock phase is the phase of the copy current, against the tone, at which the held difference at the strobe is zero. It comes from a straight-line fit over five runs with the copy's phase at -10, -5, 0, 5 and 10 deg. The core's own lag from the tone to its copy is not in this testbench, so the table gives the lock phase against typical and the centre-frequency error that the readout alone adds, which is the phase difference divided by 2Q.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - hold delay (ns)
+     - lock phase (deg)
+     - held difference (mV/deg)
+     - lock phase against tt (deg)
+     - f0 against tt (%)
+   * - tt
+     - 33.3
+     - -4.34
+     - 12.5
+     - +0.00
+     - +0.00
+   * - slow
+     - 34.7
+     - -3.92
+     - 13.4
+     - +0.42
+     - +0.18
+   * - fast
+     - 31.4
+     - -4.59
+     - 11.0
+     - -0.25
+     - -0.11
+   * - fast_low_supply
+     - 27.8
+     - -3.52
+     - 11.3
+     - +0.82
+     - +0.36
+   * - slow_passives_low
+     - 26.8
+     - -3.09
+     - 7.7
+     - +1.25
+     - +0.55
+   * - fast_passives_high
+     - 40.6
+     - -5.75
+     - 18.9
+     - -1.41
+     - -0.62
+   * - fast_passives_high_low_supply
+     - 35.8
+     - -3.12
+     - 21.5
+     - +1.22
+     - +0.53
+
+
+Latch
+-----
+
+The latch testbench feeds the two inputs through 10 kohm and strobes the latch twice for each of 16 cases: common-mode levels of 0.6, 0.7 and 1.3 V and vdd - 0.2 V, with differences of +2, -2, +0.5 and -0.5 mV that change sign between the strobes. The offset comes from a bisection of nine strobes from reset. Without mismatch it shows the testbench's resolution (31 uV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - wrong decisions of 16
+     - slowest decision (ns)
+     - offset without mismatch (mV)
+     - idle current (nA)
+   * - tt
+     - 0
+     - 9.1
+     - -0.03
+     - 0.034
+   * - slow
+     - 0
+     - 22.6
+     - -0.03
+     - 0.029
+   * - fast
+     - 0
+     - 4.8
+     - -0.03
+     - 0.123
+   * - fast_low_supply
+     - 0
+     - 5.0
+     - 0.03
+     - 0.094
+   * - slow_passives_low
+     - 0
+     - 22.6
+     - -0.03
+     - 0.029
+   * - fast_passives_high
+     - 0
+     - 4.8
+     - -0.03
+     - 0.123
+   * - fast_passives_high_low_supply
+     - 0
+     - 5.0
+     - 0.03
+     - 0.094
+
+The latch decides every case correctly at every corner and crossing, within 23 ns of the strobe against the clock period of 208 ns. Its tail is held at vdd between strobes, as the note Held voltages moved by the other sampler explains. The latch has no passives, so the passive crossings repeat the figures of their process and supply.
+
+Core and whole circuit
+----------------------
+
+The core's crossings and the mismatch runs of the whole circuit at the slow and fast corners are recorded here.
+
+The tune bench, run by ``signoff sim signoff/sieve_lock.toml tune --corner CORNER --samples 0 -j 1`` with the calibration path above and the core as it stood beside it, gave the figures below. The phase is the lock error that the f0 error implies at 600 kHz for Q = 2. The SAR keeps the largest code that is not too fast, so it can also sit up to one step low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - f0 (kHz)
+     - f0 error (%)
+     - phase (deg)
+     - Q
+     - gain (dB)
+     - locked
+   * - tt
+     - 32
+     - 606.92
+     - +1.15
+     - +2.6
+     - 2.14
+     - -0.34
+     - 1
+   * - slow
+     - 57
+     - 604.92
+     - +0.82
+     - +1.9
+     - 2.16
+     - -0.36
+     - 1
+
+Both lock high by about the same amount, which points at the core's own lag from the tone to the copy against the readout's hold delay rather than at a corner effect. Each nanosecond of extra hold delay moves the lock 0.22 deg lower, so about 12 ns more would centre the typical lock. The delay is left as it is until the core's lag is final. The fast corner and the crossings were not run through the tune bench.
