@@ -4,8 +4,10 @@ KIT_LIB := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
 MODELS := tt ss ff tt_mm ss_mm ff_mm
 CORNER ?= tt
 CONFIG := signoff/sieve_lock.toml
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CORE_CELLS := core compressor integ_lossy integ_lossless expander
 
-.PHONY: all models rtl tune test test-own test-rtl test-measure signoff review sweeps mismatch-corners clean
+.PHONY: all models rtl layout layout-png tune test test-own test-rtl test-measure signoff review sweeps mismatch-corners clean
 
 all: models rtl
 
@@ -20,6 +22,29 @@ rtl: build/rtl/cal_ctrl_cosim
 build/rtl/cal_ctrl_cosim: rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# drawn core: gds and mag in build/layout, with the schematic that lvs compares it to,
+# and the extracted netlist with its parallel fingers merged, which every bench simulates
+layout: build/layout/core.gds build/layout/core_schematic.spice build/layout/core_merged.spice
+
+build/layout/core.gds: layout/core.tcl layout/geometry.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; false)
+	@grep "core size" build/layout/magic.log
+
+build/layout/core_schematic.spice: $(CORE_CELLS:%=cells/%.spice)
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+# the extraction is taken with the configuration's extracted key cleared, so that magic writes it
+build/layout/core_merged.spice: build/layout/core.gds build/layout/core_schematic.spice layout/merge_fingers.tcl
+	signoff extract signoff/core.toml core -D merged= -j 1 --out build/layout/extract --to build/layout/magic
+	tclsh layout/merge_fingers.tcl build/layout/magic/core.spice $@
+
+layout-png: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/picture.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/picture.py
 
 # calibration at one corner: code, f0, q and gain
 tune: all
@@ -37,7 +62,8 @@ test-measure:
 test-rtl: rtl
 	PDK_ROOT=$(PDK_ROOT) tclsh tests/rtl/run.tcl
 
-signoff: all
+signoff: all layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 review: all

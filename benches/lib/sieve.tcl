@@ -74,8 +74,12 @@ proc sieve::preamble {run title} {
     variable root
     set lines [list $title]
     lappend lines ".include \"[dict get $run header]\"" ".include \"[dict get $run netlist]\""
+    set cells [read_file [dict get $run netlist]]
     foreach level {core sieve_lock} {
-        lappend lines ".include \"[file join $root cells $level.spice]\""
+        # a drawn level comes in the netlist, extracted
+        if {![regexp -nocase -line "^\\.subckt\\s+$level\\s" $cells]} {
+            lappend lines ".include \"[file join $root cells $level.spice]\""
+        }
     }
     lappend lines ".param vdd=[dict get $run vdd]"
     return [join $lines \n]\n
@@ -183,7 +187,7 @@ proc sieve::top {run {ramp 0}} {
         "cin iin 0 0.5p" \
         "vload iout iout_next 0" \
         "vnext vdd_next 0 [dict get $run vdd]" \
-        "xnext iout_next iout_next vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
+        "xnext iout_next iout_next vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58" \
         "xdut $pins sieve_lock"] \n]\n
 }
 
@@ -202,8 +206,9 @@ proc sieve::held {run code cal_en} {
     return [join $lines \n]\n
 }
 
+# a device that stays schematic, since extraction renumbers the core's
 proc sieve::probe {} {
-    return "@m.xdut.xcore.xlossy.xref.msky130_fd_pr__nfet_01v8\[delvto\]"
+    return "@m.xdut.xdac.xref1.msky130_fd_pr__nfet_01v8\[delvto\]"
 }
 
 # power-up and calibration with cal_ctrl in d_cosim; stimulus holds any extra source
@@ -295,9 +300,33 @@ proc sieve::with_probe {block name net device} {
     return [join $lines \n]
 }
 
+# the same probe in a flat, extracted level: every transistor whose gate is on the
+# loop node moves to the probe side, since extraction renumbers the devices
+proc sieve::with_probe_flat {text name net} {
+    set lines {}
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s" $line]} {
+            regsub -nocase "^\\.subckt\\s+$name" $line ".subckt ${name}_tian" line
+        } elseif {[regexp -nocase {^(x\S+\s+\S+\s+)(\S+)(\s+\S+\s+\S+\s+sky130_fd_pr__[np]fet_\S+.*)$} $line -> head gate tail]
+                  && [string equal -nocase $gate $net]} {
+            set line "$head${net}_probe$tail"
+            incr found
+        } elseif {[regexp -nocase {^\.ends} $line] && $found} {
+            lappend lines "vtian $net ${net}_probe dc 0 ac \{vtian\}" "itian 0 $net dc 0 ac \{itian\}"
+        }
+        lappend lines $line
+    }
+    if {!$found} {
+        error "$name has no transistor with its gate on $net"
+    }
+    return [join $lines \n]
+}
+
 # double injection: loop gain and phase margin, as ngspice control lines
 # (tv ti - 1) / (tv + ti + 2) with tv = -ret / (ret - 1) and ti = -(1 - fwd) / fwd, cleared of fractions
 # so that a forward side drawing no current does not divide by zero
+# the phase is taken continuous from the sweep's start, so a lag past -180 deg reads as a negative margin
 proc sieve::tian {net source label} {
     return [join [list \
         "alterparam vtian=1" "alterparam itian=0" "reset" "ac dec 40 1k 1g" \
@@ -306,7 +335,7 @@ proc sieve::tian {net source label} {
         "let fwd = ac2.i($source)" \
         "let loop = (ret + fwd - 2 * ret * fwd) / (1 - ret - 3 * fwd + 2 * ret * fwd)" \
         "let loop_db = db(loop)" \
-        "let loop_phase = 180 / pi * ph(loop)" \
+        "let loop_phase = 180 / pi * cph(loop)" \
         "meas ac ${label}_crossing when loop_db=0 fall=1" \
         "meas ac ${label}_phase find loop_phase when loop_db=0 fall=1" \
         "let ${label}_margin = 180 + ${label}_phase" \

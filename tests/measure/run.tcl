@@ -100,6 +100,27 @@ check "probe breaks gate" {[string match "*xsink src drn_probe vss*" $probed]}
 check "probe keeps drain side" {[string match "*xref drn a src*" $probed]}
 fails "no such sink" {sieve::with_probe $block blk drn xnone}
 
+# probe insertion in a flat, extracted level
+set flat ".subckt core vdd vss a\nX0 xl_src xl_drn xl_lim vss sky130_fd_pr__nfet_01v8 w=5 l=0.5\nX1 xl_src xl_drn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5\nX2 xl_drn a xl_src vss sky130_fd_pr__nfet_01v8 w=5 l=0.5\nX3 xl_drn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6\nC0 xl_drn vss 1f\n.ends core"
+set probed [sieve::with_probe_flat $flat core xl_drn]
+check "flat probe renames" {[string match "*.subckt core_tian*" $probed]}
+check "flat probe breaks both sink gates" {[regexp -all {xl_drn_probe xl_lim|xl_drn_probe vss vss} $probed] == 2}
+check "flat probe keeps drains and capacitors" {[string match "*X2 xl_drn a xl_src*" $probed] && [string match "*X3 xl_drn vss*" $probed] && [string match "*C0 xl_drn vss*" $probed]}
+check "flat probe sources before ends" {[string match "*itian 0 xl_drn dc 0 ac \{itian\}\n.ends core" $probed]}
+fails "no gate on the net" {sieve::with_probe_flat $flat core xl_none}
+
+# parallel fingers of an extracted device merged into one
+source [file join $sieve::root layout merge_fingers.tcl]
+set extracted ".subckt c a b\nX0 d g s b sky130_fd_pr__nfet_01v8 ad=1 pd=2 as=3 ps=4 w=5 l=0.5\nX1 s g d b sky130_fd_pr__nfet_01v8 ad=10 pd=20 as=30 ps=40 w=5 l=0.5\nX2 d h s b sky130_fd_pr__nfet_01v8 w=5 l=0.5\nX3 d g s b sky130_fd_pr__nfet_01v8 w=5 l=1\nX4 d vss sky130_fd_pr__cap_mim_m3_1 l=6 w=6\nC0 d s 1f\n.ends"
+set merged [merge_fingers $extracted]
+check "fingers merged, reversed one swapped" {[string match "*X0 d g s b sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=31 as=13 pd=42 ps=24*" $merged]}
+check "other gate and other length kept apart" {[string match "*X2 d h s b * w=5 l=0.5 nf=1*" $merged] && [string match "*X3 d g s b * w=5 l=1 nf=1*" $merged]}
+check "capacitors pass through" {[string match "*X4 d vss sky130_fd_pr__cap_mim_m3_1 l=6 w=6*" $merged] && [string match "*C0 d s 1f*" $merged]}
+check "three transistors left" {[regexp -all {_nfet_01v8 } $merged] == 3}
+fails "garbled parameter" {merge_fingers ".subckt c\nX0 d g s b sky130_fd_pr__nfet_01v8 w=five l=0.5\n.ends"}
+fails "no width" {merge_fingers ".subckt c\nX0 d g s b sky130_fd_pr__nfet_01v8 l=0.5\n.ends"}
+fails "devices after ends" {merge_fingers ".subckt c\n.ends\nX0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.5"}
+
 # tian on a two-pole loop with a known phase margin
 set tau1 [expr {1.0 / (2 * acos(-1) * 1e3)}]
 set tau2 [expr {1.0 / (2 * acos(-1) * 1e6)}]
@@ -121,6 +142,23 @@ append deck [sieve::tian d vtian pm] "\n.endc\n.end\n"
 set run [dict create dir $dir]
 set margin [sieve::value [sieve::values [sieve::ngspice $run tian $deck]] pm_margin]
 check "tian phase margin $margin against $expected" {abs($margin - $expected) < 0.5}
+
+# a three-pole loop whose lag passes -180 deg before the crossing: negative margin, not a wrapped one
+set tau3 [expr {1.0 / (2 * acos(-1) * 2e5)}]
+set low 1e3
+set high 1e8
+for {set i 0} {$i < 100} {incr i} {
+    set omega [expr {sqrt($low * $high)}]
+    set gain [expr {1000.0 / sqrt((1 + pow($omega * $tau1, 2)) * pow(1 + pow($omega * $tau3, 2), 2))}]
+    if {$gain > 1} { set low $omega } else { set high $omega }
+}
+set expected [expr {180 - (atan($omega * $tau1) + 2 * atan($omega * $tau3)) * 180 / acos(-1)}]
+set deck "three-pole loop\n.param vtian=0 itian=0\ng1 a 0 b 0 10m\nr1 a 0 100k\nc1 a 0 [expr {$tau1 / 1e5}]\n"
+append deck "e2 c 0 a 0 1\nr2 c d 1k\nc2 d 0 [expr {$tau3 / 1e3}]\ne3 e 0 d 0 1\nr3 e f 1k\nc3 f 0 [expr {$tau3 / 1e3}]\n"
+append deck "vtian f b dc 0 ac \{vtian\}\nitian 0 f dc 0 ac \{itian\}\n.control\nop\n"
+append deck [sieve::tian f vtian pm] "\n.endc\n.end\n"
+set margin [sieve::value [sieve::values [sieve::ngspice $run tian_unstable $deck]] pm_margin]
+check "tian negative margin $margin against $expected" {$expected < 0 && abs($margin - $expected) < 0.5}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
