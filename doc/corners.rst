@@ -419,7 +419,38 @@ The latch decides every case correctly at every corner and crossing, within 23 n
 Core and whole circuit
 ----------------------
 
-The core's crossings and the mismatch runs of the whole circuit at the slow and fast corners are recorded here.
+The core testbench (``benches/core.tcl``) finds the code that puts the drawn core's gain peak nearest 600 kHz, with the bias and DAC blocks from their schematics and the digital ports held, and measures Q and the gain there. It simulates the extracted core with its parallel fingers merged, as the sign-off does. The crossings were run by ``signoff sim benches/crossings/core_crossings.toml core --corner slow,fast_low_supply,slow_passives_low,fast_passives_high -j 1``, which declares the same crossings as the calibration path's configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - f0 (kHz)
+     - Q
+     - gain (dB)
+   * - slow
+     - 55
+     - 598.45
+     - 2.206
+     - +0.15
+   * - fast_low_supply
+     - 10
+     - 598.45
+     - 2.213
+     - -0.13
+   * - slow_passives_low
+     - 33
+     - 599.83
+     - 2.278
+     - +0.46
+   * - fast_passives_high
+     - 26
+     - 597.08
+     - 2.143
+     - -0.41
+
+Every crossing keeps Q inside 1.7 to 2.3 and the code inside 1 to 62. The passives move the code most, because C scales f0 directly. slow_passives_low sits 0.02 under the upper bound of Q. The 20-sample mismatch runs of the tune bench at the slow and fast corners (``make mismatch-corners``) were not run: each sample is a whole calibration of about 8 minutes on one thread, and the 40 samples did not fit beside the sign-off run.
 
 The tune bench, run by ``signoff sim signoff/sieve_lock.toml tune --corner CORNER --samples 0 -j 1`` with the calibration path above and the core as it stood beside it, gave the figures below. The phase is the lock error that the f0 error implies at 600 kHz for Q = 2. The SAR keeps the largest code that is not too fast, so it can also sit up to one step low.
 

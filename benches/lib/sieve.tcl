@@ -85,7 +85,7 @@ proc sieve::preamble {run title} {
     return [join $lines \n]\n
 }
 
-proc sieve::ngspice {run name deck {minutes 15}} {
+proc sieve::ngspice {run name deck {minutes 45}} {
     set dir [dict get $run dir]
     set path [file join $dir $name.sp]
     write_file $path $deck
@@ -240,13 +240,13 @@ proc sieve::calibrate {run {stimulus ""}} {
         "xlogic vdd vss clk rst_n dec [bits code 6] [bits step 8] sample_r sample_f strobe cal_en cal_done cal_ctrl_cosim" \
         $stimulus \
         ".control" \
-        "tran 2n 100u 0 10n" \
+        "tran 2n 80u 0 10n" \
         "meas tran done_at when v(cal_done)=[expr {$vdd / 2}] rise=1" \
         ] \n]\n
     for {set bit 0} {$bit < 6} {incr bit} {
-        append deck "meas tran level$bit find v(code$bit) at=99u\n"
+        append deck "meas tran level$bit find v(code$bit) at=79u\n"
     }
-    append deck "meas tran supply avg i(vsupply) from=90u to=100u\n"
+    append deck "meas tran supply avg i(vsupply) from=74u to=80u\n"
     append deck "print [probe]\n.endc\n.end\n"
     set values [values [ngspice $run calibrate $deck]]
 
