@@ -46,9 +46,9 @@ layout-png: doc/core_layout.png
 doc/core_layout.png: build/layout/core.gds layout/picture.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/picture.py
 
-# calibration at one corner: code, f0, q and gain
-tune: all
-	CORNER=$(CORNER) tclsh benches/tune.tcl
+# calibration at one of the specification's corners, passives included: code, f0, q and gain
+tune: all layout
+	signoff sim $(CONFIG) tune --corner $(CORNER) --samples 0 -j 1 --out build/tune/$(CORNER)
 
 test: all test-own signoff
 	@echo "signoff/pending:"
@@ -70,7 +70,7 @@ review: all
 	tclsh benches/blocks/review.tcl
 
 # outside ci: mismatch at the slow and fast corners
-mismatch-corners: all
+mismatch-corners: all layout
 	signoff sim $(CONFIG) tune --corner slow --samples 20 | tee build/mismatch_slow.txt
 	signoff sim $(CONFIG) tune --corner fast --samples 20 | tee build/mismatch_fast.txt
 

@@ -81,28 +81,7 @@ proc response {run code} {
     return [dict create code $code f0 $centre gain_db $peak q [expr {$centre / ($high - $low)}]]
 }
 
-# bisection: the largest code whose f0 is not above the target, then the nearer of it and the next
-set code 0
-for {set bit 5} {$bit >= 0} {incr bit -1} {
-    set trial [expr {$code | (1 << $bit)}]
-    set result [response $run $trial]
-    dict set results $trial $result
-    if {[dict get $result f0] <= $target} {
-        set code $trial
-    }
-}
-foreach candidate [list $code [expr {$code + 1}]] {
-    if {$candidate <= 63 && ![dict exists $results $candidate]} {
-        dict set results $candidate [response $run $candidate]
-    }
-}
-set best [dict get $results $code]
-if {$code < 63} {
-    set next [dict get $results [expr {$code + 1}]]
-    if {abs([dict get $next f0] - $target) < abs([dict get $best f0] - $target)} {
-        set best $next
-    }
-}
+set best [sieve::nearest_code $target [list response $run]]
 
 sieve::emit code [dict get $best code]
 sieve::emit f0_khz [expr {[dict get $best f0] / 1e3}]

@@ -150,6 +150,37 @@ proc sieve::locked {cal_time_us code f0_khz} {
     expr {$cal_time_us >= 0 && $cal_time_us <= 80 && $code > 0 && $code < 63 && abs($f0_khz - 600.0) <= 24.0}
 }
 
+# the code whose f0 lies nearest the target, for an f0 that rises with the code: six trials
+# find the largest code not above the target, and the next code up may be nearer
+proc sieve::nearest_code {target response} {
+    set results [dict create]
+    set code 0
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
+        dict set results $trial [{*}$response $trial]
+        if {[dict get $results $trial f0] <= $target} {
+            set code $trial
+        }
+    }
+    set best {}
+    foreach candidate [list $code [expr {$code + 1}]] {
+        if {$candidate > 63} {
+            continue
+        }
+        if {![dict exists $results $candidate]} {
+            dict set results $candidate [{*}$response $candidate]
+        }
+        set result [dict get $results $candidate]
+        if {![string is double -strict [dict get $result f0]]} {
+            error "code $candidate: f0 is not a number"
+        }
+        if {$best eq "" || abs([dict get $result f0] - $target) < abs([dict get $best f0] - $target)} {
+            set best $result
+        }
+    }
+    return $best
+}
+
 # every deck of one run must see one mismatch draw
 proc sieve::same_draw {quantities} {
     set first [lindex $quantities 0]

@@ -109,6 +109,19 @@ check "flat probe keeps drains and capacitors" {[string match "*X2 xl_drn a xl_s
 check "flat probe sources before ends" {[string match "*itian 0 xl_drn dc 0 ac \{itian\}\n.ends core" $probed]}
 fails "no gate on the net" {sieve::with_probe_flat $flat core xl_none}
 
+# the code nearest a target f0, on a known law f0 = 400 kHz + 6.4 kHz code
+proc linear_response {code} {
+    return [dict create code $code f0 [expr {400e3 + 6.4e3 * $code}]]
+}
+check "nearest code below the midpoint" {[dict get [sieve::nearest_code 600.9e3 linear_response] code] == 31}
+check "nearest code above the midpoint" {[dict get [sieve::nearest_code 603.3e3 linear_response] code] == 32}
+check "target under code 0" {[dict get [sieve::nearest_code 300e3 linear_response] code] == 0}
+check "target over code 63" {[dict get [sieve::nearest_code 900e3 linear_response] code] == 63}
+proc broken_response {code} {
+    return [dict create code $code f0 [expr {$code == 31 ? "nan" : 400e3 + 6.4e3 * $code}]]
+}
+fails "f0 that is no number" {sieve::nearest_code 600.9e3 broken_response}
+
 # parallel fingers of an extracted device merged into one
 source [file join $sieve::root layout merge_fingers.tcl]
 set extracted ".subckt c a b\nX0 d g s b sky130_fd_pr__nfet_01v8 ad=1 pd=2 as=3 ps=4 w=5 l=0.5\nX1 s g d b sky130_fd_pr__nfet_01v8 ad=10 pd=20 as=30 ps=40 w=5 l=0.5\nX2 d h s b sky130_fd_pr__nfet_01v8 w=5 l=0.5\nX3 d g s b sky130_fd_pr__nfet_01v8 w=5 l=1\nX4 d vss sky130_fd_pr__cap_mim_m3_1 l=6 w=6\nC0 d s 1f\n.ends"
