@@ -452,7 +452,7 @@ The core testbench (``benches/core.tcl``) finds the code that puts the drawn cor
 
 Every crossing keeps Q inside 1.7 to 2.3 and the code inside 1 to 62. The passives move the code most, because C scales f0 directly. slow_passives_low sits 0.02 under the upper bound of Q. The 20-sample mismatch runs of the tune bench at the slow and fast corners (``make mismatch-corners``) were not run: each sample is a whole calibration of about 8 minutes on one thread, and the 40 samples did not fit beside the sign-off run.
 
-The tune bench, run by ``signoff sim signoff/sieve_lock.toml tune --corner CORNER --samples 0 -j 1`` with the calibration path above and the core as it stood beside it, gave the figures below. The phase is the lock error that the f0 error implies at 600 kHz for Q = 2. The SAR keeps the largest code that is not too fast, so it can also sit up to one step low.
+The whole circuit was run through the tune bench by ``signoff run signoff/sieve_lock.toml`` in a clean run of ``.ci/run``, on the extracted core with the calibration path above. The phase is the lock error that the f0 error implies at 600 kHz for Q = 2. The SAR keeps the largest code that is not too fast, so it can also sit up to one step low.
 
 .. list-table::
    :header-rows: 1
@@ -467,19 +467,27 @@ The tune bench, run by ``signoff sim signoff/sieve_lock.toml tune --corner CORNE
      - locked
    * - tt
      - 32
-     - 606.92
-     - +1.15
-     - +2.6
-     - 2.14
-     - -0.34
+     - 608.92
+     - +1.49
+     - +3.4
+     - 2.205
+     - +0.09
      - 1
    * - slow
-     - 57
-     - 604.92
-     - +0.82
-     - +1.9
-     - 2.16
-     - -0.36
+     - 58
+     - 613.32
+     - +2.22
+     - +5.1
+     - 2.206
+     - +0.14
+     - 1
+   * - fast
+     - 11
+     - 609.32
+     - +1.55
+     - +3.6
+     - 2.212
+     - -0.11
      - 1
 
-Both lock high by about the same amount, which points at the core's own lag from the tone to the copy against the readout's hold delay rather than at a corner effect. Each nanosecond of extra hold delay moves the lock 0.22 deg lower, so about 12 ns more would centre the typical lock. The delay is left as it is until the core's lag is final. The fast corner and the crossings were not run through the tune bench.
+Every corner locks 1.5 to 2.2 % high, which points at the core's own lag from the tone to the copy against the readout's hold delay rather than at a corner effect. Each nanosecond of extra hold delay moves the lock 0.22 deg lower. The crossings were not run through the tune bench.

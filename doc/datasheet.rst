@@ -3,7 +3,7 @@ Sieve-lock datasheet
 
 Sieve-lock is a class-A log-domain band-pass filter for SKY130 with a centre frequency of 600 kHz, a Q of 2 and unity current gain at f0. It calibrates its own centre frequency at start-up against a 600 kHz tone derived from the 4.8 MHz clock, then switches its calibration path off. It is meant for the carrier in the receive channel of a bio-impedance patch.
 
-Every figure in this sheet comes from the schematic, with junction areas and estimated wire loads, and names the run that made it. No block is drawn yet.
+The filter core is drawn. Every whole-circuit figure in this sheet comes from the extracted core with the other blocks as schematics, and names the run that made it.
 
 Pins
 ----
@@ -19,10 +19,10 @@ Pins
      - 1.62 to 1.98 V
    * - iin
      - input
-     - signal current, AC only. The source must have no more than 0.5 pF to vss, because the input node is about 35 kohm.
+     - signal current, AC only. The source must have no more than 0.5 pF to vss, because the input node is about 39 kohm.
    * - iout
      - output
-     - I_o plus the filtered signal, sunk from the next stage's pfet diode (node at 0.6 V or above)
+     - I_o plus the filtered signal, sunk from the next stage's pfet diode. The testbenches load it with a pfet diode of w = 40 um, l = 1 um on its own supply, which holds iout about one V_SG below that supply.
    * - iref
      - input
      - PTAT reference, 1 uA at 27 C, sourced into the DAC's nfet mirror
@@ -50,46 +50,90 @@ The DAC sets I_o = I_ref (0.65 + code / 90). After rst_n rises, cal_ctrl turns t
 
 While cal_en is high the compressor cuts iin off, so a carrier already present at the input cannot move the measured phase.
 
-Performance at typical
-----------------------
+Performance
+-----------
 
-Figures from the tune bench of ``signoff run signoff/sieve_lock.toml`` at tt, 1.8 V, 27 C (schematic):
+Figures from ``signoff run signoff/sieve_lock.toml`` (extracted core), at tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low):
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - value
+     - tt
+     - slow
+     - fast
      - specification
    * - calibrated code
-     - 29
+     - 32
+     - 58
+     - 11
      - 1 to 62
    * - f0
-     - 597.7 kHz
+     - 608.9 kHz
+     - 613.3 kHz
+     - 609.3 kHz
      - 576 to 624 kHz
    * - Q
-     - 2.15
+     - 2.205
+     - 2.206
+     - 2.212
      - 1.7 to 2.3
    * - gain at f0
-     - -0.13 dB
+     - +0.09 dB
+     - +0.14 dB
+     - -0.11 dB
      - -1 to +1 dB
    * - f0 at code 32, before calibration
-     - +2.8 %
+     - +1.5 %
+     - -19.7 %
+     - +30.6 %
      - reported
+   * - THD, 0.5 uA peak at 600 kHz
+     - 1.54 %
+     - 1.33 %
+     - 1.48 %
+     - 1 % at most
+   * - noise, 300 kHz to 1.2 MHz, input-referred
+     - no value
+     - 2.82 nA rms
+     -
+     - 3 nA rms at most
    * - calibration time from reset release
      - 48.75 us
+     - 48.75 us
+     - 48.75 us
      - 80 us at most
+   * - start-up from zero state
+     - 57.8 us
+     - 21.9 us
+     - 10.4 us
+     - 20 us at most
    * - supply current after calibration
-     - 16.89 uA analog plus 0.077 uA logic (estimate)
+     - 17.40 uA analog plus 0.077 uA logic (estimate)
+     -
+     -
      - 20 uA at most
 
-The logic's part is an estimate from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, not a simulation. The whole set of rows at every corner, with mismatch, is in the sign-off table that ``make test`` leaves in ``build/signoff/sieve_lock/spec/table.md``, and the rows not met are listed in ``signoff/pending``.
+Over 20 mismatch samples at tt, f0 after calibration spans 444.5 to 652.1 kHz with 4 samples outside 576 to 624 kHz, and Q spans 1.92 to 2.55 with 5 samples above 2.3.
+
+The supply current is the analog current from the transient plus an estimate from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, which is not a simulation. The whole set of rows, with mismatch, is in the sign-off table that ``make test`` leaves in ``build/signoff/sieve_lock/spec/table.md``, and the rows not met are listed in ``signoff/pending``.
+
+Layout
+------
+
+The core measures 231.6 um by 203.7 um (47,313 um2 by the sign-off's count). Each group of exponential units that share a source node is one row of 5 um by 2-finger units in a mirrored common-centroid order with a dummy at each end, every device sits in its own guard ring, and C1 and C2 are arrays of 26.6 um MIM units, C1 at both ends of two rows and C2 between. No dummy ring surrounds the capacitor array.
+
+The picture below is drawn from the built GDS by ``make layout-png`` (layout/picture.py).
+
+.. image:: core_layout.png
 
 Known limits
 ------------
 
-The measured path lags the filter's gain peak. At typical, code 32, the copy's phase crosses zero at 590 kHz while the output peaks at 617 kHz. The lag comes from the input node, the integrators' local loops and the copy path. Both samplers therefore hold about 26 ns after the tone's crossings, set by an RC of res_high_po and MIM, and the lock then falls within 0.4 % of 600 kHz at typical. The delay moves with the resistor, capacitor and gate-threshold corners.
+The THD at 0.5 uA peak is 1.3 to 1.5 % against 1 %. The integrators' source-node loops no longer set it. The compressor's input node v0, about 39 kohm, carries the source capacitance and the gates on v0, and its output alone shows most of the distortion.
 
-The slow corner needs more current than code 63 gives, and the fast corner locks at code 4, so the DAC's range is not centred on the corners' needs. The gain at f0 moves by -2.3 and +1.3 dB at the slow and fast corners, and Q leaves its range in 6 of 20 mismatch samples.
+Mismatch is not yet covered by the sizing. The ratio pairs are units of 50 um2, which give about 1.9 % of current mismatch each, and 4 of 20 samples calibrate off frequency because the search's first decision comes before the circuit has settled from start-up.
 
-The exponential devices depart from the ideal law by 4 to 5 % in ln-slope over 0.3 to 2.3 times their bias, against the 1 % the design review asked for, and the THD at 0.5 uA peak is 3.6 % at typical.
+On the extracted core the start-up from zero state takes 57.8 us at tt and 21.9 us at slow, the .noise total at tt reads nan, and the loop testbench finds no unity crossing of the lossy integrator's loop at code 0. These are not yet traced.
+
+The readout holds 200 mV of swing at every corner and crossing of the specification, but at ff, 1.62 V, 70 C with the passives high its load falls to about 0.09 V.

@@ -31,12 +31,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - Exponential devices sized for an inversion coefficient of 0.1 leave a large second harmonic.
      - high
      - Every exponential device is a unit of w/l = 200 (l = 0.5 um), an inversion coefficient near 0.01 by the EKV specific current.
-     - ``make review`` (exp_law deck): the ln-slope of each term over 0.3 to 2.3 times its bias departs from its slope at bias by 4.4 % (lossy input term), 4.6 % (lossy state term) and 5.2 % (lossless input term), against the 1 % the review asked for. The model's gm/Id is 7 % below its weak-inversion peak at 1 uA for this size. Still open. The linearity bench gives a THD of 3.63 % at typical, 2.80 % at slow and 5.99 % at fast (row thd, 1 %).
+     - exp_law deck (schematic, typical): n = 1.51 at bias, and the ln-slope of each term over 0.3 to 2.3 times its bias departs from its slope at bias by 3.5 to 3.7 %, against the 1 % the review asked for. Still open. The THD at 0.5 uA peak is in row 11.
    * - 5
      - The slow corner's code sits near the rail, and mismatch takes it to 63.
      - high
      - C1 and C2 are centred for code 27 at typical with n measured on the project's own devices (1.4 to 1.5 at the raised source).
-     - ``make mismatch-corners`` (20 samples of tune at slow and fast): not run yet.
+     - Core bench on the extracted core: codes 31 (tt), 55 (slow) and 10 (fast). ``make mismatch-corners`` (20 samples of tune at slow and fast) was not run.
    * - 6
      - The logic in d_cosim draws nothing from vdd, so the supply figure leaves it out.
      - medium
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - At the ss, -10 C, passives-low crossing the readout swing falls under 200 mV.
      - medium
      - The readout is sized for 200 mV at that crossing.
-     - readout block bench: 178 mV at the crossing, with R k_c held at 575 kohm so that the load stays above 0.45 V at the other extreme (0.473 V). The two limits cannot both be met with a plain resistive load, so this case is still open. The crossing runs outside CI are not run yet.
+     - Readout block bench at every corner and crossing (schematic): 211 mV at the ss, -10 C, passives-low crossing and 301 mV or more elsewhere, with a 191 kohm load. At ff, 1.62 V, 70 C with the passives high, beyond the crossings asked for, the load falls to about 0.09 V, which is listed as not met (row 16).
    * - 8
      - The noise budget counted every source as if it sat at the input.
      - medium
@@ -62,3 +62,50 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - high
      - The vref diode sits on a raised source of about 0.25 V made by a strong-inversion device in the bias block, and the compressor takes vref and refers v0 to it through a regulated source node, as the integrators do.
      - tune and startup benches (operating point: sref 0.25 V, integrator source nodes 0.24 to 0.25 V).
+
+The first cut was then read against its own runs at the three corners, and seven more cases were found. Rows 11 to 17 keep them with what the runs of the mended circuit printed. Figures marked extracted come from the drawn core, simulated as its extraction with the parallel fingers merged, and the rest from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, and what it printed
+   * - 11
+     - THD of 3.6 % at typical and 6.0 % at fast for 0.5 uA peak, mostly from the integrators' source-node loops, whose gain at 600 kHz was only 4 to 7.
+     - high
+     - The sinks run in weak inversion with small compensation capacitors, each behind a series current limit that keeps a collapsed state from latching, and a release device frees a high lossless state. The equations of both integrators are unchanged.
+     - Loop bench at typical (schematic): loop gain at 600 kHz 25 to 270, least margin 49.4 deg. Held-code THD deck, one change at a time, in the note on distortion from the source-node loops: 3.30 % for the first cut, 1.58 % for the present netlist at code 29. Linearity bench (sign-off run, extracted): 1.54 % (tt), 1.33 % (slow), 1.48 % (fast) against 1 %. Still open: the compressor's input node now dominates.
+   * - 12
+     - Q and gain followed the corner (Q 2.04 to 2.30, gain -2.34 to +1.25 dB) because the cascodes had no headroom, the next stage held iout at 0.32 to 0.82 V and a fixed 10 % of extra damping cancelled excess phase at typical only.
+     - high
+     - vcasc comes from a replica of the core's cascodes (1.11 V at typical, 1.22 V at slow, 0.98 V at fast), the term drains and both positive-term mirrors are cascoded, the extra damping is removed and the bench's next stage is a w = 40 um, l = 1 um pfet diode.
+     - Tune bench (sign-off run, extracted): Q 2.205 (tt), 2.206 (slow), 2.212 (fast), gain +0.09, +0.14 and -0.11 dB. Block benches core_margins and core_terms (schematic, slow, code 63): least saturation margins xoutc 0.3 mV, xposc 14.6 mV, xinc 17.5 mV and the compressor's xcasc 26.3 mV against the 50 mV asked for, and the lossless input term lags 2.9 deg against the 0.5 deg asked for. Both are still open.
+   * - 13
+     - Mismatch set Q (1.91 to 2.54 in 20 samples) and the code (22 to 34), because the ratio pairs were 50 um2 units and the pfet copies 8 um2.
+     - high
+     - Not mended. The kit's Pelgrom coefficients (3.36 mV um for the nfet's vth0, 5.86 mV um for the pfet's, and 7 mV um for the nfet's voff) ask for about 1000 um2 a device for 0.5 % sigma in weak inversion, which loads every node far more than the loops can take.
+     - Tune bench over 20 samples at typical (sign-off run, extracted): Q 1.92 to 2.55, 5 of 20 above 2.3, f0 444.5 to 652.1 kHz, 4 of 20 outside 576 to 624 kHz. Those 4 fail on the first decision of the search, which comes before the circuit has settled (failure note Mismatch samples locked far from 600 kHz), not on the code range.
+   * - 14
+     - The slow corner ran out of code, and the fast corner locked at code 4.
+     - high
+     - The core's headroom repair restored how f0 follows I_o at slow, and C1 and C2 are drawn 5 % small because extraction adds about 5 % of metal4 over each plate.
+     - Core bench on the extracted core: codes 31 (tt), 55 (slow), 10 (fast), and 33 and 26 at the passives-against-transistors crossings. Tune bench (sign-off run, extracted): codes 32 (tt), 58 (slow) and 11 (fast), and 0 to 42 over the 20 mismatch samples at tt. ``make mismatch-corners`` was not run.
+   * - 15
+     - Noise of 3.24 nA rms at slow, with a gain of 0.76 at f0.
+     - medium
+     - The gain repair of row 12 first. The budget's fallback (the lossless state at Q I_o) is not built.
+     - Noise bench (sign-off run, extracted): 2.82 nA rms at slow with a gain of 1.02 at f0, so the gain repair met the row there. At tt the .noise total reads nan from the lossless integrator's loop load, which is not yet traced.
+   * - 16
+     - The readout swing was 178 mV at the ss, -10 C, passives-low crossing, and the samplers' hold delay cancelled the path lag at typical only.
+     - medium
+     - A longer load (191 kohm at 27 C), lvt sampling switches, a hold delay from a gate capacitor and an lvt nand pfet, and the latch tail held at vdd between strobes.
+     - Readout bench at every corner and crossing (schematic, in the corners record): swing 211 mV at the slow passives-low crossing and 301 to 518 mV elsewhere, hold drift under 0.08 mV, lock shift from the readout -0.62 % to +0.55 %. At ff, 1.62 V, 70 C with the passives high, a case beyond the crossings asked for, the load falls to about 0.09 V. That case is listed as not met.
+   * - 17
+     - The README's start-up figures were not those of the run it named, and its slow corner left out the passive corners.
+     - low
+     - Every figure in the README and the datasheet names its run. The figures of the whole circuit come from ``signoff run``, which sets the specification's corners, passives included.
+     - The README's table, read against the sign-off run's values.
