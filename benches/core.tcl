@@ -3,18 +3,6 @@ source [file join [file dirname [info script]] lib sieve.tcl]
 set run [sieve::setup layout/bench]
 set target 600e3
 
-# the blocks around the core, from their schematics, unless the netlist already holds them
-proc blocks {run} {
-    set cells [sieve::read_file [dict get $run netlist]]
-    set lines {}
-    foreach block {core bias dac readout} {
-        if {![regexp -nocase -line "^\\.subckt\\s+$block\\s" $cells]} {
-            lappend lines ".include \"[file join $sieve::root cells $block.spice]\""
-        }
-    }
-    return [join $lines \n]\n
-}
-
 # source impedance, reference and next stage as the whole-circuit bench has them
 proc surroundings {run} {
     set lines {}
@@ -34,7 +22,7 @@ proc response {run code} {
     set vdd [dict get $run vdd]
     set deck "sieve-lock core alone, code $code\n"
     append deck ".include \"[dict get $run header]\"\n.include \"[dict get $run netlist]\"\n"
-    append deck [blocks $run] [surroundings $run]
+    append deck [join [sieve::schematics $run {core bias dac readout}] \n]\n [surroundings $run]
 
     # The calibration path is off, so the tone current and the sampled nodes only get a 1 Gohm leak
     # that keeps the operating point defined.

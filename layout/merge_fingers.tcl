@@ -5,15 +5,14 @@
 
 proc merge_fingers {text} {
     set lines {}
-    set order {}
+    set groups [dict create]
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
         if {![regexp -nocase {^x} [lindex $fields 0]] || ![regexp -nocase {^sky130_fd_pr__[np]fet_} [lindex $fields 5]]} {
             if {[regexp -nocase {^\.ends} $line]} {
-                foreach key $order {
-                    lappend lines [merged_line [dict get $groups $key]]
+                dict for {key device} $groups {
+                    lappend lines [merged_line $device]
                 }
-                set order {}
                 set groups [dict create]
             }
             lappend lines $line
@@ -34,11 +33,7 @@ proc merge_fingers {text} {
         }
         set ends [lsort [list $drain $source]]
         set key [list $model [dict get $parameters l] $gate $bulk $ends]
-        if {![info exists groups]} {
-            set groups [dict create]
-        }
         if {![dict exists $groups $key]} {
-            lappend order $key
             dict set groups $key [list $name $drain $gate $source $bulk $model $parameters]
             continue
         }
@@ -65,7 +60,7 @@ proc merge_fingers {text} {
         }
         dict set groups $key [lreplace $first 6 6 $total]
     }
-    if {[llength $order]} {
+    if {[dict size $groups]} {
         error "devices after the last .ends"
     }
     return [join $lines \n]

@@ -74,15 +74,23 @@ proc sieve::preamble {run title} {
     variable root
     set lines [list $title]
     lappend lines ".include \"[dict get $run header]\"" ".include \"[dict get $run netlist]\""
-    set cells [read_file [dict get $run netlist]]
-    foreach level {core sieve_lock} {
-        # a drawn level comes in the netlist, extracted
-        if {![regexp -nocase -line "^\\.subckt\\s+$level\\s" $cells]} {
-            lappend lines ".include \"[file join $root cells $level.spice]\""
-        }
-    }
+    lappend lines {*}[schematics $run {core sieve_lock}]
     lappend lines ".param vdd=[dict get $run vdd]"
     return [join $lines \n]\n
+}
+
+# include lines for the blocks that the run's netlist does not define; a drawn
+# block comes in the netlist, extracted, and the rest from their schematics
+proc sieve::schematics {run blocks} {
+    variable root
+    set cells [read_file [dict get $run netlist]]
+    set lines {}
+    foreach block $blocks {
+        if {![regexp -nocase -line "^\\.subckt\\s+$block\\s" $cells]} {
+            lappend lines ".include \"[file join $root cells $block.spice]\""
+        }
+    }
+    return $lines
 }
 
 proc sieve::ngspice {run name deck {minutes 45}} {
@@ -154,10 +162,17 @@ proc sieve::locked {cal_time_us code f0_khz} {
 # find the largest code not above the target, and the next code up may be nearer
 proc sieve::nearest_code {target response} {
     set results [dict create]
+    set measure {{response code} {
+        set result [{*}$response $code]
+        if {[catch {expr {double([dict get $result f0])}}]} {
+            error "code $code: f0 is not a number"
+        }
+        return $result
+    }}
     set code 0
     for {set bit 5} {$bit >= 0} {incr bit -1} {
         set trial [expr {$code | (1 << $bit)}]
-        dict set results $trial [{*}$response $trial]
+        dict set results $trial [apply $measure $response $trial]
         if {[dict get $results $trial f0] <= $target} {
             set code $trial
         }
@@ -168,12 +183,9 @@ proc sieve::nearest_code {target response} {
             continue
         }
         if {![dict exists $results $candidate]} {
-            dict set results $candidate [{*}$response $candidate]
+            dict set results $candidate [apply $measure $response $candidate]
         }
         set result [dict get $results $candidate]
-        if {![string is double -strict [dict get $result f0]]} {
-            error "code $candidate: f0 is not a number"
-        }
         if {$best eq "" || abs([dict get $result f0] - $target) < abs([dict get $best f0] - $target)} {
             set best $result
         }

@@ -121,6 +121,10 @@ proc broken_response {code} {
     return [dict create code $code f0 [expr {$code == 31 ? "nan" : 400e3 + 6.4e3 * $code}]]
 }
 fails "f0 that is no number" {sieve::nearest_code 600.9e3 broken_response}
+proc broken_trial {code} {
+    return [dict create code $code f0 [expr {$code == 48 ? "nan" : 400e3 + 6.4e3 * $code}]]
+}
+fails "f0 that is no number at a discarded trial" {sieve::nearest_code 606e3 broken_trial}
 
 # parallel fingers of an extracted device merged into one
 source [file join $sieve::root layout merge_fingers.tcl]
