@@ -6,11 +6,12 @@ xref drn v2 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200
 
 * source-node loop
 xsink src drn lim vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; weak inversion at 3 i_o
-xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; with the drain's wiring the dominant pole; at 4 x 4 um the extracted loop gain stays near 1 up to 1 GHz
 
-* sink current limit, near 16 i_o
+* sink current limit, near 24 i_o
 * Without it a collapsed v2 latches: src at vss, xbal sinking all that the mirror gives.
-xlim lim vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* At 16 i_o the extracted core clipped here after start-up and kept a limit cycle near f0.
+xlim lim vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * release of a high v2
 * Far above vref, v2 turns both terms off and nothing pulls it back, while xstate in the lossy

@@ -6,13 +6,14 @@ xref drn v1 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200
 
 * source-node loop
 xsink src drn lim vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; weak inversion at 6 i_o, so drn moves little and xcomp draws little from xref
-xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; with the drain's wiring, about 0.13 pF on extraction, the dominant pole
 
 * sink current limit
 * A wide sink can pull src to vss when a state collapses, and the terms then run far out of
-* weak inversion and hold the state at the rail. xlim caps the sink near 40 i_o and sits
-* in triode, a few millivolts, in normal operation.
-xlim lim vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* weak inversion and hold the state at the rail. xlim caps the sink near 60 i_o and sits
+* in triode, a few millivolts, in normal operation. At 40 i_o the extracted core clipped here
+* after start-up and kept a limit cycle near f0.
+xlim lim vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * terms into c1
 * The cascodes hold the drains of xin, xbal and xstate at one voltage, near that of xref, so

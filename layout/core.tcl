@@ -23,7 +23,7 @@ set devices {
     lossy      xload   pfet  2    4    1  1   vbp              lossy_drn           vdd
     lossy      xref    unit  -    -    -  10  v1               lossy_drn           lossy_src
     lossy      xsink   nfet  5    0.5  12 1   lossy_drn        lossy_src           lossy_lim
-    lossy      xlim    nfet  5    1    4  1   vbn              lossy_lim           vss
+    lossy      xlim    nfet  5    1    6  1   vbn              lossy_lim           vss
     lossy      xin     unit  -    -    -  10  v0               lossy_posc          lossy_src
     lossy      xbal    unit  -    -    -  20  vref             lossy_posc          lossy_src
     lossy      xstate  unit  -    -    -  20  v2               lossy_statec        lossy_src
@@ -38,7 +38,7 @@ set devices {
     lossless   xload   pfet  2    4    1  1   vbp              lossless_drn        vdd
     lossless   xref    unit  -    -    -  10  v2               lossless_drn        lossless_src
     lossless   xsink   nfet  5    0.5  6  1   lossless_drn     lossless_src        lossless_lim
-    lossless   xlim    nfet  4    1    2  1   vbn              lossless_lim        vss
+    lossless   xlim    nfet  4    1    3  1   vbn              lossless_lim        vss
     lossless   xrelease nfet  0.42 4    1  1   lossless_src     v2                  vss
     lossless   xin     unit  -    -    -  10  v1               lossless_inc        lossless_src
     lossless   xinc    nfet  5    0.5  2  1   vcasc            lossless_pos        lossless_inc
@@ -69,7 +69,7 @@ set capacitors {
     lossy      xc1   26.6 26.6 8 v1
     lossless   xc2   26.6 26.6 4 v2
     compressor xcomp 12   12   1 compressor_drn
-    lossy      xcomp 6    6    1 lossy_drn
+    lossy      xcomp 3    3    1 lossy_drn
     lossless   xcomp 6    6    1 lossless_drn
     expander   xcomp 6    6    1 expander_drn
 }

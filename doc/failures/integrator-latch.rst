@@ -12,7 +12,7 @@ When v2 collapses, xref turns off, drn rises to vdd and the sink pulls src to vs
 
 An nfet from vdd to the state with its gate on drn (w = 2 um) freed the state at first, but with the cascoded positive-term mirror the start-up deck at typical still ended with v2 at 0.38 V and 245 uA of supply current, and a ten-times wider one ended at 0.46 V. The latch current simply grew with the device meant to break it.
 
-Fix: each integrator's sink has a series nfet on vbn (xlim), which caps the sink near 40 I_o (lossy) and 16 I_o (lossless) and sits in triode at 14 to 20 mV in normal operation. The currents of the collapsed state then stay near weak inversion, where the ratio of xin to xbal follows e^((v1 - vref)/n U_T) and v2 is pushed back up.
+Fix: each integrator's sink has a series nfet on vbn (xlim), which caps the sink near 40 I_o (lossy) and 16 I_o (lossless) and sits in triode at 14 to 20 mV in normal operation. On the extracted core these limits clipped after start-up and kept a limit cycle, and they are now near 60 I_o and 24 I_o (see the note on the limit cycle after start-up on the extracted core). The currents of the collapsed state then stay near weak inversion, where the ratio of xin to xbal follows e^((v1 - vref)/n U_T) and v2 is pushed back up.
 
 High v2
 -------
