@@ -7,7 +7,7 @@ CONFIG := signoff/sieve_lock.toml
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE_CELLS := core compressor integ_lossy integ_lossless expander
 
-.PHONY: all models rtl layout layout-png tune test test-own test-rtl test-measure signoff review sweeps mismatch-corners clean
+.PHONY: all models rtl layout layout-png tune test test-own test-rtl test-measure signoff review sweeps mismatch-corners mismatch-slow mismatch-fast clean
 
 all: models rtl
 
@@ -69,10 +69,14 @@ signoff: all layout
 review: all
 	tclsh benches/blocks/review.tcl
 
-# outside ci: mismatch at the slow and fast corners
-mismatch-corners: all layout
-	signoff sim $(CONFIG) tune --corner slow --samples 20 | tee build/mismatch_slow.txt
-	signoff sim $(CONFIG) tune --corner fast --samples 20 | tee build/mismatch_fast.txt
+# outside ci: mismatch at the slow and fast corners, each in its own run folder
+# (make -j2 mismatch-corners JOBS=4 runs both corners at once on 8 cores)
+JOBS ?= 8
+mismatch-corners: mismatch-slow mismatch-fast
+
+mismatch-slow mismatch-fast: mismatch-%: all layout
+	signoff sim $(CONFIG) tune --corner $* --samples 20 -j $(JOBS) --out build/mismatch/$* > build/mismatch_$*.txt 2>&1; \
+	status=$$?; cat build/mismatch_$*.txt; exit $$status
 
 clean:
 	rm -rf build
