@@ -430,27 +430,27 @@ The core testbench (``benches/core.tcl``) finds the code that puts the drawn cor
      - Q
      - gain (dB)
    * - slow
-     - 55
-     - 598.45
-     - 2.206
-     - +0.15
+     - 56
+     - 601.21
+     - 2.227
+     - +0.20
    * - fast_low_supply
      - 10
-     - 598.45
-     - 2.213
-     - -0.13
+     - 597.76
+     - 2.237
+     - -0.07
    * - slow_passives_low
      - 33
-     - 599.83
-     - 2.278
-     - +0.46
+     - 597.76
+     - 2.300
+     - +0.51
    * - fast_passives_high
-     - 26
-     - 597.08
-     - 2.143
-     - -0.41
+     - 27
+     - 602.60
+     - 2.165
+     - -0.36
 
-Every crossing keeps Q inside 1.7 to 2.3 and the code inside 1 to 62. The passives move the code most, because C scales f0 directly. slow_passives_low sits 0.02 under the upper bound of Q. The 20-sample mismatch runs of the tune bench at the slow and fast corners (``make mismatch-corners``) were not run: each sample is a whole calibration of about 8 minutes on one thread, and the 40 samples did not fit beside the sign-off run.
+These figures are from the core as drawn after the change in the note on the limit cycle after start-up on the extracted core (lossy drain capacitor 3 x 3 um, wider sink limits), which raised Q by about 0.02 everywhere. Every crossing keeps the code inside 1 to 62, and Q stays inside 1.7 to 2.3, but slow_passives_low sits on its upper bound (2.2997). The passives move the code most, because C scales f0 directly.
 
 The whole circuit was run through the tune bench by ``signoff run signoff/sieve_lock.toml`` in a clean run of ``.ci/run``, on the extracted core with the calibration path above. The phase is the lock error that the f0 error implies at 600 kHz for Q = 2. The SAR keeps the largest code that is not too fast, so it can also sit up to one step low.
 
