@@ -452,6 +452,41 @@ The core testbench (``benches/core.tcl``) finds the code that puts the drawn cor
 
 These figures are from the core as drawn after the change in the note on the limit cycle after start-up on the extracted core (lossy drain capacitor 3 x 3 um, wider sink limits), which raised Q by about 0.02 everywhere. Every crossing keeps the code inside 1 to 62, and Q stays inside 1.7 to 2.3, but slow_passives_low sits on its upper bound (2.2997). The passives move the code most, because C scales f0 directly.
 
+Mismatch at slow and fast
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make -j2 mismatch-corners JOBS=4`` ran the tune bench over 20 mismatch samples (seeds 1 to 20) at the slow and at the fast corner of the specification, passives included, on the extracted core with the calibration path as schematics (``signoff sim signoff/sieve_lock.toml tune --corner slow --samples 20`` and the same at fast, each in its own run folder). Every sample locked and kept f0 inside 576 to 624 kHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - f0 before calibration (%)
+     - f0 (kHz)
+     - Q
+     - gain (dB)
+     - samples with Q above 2.3
+     - samples at code 63
+   * - slow
+     - 47 to 63
+     - -25.9 to -12.0
+     - 591.7 to 613.7
+     - 1.97 to 2.49
+     - -0.33 to +2.13
+     - 7
+     - 6
+   * - fast
+     - 6 to 16
+     - +23.2 to +39.6
+     - 606.9 to 615.7
+     - 2.02 to 2.46
+     - -0.52 to +1.54
+     - 6
+     - 0
+
+The code range does not hold at slow: 6 of 20 samples end at code 63, the two lowest at 591.7 and 592.5 kHz, still inside the limits but no longer locked to 600 kHz. Finding 14 asks for 5 codes beyond 3 sigma at both ends. The sigma of f0 before calibration is about 3.5 % at slow and 4.2 % at fast (population spread of the 20 samples), so 3 sigma is about 12 % of f0, or about 11 DAC steps of 1.1 % each near code 32, and with 5 more the slow corner would need its nominal code near 47 instead of 58 (the mean over the samples). The range, the spread, or both must change. Three quarters of the spread of Q, and most of that of f0, come from the lossless integrator's positive-term mirror (failure note Q spread over mismatch). Q and the gain over mismatch are not met at either corner.
+
 The whole circuit was run through the tune bench by ``signoff run signoff/sieve_lock.toml`` in a clean run of ``.ci/run``, on the extracted core with the calibration path above. The phase is the lock error that the f0 error implies at 600 kHz for Q = 2. The SAR keeps the largest code that is not too fast, so it can also sit up to one step low.
 
 .. list-table::

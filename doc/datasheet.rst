@@ -53,7 +53,7 @@ While cal_en is high the compressor cuts iin off, so a carrier already present a
 Performance
 -----------
 
-Figures from ``signoff run signoff/sieve_lock.toml`` (extracted core), at tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low):
+Figures on the extracted core, at tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). The tt column of the calibration, THD and noise rows and the start-up row come from single runs of ``signoff sim signoff/sieve_lock.toml BENCH --corner C --samples 0`` on the core as now drawn. The other figures come from the last whole run of ``signoff run signoff/sieve_lock.toml``, on the previous drawing, whose lossy drain capacitor was 6 x 6 um and whose sink limits were narrower; the core testbench puts Q about 0.02 higher on the present drawing at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -69,32 +69,32 @@ Figures from ``signoff run signoff/sieve_lock.toml`` (extracted core), at tt (1.
      - 11
      - 1 to 62
    * - f0
-     - 608.9 kHz
+     - 607.3 kHz
      - 613.3 kHz
      - 609.3 kHz
      - 576 to 624 kHz
    * - Q
-     - 2.205
+     - 2.227
      - 2.206
      - 2.212
      - 1.7 to 2.3
    * - gain at f0
-     - +0.09 dB
+     - +0.14 dB
      - +0.14 dB
      - -0.11 dB
      - -1 to +1 dB
    * - f0 at code 32, before calibration
-     - +1.5 %
+     - +1.2 %
      - -19.7 %
      - +30.6 %
      - reported
    * - THD, 0.5 uA peak at 600 kHz
-     - 1.54 %
+     - 1.53 %
      - 1.33 %
      - 1.48 %
      - 1 % at most
    * - noise, 300 kHz to 1.2 MHz, input-referred
-     - no value
+     - 2.86 nA rms
      - 2.82 nA rms
      -
      - 3 nA rms at most
@@ -104,24 +104,24 @@ Figures from ``signoff run signoff/sieve_lock.toml`` (extracted core), at tt (1.
      - 48.75 us
      - 80 us at most
    * - start-up from zero state
-     - 57.8 us
-     - 21.9 us
-     - 10.4 us
+     - 15.4 us
+     - 14.3 us
+     - 9.9 us
      - 20 us at most
    * - supply current after calibration
-     - 17.40 uA analog plus 0.077 uA logic (estimate)
+     - 17.42 uA analog plus 0.077 uA logic (estimate)
      -
      -
      - 20 uA at most
 
-Over 20 mismatch samples at tt, f0 after calibration spans 444.5 to 652.1 kHz with 4 samples outside 576 to 624 kHz, and Q spans 1.92 to 2.55 with 5 samples above 2.3.
+Over 20 mismatch samples at tt on the previous drawing (the last whole sign-off run), f0 after calibration spanned 444.5 to 652.1 kHz with 4 samples outside 576 to 624 kHz, and Q spanned 1.92 to 2.55 with 5 samples above 2.3; those 4 samples decided wrongly while the circuit still held the limit cycle described below. On the present drawing, 20 samples at slow and 20 at fast (``make mismatch-corners``) all locked inside 576 to 624 kHz (591.7 to 615.7 kHz), Q spanned 1.97 to 2.49 with 13 of the 40 above 2.3, and 6 slow samples ended at code 63.
 
 The supply current is the analog current from the transient plus an estimate from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, which is not a simulation. The whole set of rows, with mismatch, is in the sign-off table that ``make test`` leaves in ``build/signoff/sieve_lock/spec/table.md``, and the rows not met are listed in ``signoff/pending``.
 
 Layout
 ------
 
-The core measures 231.6 um by 203.7 um (47,313 um2 by the sign-off's count). Each group of exponential units that share a source node is one row of 5 um by 2-finger units in a mirrored common-centroid order with a dummy at each end, every device sits in its own guard ring, and C1 and C2 are arrays of 26.6 um MIM units, C1 at both ends of two rows and C2 between. No dummy ring surrounds the capacitor array.
+The core measures 228.6 um by 203.7 um (46,701 um2 by the sign-off's count). Each group of exponential units that share a source node is one row of 5 um by 2-finger units in a mirrored common-centroid order with a dummy at each end, every device sits in its own guard ring, and C1 and C2 are arrays of 26.6 um MIM units, C1 at both ends of two rows and C2 between. No dummy ring surrounds the capacitor array.
 
 The picture below is drawn from the built GDS by ``make layout-png`` (layout/picture.py).
 
@@ -132,8 +132,8 @@ Known limits
 
 The THD at 0.5 uA peak is 1.3 to 1.5 % against 1 %. The integrators' source-node loops no longer set it. The compressor's input node v0, about 39 kohm, carries the source capacitance and the gates on v0, and its output alone shows most of the distortion.
 
-Mismatch is not yet covered by the sizing. The ratio pairs are units of 50 um2, which give about 1.9 % of current mismatch each, and 4 of 20 samples calibrate off frequency because the search's first decision comes before the circuit has settled from start-up.
+Mismatch is not yet covered by the sizing. The lossless integrator's positive-term pfet mirror runs in weak inversion at about I_o and gives three quarters of the spread of Q and most of the 4 % sigma of f0 before calibration, so Q leaves 2.3 in about a third of the samples and the slow corner can run out of code.
 
-On the extracted core the start-up from zero state takes 57.8 us at tt and 21.9 us at slow, the .noise total at tt reads nan, and the loop testbench finds no unity crossing of the lossy integrator's loop at code 0. These are not yet traced.
+On the first extraction the filter kept a limit cycle near f0 after start-up, because the wiring of the drawn core slowed the source-node loops until their sinks reached their current limits. The lossy drain capacitor is now 3 x 3 um and the limits are wider; start-up then takes 9.9 to 15.4 us, the loop testbench's least margin is 48.4 deg (tt), and the .noise total at tt, which had read nan, is 2.86 nA rms.
 
 The readout holds 200 mV of swing at every corner and crossing of the specification, but at ff, 1.62 V, 70 C with the passives high its load falls to about 0.09 V.

@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The slow corner's code sits near the rail, and mismatch takes it to 63.
      - high
      - C1 and C2 are centred for code 27 at typical with n measured on the project's own devices (1.4 to 1.5 at the raised source).
-     - Core bench on the extracted core: codes 31 (tt), 55 (slow) and 10 (fast). ``make mismatch-corners`` (20 samples of tune at slow and fast) was not run.
+     - Core bench on the extracted core: codes 31 (tt), 55 (slow) and 10 (fast) before the start-up repair, 56 at slow after it. ``make mismatch-corners`` (20 samples of tune at slow and fast, present drawing): 6 of 20 slow samples end at code 63, still inside 576 to 624 kHz (591.7 kHz the lowest). Not met.
    * - 6
      - The logic in d_cosim draws nothing from vdd, so the supply figure leaves it out.
      - medium
@@ -78,7 +78,7 @@ The first cut was then read against its own runs at the three corners, and seven
      - THD of 3.6 % at typical and 6.0 % at fast for 0.5 uA peak, mostly from the integrators' source-node loops, whose gain at 600 kHz was only 4 to 7.
      - high
      - The sinks run in weak inversion with small compensation capacitors, each behind a series current limit that keeps a collapsed state from latching, and a release device frees a high lossless state. The equations of both integrators are unchanged.
-     - Loop bench at typical (schematic): loop gain at 600 kHz 25 to 270, least margin 49.4 deg. Held-code THD deck, one change at a time, in the note on distortion from the source-node loops: 3.30 % for the first cut, 1.58 % for the present netlist at code 29. Linearity bench (sign-off run, extracted): 1.54 % (tt), 1.33 % (slow), 1.48 % (fast) against 1 %. Still open: the compressor's input node now dominates.
+     - Loop bench at typical (schematic): loop gain at 600 kHz 25 to 270, least margin 49.4 deg. On the extracted core the loops first kept a limit cycle after start-up; after the repair in the note on that limit cycle, the loop bench (``signoff sim ... loop``, extracted) gives least margins of 48.4 (tt), 49.7 (slow) and 49.0 deg (fast), the compressor's. Held-code THD deck, one change at a time, in the note on distortion from the source-node loops: 3.30 % for the first cut, 1.58 % for the present netlist at code 29. Linearity bench (sign-off run, extracted): 1.54 % (tt), 1.33 % (slow), 1.48 % (fast) against 1 %. Still open: the compressor's input node now dominates.
    * - 12
      - Q and gain followed the corner (Q 2.04 to 2.30, gain -2.34 to +1.25 dB) because the cascodes had no headroom, the next stage held iout at 0.32 to 0.82 V and a fixed 10 % of extra damping cancelled excess phase at typical only.
      - high
@@ -88,17 +88,17 @@ The first cut was then read against its own runs at the three corners, and seven
      - Mismatch set Q (1.91 to 2.54 in 20 samples) and the code (22 to 34), because the ratio pairs were 50 um2 units and the pfet copies 8 um2.
      - high
      - Not mended. The kit's Pelgrom coefficients (3.36 mV um for the nfet's vth0, 5.86 mV um for the pfet's, and 7 mV um for the nfet's voff) ask for about 1000 um2 a device for 0.5 % sigma in weak inversion, which loads every node far more than the loops can take.
-     - Tune bench over 20 samples at typical (sign-off run, extracted): Q 1.92 to 2.55, 5 of 20 above 2.3, f0 444.5 to 652.1 kHz, 4 of 20 outside 576 to 624 kHz. Those 4 fail on the first decision of the search, which comes before the circuit has settled (failure note Mismatch samples locked far from 600 kHz), not on the code range.
+     - Tune bench over 20 samples at typical (sign-off run, previous drawing): Q 1.92 to 2.55, 5 of 20 above 2.3, f0 444.5 to 652.1 kHz, 4 of 20 outside 576 to 624 kHz, which decided wrongly while the drawn core held a limit cycle after start-up. ``make mismatch-corners`` on the present drawing: every sample locked inside 576 to 624 kHz, Q 1.97 to 2.49 at slow and 2.02 to 2.46 at fast (13 of 40 above 2.3). One device at a time, one sigma each, on the extracted core at typical: the lossless positive-term pfet mirror gives three quarters of the variance of Q (sigma 0.119 in all) and most of the 4 % sigma of f0; three attempts on it are in the failure note Q spread over mismatch.
    * - 14
      - The slow corner ran out of code, and the fast corner locked at code 4.
      - high
      - The core's headroom repair restored how f0 follows I_o at slow, and C1 and C2 are drawn 5 % small because extraction adds about 5 % of metal4 over each plate.
-     - Core bench on the extracted core: codes 31 (tt), 55 (slow), 10 (fast), and 33 and 26 at the passives-against-transistors crossings. Tune bench (sign-off run, extracted): codes 32 (tt), 58 (slow) and 11 (fast), and 0 to 42 over the 20 mismatch samples at tt. ``make mismatch-corners`` was not run.
+     - Core bench on the extracted core: codes 31 (tt), 55 (slow), 10 (fast), and 33 and 26 at the passives-against-transistors crossings. Tune bench (sign-off run, extracted): codes 32 (tt), 58 (slow) and 11 (fast), and 0 to 42 over the 20 mismatch samples at tt. ``make mismatch-corners`` (present drawing): codes 47 to 63 at slow, with 6 of 20 samples at code 63, and 6 to 16 at fast, so the slow corner does not keep 5 codes beyond 3 sigma.
    * - 15
      - Noise of 3.24 nA rms at slow, with a gain of 0.76 at f0.
      - medium
      - The gain repair of row 12 first. The budget's fallback (the lossless state at Q I_o) is not built.
-     - Noise bench (sign-off run, extracted): 2.82 nA rms at slow with a gain of 1.02 at f0, so the gain repair met the row there. At tt the .noise total reads nan from the lossless integrator's loop load, which is not yet traced.
+     - Noise bench (sign-off run, extracted): 2.82 nA rms at slow with a gain of 1.02 at f0, so the gain repair met the row there. At tt the .noise total read nan on the previous drawing; on the present drawing (``signoff sim ... noise --corner tt``) it reads 2.86 nA rms with a gain of 1.016 at f0.
    * - 16
      - The readout swing was 178 mV at the ss, -10 C, passives-low crossing, and the samplers' hold delay cancelled the path lag at typical only.
      - medium
