@@ -10,3 +10,7 @@ Sample 1 was run again with the code bits, the latch decision and both held volt
 Not mended
 ----------
 The start-up from zero state meets 20 us on the nominal netlist, but the mismatch samples were not run through the start-up bench, and the first measuring period starts 4 tone periods after the calibration path turns on. The fix is to be found in how the core and the readout leave their start-up states under mismatch (the release device on the lossless state and the sink limits are the first suspects), with the start-up bench run over the same samples.
+
+Later
+-----
+The start-up deck on the same drawing, run to 120 us, showed that the filter did not settle after start-up at all but kept a limit cycle near f0 (note on the limit cycle after start-up on the extracted core), which explains a first decision of the wrong sign. After the repair, the 20 samples at slow and the 20 at fast (``make mismatch-corners``) all locked inside 576 to 624 kHz, and in the clean-clone run at typical sample 1 calibrated to code 31 (its AC deck then failed, see the note on the operating point of that deck).
