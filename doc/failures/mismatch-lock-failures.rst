@@ -13,4 +13,4 @@ The start-up from zero state meets 20 us on the nominal netlist, but the mismatc
 
 Later
 -----
-The start-up deck on the same drawing, run to 120 us, showed that the filter did not settle after start-up at all but kept a limit cycle near f0 (note on the limit cycle after start-up on the extracted core), which explains a first decision of the wrong sign. After the repair, the 20 samples at slow and the 20 at fast (``make mismatch-corners``) all locked inside 576 to 624 kHz, and in the clean-clone run at typical sample 1 calibrated to code 31 (its AC deck then failed, see the note on the operating point of that deck).
+The start-up deck on the same drawing, run to 120 us, showed that the filter did not settle after start-up at all but kept a limit cycle near f0 (note on the limit cycle after start-up on the extracted core), which would explain a first decision of the wrong sign; the failing samples were not run again on the old drawing to confirm it. After the repair, the 20 samples at slow and the 20 at fast (``make mismatch-corners``) all locked inside 576 to 624 kHz, and in the clean-clone run at typical sample 1 calibrated to code 31 (its AC deck then failed, see the note on the operating point of that deck).
