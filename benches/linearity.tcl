@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] lib sieve.tcl]
 set run [sieve::setup linearity]
 set calibration [sieve::calibrate $run]
 set code [dict get $calibration code]
-set result [sieve::thd $run $code 0.5e-6 half_microamp]
+set result [sieve::thd $run $code [dict get $calibration state] 0.5e-6 half_microamp]
 sieve::same_draw [list [dict get $calibration draw] [dict get $result draw]]
 
 sieve::emit code $code

@@ -6,7 +6,7 @@ set code [dict get $calibration code]
 
 # output noise over the band, referred to the input by the gain at f0
 set deck [sieve::preamble $run "sieve-lock noise at the calibrated code"]
-append deck [sieve::top $run] [sieve::held $run $code 0]
+append deck [sieve::top $run] [sieve::held $run $code 0] [dict get $calibration state]
 append deck "iac 0 iin dc 0 ac 1\nhsense out 0 vload 1\n"
 append deck [join {
     ".control"
@@ -36,14 +36,14 @@ sieve::emit share_other_pct [expr {100.0 * ($total_power - $counted) / $total_po
 set low 0.02e-6
 set high 2.0e-6
 set draws [list [dict get $calibration draw] [sieve::value $values [sieve::probe]]]
-set result [sieve::thd $run $code $low lowest]
+set result [sieve::thd $run $code [dict get $calibration state] $low lowest]
 lappend draws [dict get $result draw]
 if {[dict get $result thd_pct] > 1.0} {
     error "THD is [dict get $result thd_pct] % already at [expr {$low * 1e6}] uA, below the search range"
 }
 for {set step 0} {$step < 7} {incr step} {
     set amplitude [expr {sqrt($low * $high)}]
-    set result [sieve::thd $run $code $amplitude step$step]
+    set result [sieve::thd $run $code [dict get $calibration state] $amplitude step$step]
     lappend draws [dict get $result draw]
     if {[dict get $result thd_pct] > 1.0} {
         set high $amplitude

@@ -8,10 +8,10 @@ set stimulus [expr {$name eq "carrier" ? "icarrier 0 iin dc 0 sin(0 0.5u 600k 0 
 set calibration [sieve::calibrate $run $stimulus]
 set code [dict get $calibration code]
 
-# small-signal response with the digital ports held
-proc response {run code cal_en label} {
+# small-signal response with the digital ports held, starting from the calibrated state
+proc response {run code cal_en state label} {
     set deck [sieve::preamble $run "sieve-lock response, $label"]
-    append deck [sieve::top $run] [sieve::held $run $code $cal_en]
+    append deck [sieve::top $run] [sieve::held $run $code $cal_en] $state
     append deck "iac 0 iin dc 0 ac 1\n"
     append deck [join {
         ".control"
@@ -35,8 +35,10 @@ proc response {run code cal_en label} {
         draw [sieve::value $values [sieve::probe]]]
 }
 
-set locked [response $run $code 0 locked]
-set reset [response $run 32 0 reset]
+# the reset code's deck starts from the same state, only as a first guess for the solver
+set state [dict get $calibration state]
+set locked [response $run $code 0 $state locked]
+set reset [response $run 32 0 $state reset]
 sieve::same_draw [list [dict get $calibration draw] [dict get $locked draw] [dict get $reset draw]]
 
 set logic [exec tclsh [file join $sieve::root flow idle_power.tcl] $sieve::root]

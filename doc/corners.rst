@@ -487,6 +487,8 @@ Mismatch at slow and fast
 
 The code range does not hold at slow: 6 of 20 samples end at code 63, the two lowest at 591.7 and 592.5 kHz, still inside the limits but no longer locked to 600 kHz. Finding 14 asks for 5 codes beyond 3 sigma at both ends. The sigma of f0 before calibration is about 3.5 % at slow and 4.2 % at fast (population spread of the 20 samples), so 3 sigma is about 12 % of f0, or about 11 DAC steps of 1.1 % each near code 32, and with 5 more the slow corner would need its nominal code near 47 instead of 58 (the mean over the samples). The range, the spread, or both must change. Three quarters of the spread of Q, and most of that of f0, come from the lossless integrator's positive-term mirror (failure note Q spread over mismatch). Q and the gain over mismatch are not met at either corner.
 
+At tt, ``signoff sim signoff/sieve_lock.toml tune --corner tt --samples 20`` on the same drawing, after the small-signal decks were made to start from the calibrated state (failure note No operating point for one mismatch sample's AC deck) and the calibration transient was moved to ngspice's default relative tolerance (failure note Extracted core too slow to simulate), gave every sample a value: codes 25 to 39, f0 before calibration -5.3 to +9.8 % (sigma 3.9 %), f0 607.3 to 615.7 kHz, Q 1.99 to 2.47 with 6 of 20 above 2.3, gain -0.34 to +1.90 dB. Every sample locked above 600 kHz, by +1.2 to +2.6 %, which is the lock offset of the samplers' hold delay plus the SAR keeping the largest code that is not too fast.
+
 The whole circuit was run through the tune bench by ``signoff run signoff/sieve_lock.toml`` in a clean run of ``.ci/run``, on the extracted core with the calibration path above. The phase is the lock error that the f0 error implies at 600 kHz for Q = 2. The SAR keeps the largest code that is not too fast, so it can also sit up to one step low.
 
 .. list-table::

@@ -114,7 +114,7 @@ Figures on the extracted core, at tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res
      -
      - 20 uA at most
 
-Over 20 mismatch samples at tt on the previous drawing (the last whole sign-off run), f0 after calibration spanned 444.5 to 652.1 kHz with 4 samples outside 576 to 624 kHz, and Q spanned 1.92 to 2.55 with 5 samples above 2.3; those 4 samples decided wrongly, most likely because the circuit still held the limit cycle described below (not proven sample by sample). On the present drawing, 20 samples at slow and 20 at fast (``make mismatch-corners``) all locked inside 576 to 624 kHz (591.7 to 615.7 kHz), Q spanned 1.97 to 2.49 with 13 of the 40 above 2.3, and 6 slow samples ended at code 63.
+Over 20 mismatch samples at tt on the previous drawing (the last whole sign-off run), f0 after calibration spanned 444.5 to 652.1 kHz with 4 samples outside 576 to 624 kHz, and Q spanned 1.92 to 2.55 with 5 samples above 2.3; those 4 samples decided wrongly, most likely because the circuit still held the limit cycle described below (not proven sample by sample). On the present drawing, 20 samples at slow and 20 at fast (``make mismatch-corners``) all locked inside 576 to 624 kHz (591.7 to 615.7 kHz), Q spanned 1.97 to 2.49 with 13 of the 40 above 2.3, and 6 slow samples ended at code 63. On the present drawing at tt (``signoff sim signoff/sieve_lock.toml tune --corner tt --samples 20``), every sample locked at 607.3 to 615.7 kHz with codes 25 to 39, and Q spanned 1.99 to 2.47 with 6 samples above 2.3; the error before calibration had a sigma of 3.9 % (-5.3 to +9.8 %).
 
 The supply current is the analog current from the transient plus an estimate from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, which is not a simulation. The whole set of rows, with mismatch, is in the sign-off table that ``make test`` leaves in ``build/signoff/sieve_lock/spec/table.md``, and the rows not met are listed in ``signoff/pending``.
 

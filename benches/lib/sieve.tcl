@@ -269,6 +269,10 @@ proc sieve::calibrate {run {stimulus ""}} {
     set period [expr {1.0 / 4.8e6}]
     set deck [preamble $run "sieve-lock calibration from power-up"]
     append deck ".include \"[file join $root benches cal_ctrl_cosim.spice]\"\n"
+    # The calibration's results are a code, a time and a supply current, so its transient runs at
+    # ngspice's default relative tolerance and not the sign-off's 1e-4, which only the small-signal
+    # and distortion decks need (failure note Extracted core too slow to simulate has the comparison).
+    append deck ".option reltol=1e-3\n"
     append deck [top $run 1]
     append deck [join [list \
         "vsupply vdd_src 0 pwl(0 0 5u $vdd)" \
@@ -290,7 +294,7 @@ proc sieve::calibrate {run {stimulus ""}} {
         append deck "meas tran level$bit find v(code$bit) at=79u\n"
     }
     append deck "meas tran supply avg i(vsupply) from=74u to=80u\n"
-    append deck "print [probe]\n.endc\n.end\n"
+    append deck "print [probe]\nwrnodev calibrated_state.txt\n.endc\n.end\n"
     set values [values [ngspice $run calibrate $deck]]
 
     set levels {}
@@ -301,7 +305,35 @@ proc sieve::calibrate {run {stimulus ""}} {
     dict set result cal_time_us [expr {([value $values done_at] - 20e-6) * 1e6}]
     dict set result idd_analog_ua [expr {-[value $values supply] * 1e6}]
     dict set result draw [value $values [probe]]
+    dict set result state [nodeset [read_file [file join [dict get $run dir] calibrated_state.txt]]]
     return $result
+}
+
+# The core has more than one operating point (a collapsed and a high v2 state beside the working
+# one), and from its own start the solver can land in the wrong one. The small-signal decks at the
+# calibrated code therefore start from the state the calibration transient ends in, which is the
+# state the circuit is in when used: .nodeset lines for every net the circuit itself sets, taken
+# from the .ic lines that ngspice's wrnodev writes. Nets that the decks hold by sources, and the
+# calibration bench's own (clock, reset, the logic), are left out. So are the DAC's: its switch
+# and mirror nets follow the code, and a deck at another code (the reset code) found no operating
+# point when they started at the calibrated code's levels.
+proc sieve::nodeset {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\*.*)?$} $line]} {
+            continue
+        }
+        if {![regexp {^\.ic v\(([^()\s]+)\) = (\S+)$} $line -> net value] || ![string is double -strict $value]} {
+            error "unreadable line in the calibrated state: $line"
+        }
+        if {([string match xdut.* $net] && ![string match xdut.xdac.* $net]) || $net in {iin iout iout_next iref iref_src dec}} {
+            lappend lines ".nodeset v($net)=$value"
+        }
+    }
+    if {![llength $lines]} {
+        error "the calibrated state holds no net of the circuit"
+    }
+    return [join $lines \n]\n
 }
 
 # one subcircuit's text from a netlist
@@ -385,10 +417,10 @@ proc sieve::tian {net source label} {
         "print ${label}_margin"] \n]
 }
 
-# thd of the output for a sine input at 600 kHz, digital ports held at the code
-proc sieve::thd {run code amplitude label} {
+# thd of the output for a sine input at 600 kHz, digital ports held at the code, from a calibrated state
+proc sieve::thd {run code state amplitude label} {
     set deck [preamble $run "sieve-lock distortion, $label"]
-    append deck [top $run] [held $run $code 0]
+    append deck [top $run] [held $run $code 0] $state
     append deck "isine 0 iin dc 0 sin(0 $amplitude 600k)\n"
     append deck "hsense out 0 vload 1\n"
     append deck [join {

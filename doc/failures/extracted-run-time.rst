@@ -10,3 +10,14 @@ The exponential devices are drawn as units of two 5 um fingers for the common-ce
 Fix
 ---
 layout/merge_fingers.tcl joins the parallel fingers of each device (same gate, bulk, length and pair of drain and source nets) into one instance with their total width, area and perimeter and their finger count, and leaves every capacitor and parasitic as extracted. The kit's mismatch scales with the total w l of an instance, so the merged device draws the sigma of its fingers together. The sign-off simulates this netlist through the configurations' extracted key, and its match against the schematic is still judged by lvs and pex. The same 10 us then took 50 s.
+
+Later
+-----
+On the drawing with the start-up repair, a whole run of ``.ci/run`` took 63.5 minutes on 8 cores, most of it in the 30 calibration transients (tune at three corners and 20 samples, carrier, linearity and noise at three corners), each about 43,000 time points of 80 us and 10 to 11 minutes under full load with ngspice's Sparse solver at a relative tolerance of 1e-4.
+
+Two changes, tried on mismatch sample 1 at tt (one thread, the same deck):
+
+- ngspice's KLU solver in place of Sparse, for every deck of the sign-off (``klu`` in its spice options): 6 min 35 s against 10 min 7 s, the same code, cal_done time and supply current, and every node of the circuit at 80 us within 0.1 mV.
+- the calibration transient at ngspice's default relative tolerance of 1e-3, with KLU: 3 min 37 s, the same code, cal_done 0.1 ns later, the same supply current, every node within 2.1 mV.
+
+The small-signal, noise and distortion decks keep 1e-4. Over the 20 samples at tt (``signoff sim signoff/sieve_lock.toml tune --corner tt --samples 20``), 12 of the 13 samples that the earlier clean-clone run had calibrated at 1e-4 ended at the same code, and the 11 of them that had an f0 and a Q in that run gave the same f0 and a Q within 0.00001; sample 2 ended one step higher, at code 39 and 615.7 kHz against code 38 and 609.3 kHz, so its last decision lies within the solver's tolerance of the latch's threshold. The whole tt run, 21 calibrations on 8 cores, took about 20 minutes, one calibration about 6.5 minutes under full load.

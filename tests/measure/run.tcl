@@ -33,6 +33,14 @@ check "last value wins" {[sieve::value [sieve::values "a = 1\na = 2\n"] a] == 2}
 fails "missing value" {sieve::value $values gain}
 fails "garbled number" {sieve::values "gain = 1.2.3e\n"}
 
+# the calibrated state as .nodeset lines, from ngspice's wrnodev
+set state "* Intermediate Transient Solution\n* Recorded at simulation time: 8e-05\n.ic v(vdd) = 1.79983\n.ic v(code0) = 1.8\n.ic v(iout) = 0.870532\n.ic v(xdut.xcore.v2) = 0.31\n.ic v(xdut.xdac.gate5) = 0.68\n.ic v(xlogic.q) = 1.8\n.ic v(clk) = 5.9e-08\n"
+set nodeset [sieve::nodeset $state]
+check "state keeps the circuit's nets but the DAC's" {$nodeset eq ".nodeset v(iout)=0.870532\n.nodeset v(xdut.xcore.v2)=0.31\n"}
+fails "state with held nets only" {sieve::nodeset ".ic v(vdd) = 1.8\n.ic v(code0) = 0\n"}
+fails "garbled state" {sieve::nodeset ".ic v(xdut.a) = 0.3.1\n"}
+fails "unknown state line" {sieve::nodeset ".ic v(xdut.a) = 0.3\nv(xdut.b) 0.2\n"}
+
 # thd from the fourier table
 set table "Fourier analysis for v(out):\n  No. Harmonics: 10, THD: 3.63572 %, Gridsize: 200, Interpolation Degree: 1\n"
 check "thd" {[sieve::thd_percent $table] == 3.63572}
