@@ -271,8 +271,9 @@ proc sieve::calibrate {run {stimulus ""}} {
     append deck ".include \"[file join $root benches cal_ctrl_cosim.spice]\"\n"
     # The calibration's results are a code, a time and a supply current, so its transient runs at
     # ngspice's default relative tolerance and not the sign-off's 1e-4, which only the small-signal
-    # and distortion decks need (failure note Extracted core too slow to simulate has the comparison).
-    append deck ".option reltol=1e-3\n"
+    # and distortion decks need, and with ngspice's KLU solver, which the noise analysis does not
+    # support (failure note Extracted core too slow to simulate has the comparison).
+    append deck ".option reltol=1e-3 klu\n"
     append deck [top $run 1]
     append deck [join [list \
         "vsupply vdd_src 0 pwl(0 0 5u $vdd)" \
@@ -421,6 +422,7 @@ proc sieve::tian {net source label} {
 proc sieve::thd {run code state amplitude label} {
     set deck [preamble $run "sieve-lock distortion, $label"]
     append deck [top $run] [held $run $code 0] $state
+    append deck ".option klu\n"
     append deck "isine 0 iin dc 0 sin(0 $amplitude 600k)\n"
     append deck "hsense out 0 vload 1\n"
     append deck [join {

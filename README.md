@@ -19,7 +19,7 @@ The analog IP is `cells/sieve_lock.spice`, one hand-written SPICE subcircuit a b
 
 The filter core (compressor, both integrators and expander with C1 and C2) is drawn in `layout/core.tcl` and signed off in its own configuration, `signoff/core.toml` (SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, pex, 46,701 um2, both planted faults caught). Its row core_q, the Q of the extracted core at the code that puts its gain peak nearest 600 kHz, reads 2.227 to 2.235 over tt, slow and fast. Every whole-circuit figure below comes from the extracted core with the DAC, bias, tone, readout and latch as schematics.
 
-The figures were made on the present drawing by single runs of `signoff sim signoff/sieve_lock.toml BENCH --corner C --samples 0` (tune, linearity and noise at tt; loop and startup at tt, slow and fast) by `make mismatch-corners` (20 samples of tune at slow and at fast) and by `signoff sim signoff/sieve_lock.toml tune --corner tt --samples 20` (20 samples at tt, with the calibration transient at its present tolerance and the small-signal decks starting from the calibrated state). The other entries, marked "previous drawing", come from the last whole `signoff run signoff/sieve_lock.toml` in a clean run of `.ci/run`, on the drawing before the start-up repair (lossy drain capacitor 6 x 6 um, narrower sink limits; the core testbench puts Q about 0.02 higher now). The rows not met and the parts not built yet are listed in `signoff/pending`, so the verdict is not SIGNOFF PASS.
+The figures were made on the present drawing by single runs of `signoff sim signoff/sieve_lock.toml BENCH --corner C --samples 0` (tune, linearity and noise at tt; loop and startup at tt, slow and fast), by `make mismatch-corners` (20 samples of tune at slow and at fast) and by `signoff sim signoff/sieve_lock.toml tune --corner tt --samples 20` (20 samples at tt, with the calibration transient at its present tolerance and the small-signal decks starting from the calibrated state). The other entries, marked "previous drawing", come from the last whole `signoff run signoff/sieve_lock.toml` in a clean run of `.ci/run`, on the drawing before the start-up repair (lossy drain capacitor 6 x 6 um, narrower sink limits; the core testbench puts Q about 0.02 higher now). The rows not met and the parts not built yet are listed in `signoff/pending`, so the verdict is not SIGNOFF PASS.
 
 | row | specification | tt | slow | fast | mismatch |
 |---|---|---|---|---|---|
