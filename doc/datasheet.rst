@@ -53,7 +53,7 @@ While cal_en is high the compressor cuts iin off, so a carrier already present a
 Performance
 -----------
 
-Figures on the extracted core, at tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). The tt column of the calibration, THD and noise rows and the start-up row come from single runs of ``signoff sim signoff/sieve_lock.toml BENCH --corner C --samples 0`` on the core as now drawn. The other figures come from the last whole run of ``signoff run signoff/sieve_lock.toml``, on the previous drawing, whose lossy drain capacitor was 6 x 6 um and whose sink limits were narrower; the core testbench puts Q about 0.02 higher on the present drawing at every corner.
+Figures on the extracted core, at tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). Every figure comes from the whole run of ``signoff run signoff/sieve_lock.toml`` in a clean-clone run of ``.ci/run`` on the core as now drawn and extracted, with the DAC, bias, tone, readout and latch as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -66,36 +66,36 @@ Figures on the extracted core, at tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res
    * - calibrated code
      - 32
      - 58
-     - 11
+     - 12
      - 1 to 62
    * - f0
      - 607.3 kHz
-     - 613.3 kHz
-     - 609.3 kHz
+     - 611.3 kHz
+     - 616.5 kHz
      - 576 to 624 kHz
    * - Q
      - 2.227
-     - 2.206
-     - 2.212
+     - 2.229
+     - 2.235
      - 1.7 to 2.3
    * - gain at f0
      - +0.14 dB
-     - +0.14 dB
-     - -0.11 dB
+     - +0.19 dB
+     - -0.06 dB
      - -1 to +1 dB
    * - f0 at code 32, before calibration
      - +1.2 %
-     - -19.7 %
-     - +30.6 %
+     - -19.9 %
+     - +30.4 %
      - reported
    * - THD, 0.5 uA peak at 600 kHz
      - 1.53 %
+     - 1.26 %
      - 1.33 %
-     - 1.48 %
      - 1 % at most
    * - noise, 300 kHz to 1.2 MHz, input-referred
      - 2.86 nA rms
-     - 2.82 nA rms
+     - 2.80 nA rms
      -
      - 3 nA rms at most
    * - calibration time from reset release
@@ -114,7 +114,7 @@ Figures on the extracted core, at tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res
      -
      - 20 uA at most
 
-Over 20 mismatch samples at tt on the previous drawing (the last whole sign-off run), f0 after calibration spanned 444.5 to 652.1 kHz with 4 samples outside 576 to 624 kHz, and Q spanned 1.92 to 2.55 with 5 samples above 2.3; those 4 samples decided wrongly, most likely because the circuit still held the limit cycle described below (not proven sample by sample). On the present drawing, 20 samples at slow and 20 at fast (``make mismatch-corners``) all locked inside 576 to 624 kHz (591.7 to 615.7 kHz), Q spanned 1.97 to 2.49 with 13 of the 40 above 2.3, and 6 slow samples ended at code 63. On the present drawing at tt (``signoff sim signoff/sieve_lock.toml tune --corner tt --samples 20``), every sample locked at 607.3 to 615.7 kHz with codes 25 to 39, and Q spanned 1.99 to 2.47 with 6 samples above 2.3; the error before calibration had a sigma of 3.9 % (-5.3 to +9.8 %).
+On the previous drawing, 4 of 20 mismatch samples at tt locked off frequency (444.5 to 652.1 kHz), most likely because the circuit still held the limit cycle described below (not proven sample by sample). On the present drawing, 20 samples at slow and 20 at fast (``make mismatch-corners``, run while the calibration transient still used a relative tolerance of 1e-4) all locked inside 576 to 624 kHz (591.7 to 615.7 kHz), Q spanned 1.97 to 2.49 with 13 of the 40 above 2.3, and 6 slow samples ended at code 63. On the present drawing at tt (the whole sign-off run above, 20 samples), every sample locked at 607.3 to 615.7 kHz with codes 25 to 39, and Q spanned 1.99 to 2.47 with 6 samples above 2.3; the error before calibration had a sigma of 3.9 % (-5.3 to +9.8 %).
 
 The supply current is the analog current from the transient plus an estimate from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, which is not a simulation. The whole set of rows, with mismatch, is in the sign-off table that ``make test`` leaves in ``build/signoff/sieve_lock/spec/table.md``, and the rows not met are listed in ``signoff/pending``.
 

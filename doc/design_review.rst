@@ -88,7 +88,7 @@ The first cut was then read against its own runs at the three corners, and seven
      - Mismatch set Q (1.91 to 2.54 in 20 samples) and the code (22 to 34), because the ratio pairs were 50 um2 units and the pfet copies 8 um2.
      - high
      - Not mended. The kit's Pelgrom coefficients (3.36 mV um for the nfet's vth0, 5.86 mV um for the pfet's, and 7 mV um for the nfet's voff) ask for about 1000 um2 a device for 0.5 % sigma in weak inversion, which loads every node far more than the loops can take.
-     - Tune bench over 20 samples at typical (sign-off run, previous drawing): Q 1.92 to 2.55, 5 of 20 above 2.3, f0 444.5 to 652.1 kHz, 4 of 20 outside 576 to 624 kHz, which decided wrongly, most likely because the drawn core then held a limit cycle after start-up (not proven sample by sample). ``make mismatch-corners`` on the present drawing: every sample locked inside 576 to 624 kHz, Q 1.97 to 2.49 at slow and 2.02 to 2.46 at fast (13 of 40 above 2.3). ``signoff sim signoff/sieve_lock.toml tune --corner tt --samples 20`` on the present drawing: f0 607.3 to 615.7 kHz, codes 25 to 39, Q 1.99 to 2.47 (6 of 20 above 2.3). One device at a time, one sigma each, on the extracted core at typical: the lossless positive-term pfet mirror gives three quarters of the variance of Q (sigma 0.119 in all) and most of the 4 % sigma of f0; three attempts on it are in the failure note Q spread over mismatch.
+     - Tune bench over 20 samples at typical (sign-off run, previous drawing): Q 1.92 to 2.55, 5 of 20 above 2.3, f0 444.5 to 652.1 kHz, 4 of 20 outside 576 to 624 kHz, which decided wrongly, most likely because the drawn core then held a limit cycle after start-up (not proven sample by sample). ``make mismatch-corners`` on the present drawing: every sample locked inside 576 to 624 kHz, Q 1.97 to 2.49 at slow and 2.02 to 2.46 at fast (13 of 40 above 2.3). Sign-off run on the present drawing, 20 samples at tt: f0 607.3 to 615.7 kHz, codes 25 to 39, Q 1.99 to 2.47 (6 of 20 above 2.3). One device at a time, one sigma each, on the extracted core at typical: the lossless positive-term pfet mirror gives three quarters of the variance of Q (sigma 0.119 in all) and most of the 4 % sigma of f0; three attempts on it are in the failure note Q spread over mismatch.
    * - 14
      - The slow corner ran out of code, and the fast corner locked at code 4.
      - high
@@ -98,7 +98,7 @@ The first cut was then read against its own runs at the three corners, and seven
      - Noise of 3.24 nA rms at slow, with a gain of 0.76 at f0.
      - medium
      - The gain repair of row 12 first. The budget's fallback (the lossless state at Q I_o) is not built.
-     - Noise bench (sign-off run, extracted): 2.82 nA rms at slow with a gain of 1.02 at f0, so the gain repair met the row there. At tt the .noise total read nan on the previous drawing; on the present drawing (``signoff sim ... noise --corner tt``) it reads 2.86 nA rms with a gain of 1.016 at f0.
+     - Noise bench (sign-off run on the present drawing, extracted): 2.80 nA rms at slow with a gain of 1.023 at f0, so the gain repair met the row there, and 2.86 nA rms at tt with a gain of 1.016. At tt the .noise total had read nan on the previous drawing.
    * - 16
      - The readout swing was 178 mV at the ss, -10 C, passives-low crossing, and the samplers' hold delay cancelled the path lag at typical only.
      - medium

@@ -19,23 +19,23 @@ The analog IP is `cells/sieve_lock.spice`, one hand-written SPICE subcircuit a b
 
 The filter core (compressor, both integrators and expander with C1 and C2) is drawn in `layout/core.tcl` and signed off in its own configuration, `signoff/core.toml` (SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, pex, 46,701 um2, both planted faults caught). Its row core_q, the Q of the extracted core at the code that puts its gain peak nearest 600 kHz, reads 2.227 to 2.235 over tt, slow and fast. Every whole-circuit figure below comes from the extracted core with the DAC, bias, tone, readout and latch as schematics.
 
-The figures were made on the present drawing by single runs of `signoff sim signoff/sieve_lock.toml BENCH --corner C --samples 0` (tune, linearity and noise at tt; loop and startup at tt, slow and fast), by `make mismatch-corners` (20 samples of tune at slow and at fast) and by `signoff sim signoff/sieve_lock.toml tune --corner tt --samples 20` (20 samples at tt, with the calibration transient at its present tolerance and the small-signal decks starting from the calibrated state). The other entries, marked "previous drawing", come from the last whole `signoff run signoff/sieve_lock.toml` in a clean run of `.ci/run`, on the drawing before the start-up repair (lossy drain capacitor 6 x 6 um, narrower sink limits; the core testbench puts Q about 0.02 higher now). The rows not met and the parts not built yet are listed in `signoff/pending`, so the verdict is not SIGNOFF PASS.
+The figures come from the whole `signoff run signoff/sieve_lock.toml` in a clean-clone run of `.ci/run` on the present drawing and benches (38.0 minutes on 8 cores), except the mismatch entries at slow and fast, which come from `make mismatch-corners` (20 samples of tune at each corner, run before the calibration transient moved to its present tolerance). The rows not met and the parts not built yet are listed in `signoff/pending`, so the verdict is SIGNOFF OPEN and not SIGNOFF PASS.
 
 | row | specification | tt | slow | fast | mismatch |
 |---|---|---|---|---|---|
-| f0, calibrated | 576 to 624 kHz | 607.3 | 613.3 (previous drawing) | 609.3 (previous drawing) | tt 607.3 to 615.7, slow 591.7 to 613.7, fast 606.9 to 615.7 (20 each, all inside) |
-| calibrated code | 1 to 62 | 32 | 58 (previous drawing) | 11 (previous drawing) | tt 25 to 39, slow 47 to 63 (6 at 63), fast 6 to 16 |
-| Q | 1.7 to 2.3 | 2.227 | 2.206 (previous drawing) | 2.212 (previous drawing) | tt 1.99 to 2.47 (6 above), slow 1.97 to 2.49 (7 above), fast 2.02 to 2.46 (6 above), not met |
-| gain at f0 | -1 to +1 dB | +0.14 | +0.14 (previous drawing) | -0.11 (previous drawing) | tt -0.34 to +1.90, slow -0.33 to +2.13, fast -0.52 to +1.54 |
-| THD, 0.5 uA peak | 1 % at most | 1.53 (not met) | 1.33 (previous drawing, not met) | 1.48 (previous drawing, not met) | |
-| noise, 300 kHz to 1.2 MHz, input-referred | 3 nA rms at most | 2.86 | 2.82 (previous drawing) | | |
-| dynamic range (stretch) | 46 dB at least | 38.9 | 40.0 (previous drawing) | | |
+| f0, calibrated | 576 to 624 kHz | 607.3 | 611.3 | 616.5 | tt 607.3 to 615.7, slow 591.7 to 613.7, fast 606.9 to 615.7 (20 each, all inside) |
+| calibrated code | 1 to 62 | 32 | 58 | 12 | tt 25 to 39, slow 47 to 63 (6 at 63), fast 6 to 16 |
+| Q | 1.7 to 2.3 | 2.227 | 2.229 | 2.235 | tt 1.99 to 2.47 (6 above), slow 1.97 to 2.49 (7 above), fast 2.02 to 2.46 (6 above), not met |
+| gain at f0 | -1 to +1 dB | +0.14 | +0.19 | -0.06 | tt -0.34 to +1.90, slow -0.33 to +2.13, fast -0.52 to +1.54 |
+| THD, 0.5 uA peak | 1 % at most | 1.53 (not met) | 1.26 (not met) | 1.33 (not met) | |
+| noise, 300 kHz to 1.2 MHz, input-referred | 3 nA rms at most | 2.86 | 2.80 | | |
+| dynamic range (stretch) | 46 dB at least | 38.9 (not met) | 40.6 (not met) | | |
 | calibration time | 80 us at most | 48.75 | 48.75 | 48.75 | |
 | supply current after calibration | 20 uA at most | 17.50 | | | |
 | least phase margin of the local loops | 45 deg at least | 48.4 | 49.7 | 49.0 | |
 | start-up from zero state | 20 us at most | 15.4 | 14.3 | 9.9 | |
 
-The supply figure is 17.42 uA of analog current from the transient plus an OpenSTA estimate of 0.077 uA for the logic with its clock gate closed. On the previous drawing the filter kept a limit cycle near f0 after start-up, which gave a start-up of 57.8 us, no loop margin, a nan in the noise total at tt and 4 of 20 samples at tt off frequency (failure note Limit cycle near f0 after start-up on the extracted core). The last whole run took 63.5 minutes on 8 cores; since then the sign-off's decks use ngspice's KLU solver and the calibration transient runs at ngspice's default relative tolerance, which took one calibration under full load from about 11 to about 6.5 minutes (failure note Extracted core too slow to simulate).
+The supply figure is 17.42 uA of analog current from the transient plus an OpenSTA estimate of 0.077 uA for the logic with its clock gate closed. On the previous drawing the filter kept a limit cycle near f0 after start-up, which gave a start-up of 57.8 us, no loop margin, a nan in the noise total at tt and 4 of 20 samples at tt off frequency (failure note Limit cycle near f0 after start-up on the extracted core). The whole run before took 63.5 minutes on 8 cores; the calibration and distortion transients now use ngspice's KLU solver and the calibration transient runs at ngspice's default relative tolerance, which took one calibration under full load from about 11 to about 6.5 minutes and the whole of `.ci/run` to 38.0 minutes (failure note Extracted core too slow to simulate).
 
 ## Tools
 
