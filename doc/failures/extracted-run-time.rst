@@ -13,11 +13,11 @@ layout/merge_fingers.tcl joins the parallel fingers of each device (same gate, b
 
 Later
 -----
-On the drawing with the start-up repair, a whole run of ``.ci/run`` took 63.5 minutes on 8 cores, most of it in the 30 calibration transients (tune at three corners and 20 samples, carrier, linearity and noise at three corners), each about 43,000 time points of 80 us and 10 to 11 minutes under full load with ngspice's Sparse solver at a relative tolerance of 1e-4.
+On the drawing with the start-up repair, a whole run of ``.ci/run`` took 63.5 minutes on 8 cores, most of it in the 29 calibration transients (tune at three corners and 20 samples, carrier, linearity at three corners and noise at tt and slow), each about 43,000 time points of 80 us and 10 to 11 minutes under full load with ngspice's Sparse solver at a relative tolerance of 1e-4.
 
-Two changes, tried on mismatch sample 1 at tt (one thread, the same deck):
+Two changes, tried on the calibration transient of mismatch sample 1 at tt (one thread, the same deck):
 
-- ngspice's KLU solver in place of Sparse, in the calibration and distortion transients: 6 min 35 s against 10 min 7 s, the same code, cal_done time and supply current, and every node of the circuit at 80 us within 0.1 mV.
+- ngspice's KLU solver in place of Sparse: 6 min 35 s against 10 min 7 s, the same code, cal_done time and supply current, and every node of the circuit at 80 us within 0.1 mV.
 - the calibration transient at ngspice's default relative tolerance of 1e-3, with KLU: 3 min 37 s, the same code, cal_done 0.1 ns later, the same supply current, every node within 2.1 mV.
 
 The small-signal, noise and distortion decks keep 1e-4. Over the 20 samples at tt (``signoff sim signoff/sieve_lock.toml tune --corner tt --samples 20``), 12 of the 13 samples that the earlier clean-clone run had calibrated at 1e-4 ended at the same code, and the 11 of them that had an f0 and a Q in that run gave the same f0 and a Q within 0.00001; sample 2 ended one step higher, at code 39 and 615.7 kHz against code 38 and 609.3 kHz, so its last decision lies within the solver's tolerance of the latch's threshold. The whole tt run, 21 calibrations on 8 cores, took about 20 minutes, one calibration about 6.5 minutes under full load.
