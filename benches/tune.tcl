@@ -46,6 +46,9 @@ set logic_ua [sieve::value [sieve::values $logic] logic_idle_ua]
 
 set f0 [dict get $locked f0_khz]
 sieve::emit code $code
+foreach trial [dict get $calibration path] index {0 1 2 3 4 5 6} {
+    sieve::emit path_$index $trial
+}
 sieve::emit f0_khz $f0
 sieve::emit q [dict get $locked q]
 sieve::emit gain_db [dict get $locked gain_db]

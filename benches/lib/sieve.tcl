@@ -294,6 +294,17 @@ proc sieve::calibrate {run {stimulus ""}} {
     for {set bit 0} {$bit < 6} {incr bit} {
         append deck "meas tran level$bit find v(code$bit) at=79u\n"
     }
+
+    # code through the search
+    # The sequence's first tick falls on the third clock edge after the release at 20 us, and
+    # the decisions on ticks 64 to 224, so the middle of each slot shows one trial code.
+    set ticks {48 80 112 144 176 208 240}
+    foreach tick $ticks {
+        set at [expr {20e-6 + (3 + $tick) * $period}]
+        for {set bit 0} {$bit < 6} {incr bit} {
+            append deck "meas tran path${tick}_$bit find v(code$bit) at=$at\n"
+        }
+    }
     append deck "meas tran supply avg i(vsupply) from=74u to=80u\n"
     append deck "print [probe]\nwrnodev calibrated_state.txt\n.endc\n.end\n"
     set values [values [ngspice $run calibrate $deck]]
@@ -303,6 +314,15 @@ proc sieve::calibrate {run {stimulus ""}} {
         lappend levels [value $values level$bit]
     }
     dict set result code [code $levels $vdd]
+    set path {}
+    foreach tick $ticks {
+        set levels {}
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend levels [value $values path${tick}_$bit]
+        }
+        lappend path [code $levels $vdd]
+    }
+    dict set result path $path
     dict set result cal_time_us [expr {([value $values done_at] - 20e-6) * 1e6}]
     dict set result idd_analog_ua [expr {-[value $values supply] * 1e6}]
     dict set result draw [value $values [probe]]
@@ -465,4 +485,77 @@ proc sieve::noise_shares {values} {
         error "no per-device noise totals in the output"
     }
     return $shares
+}
+
+# source impedance, reference and next stage as the whole-circuit bench has them
+proc sieve::surroundings {run} {
+    set lines {}
+    foreach line [split [top $run] \n] {
+        if {[lindex $line 0] in {vss iref riref ciref rirefwire rin cin vload vnext xnext}} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] != 10} {
+        error "the whole-circuit bench's surroundings changed: [llength $lines] of 10 lines found"
+    }
+    return [join $lines \n]\n
+}
+
+# the core alone at one code, with the DAC, bias and readout around it and the digital ports held;
+# core and taps name another core subcircuit and its extra ports
+proc sieve::core_deck {run code title {core core} {taps ""}} {
+    set vdd [dict get $run vdd]
+    set deck "$title\n"
+    append deck ".include \"[dict get $run header]\"\n.include \"[dict get $run netlist]\"\n"
+    append deck [join [schematics $run {core bias dac readout}] \n]\n [surroundings $run]
+
+    # The calibration path is off, so the tone current and the sampled nodes only get a 1 Gohm leak
+    # that keeps the operating point defined.
+    append deck [join [list \
+        "vsupply vdd 0 $vdd" \
+        "vcal_en cal_en 0 0" \
+        "vsample sample 0 0" \
+        "xdac vdd vss iref [bits code 6] vbp dac" \
+        "xbias vdd vss vbp vref vbn vcasc itone bias" \
+        "xcore vdd vss iin v0 iout icopy vref vbp vbn vcasc cal_en cal_en[expr {$taps eq "" ? "" : " $taps"}] $core" \
+        "xreadout vdd vss icopy vr vf sample sample cal_en readout" \
+        "ritone itone vdd 1g" \
+        "rvr vr vss 1g" \
+        "rvf vf vss 1g" \
+        "iac 0 iin dc 0 ac 1"] \n]\n
+    for {set bit 0} {$bit < 6} {incr bit} {
+        append deck "vcode$bit code$bit 0 [expr {(($code >> $bit) & 1) ? $vdd : 0}]\n"
+    }
+    return $deck
+}
+
+# gain peak and -3 dB points of i(vload), as control lines
+proc sieve::sweep {{points 2000}} {
+    return [list \
+        "ac dec $points 100k 4meg" \
+        "let gain = db(mag(i(vload)))" \
+        "meas ac peak max gain" \
+        "let edge = peak - 3.0103" \
+        "meas ac low when gain=edge rise=1" \
+        "meas ac high when gain=edge fall=last"]
+}
+
+# f0, gain and q from the sweep's output
+proc sieve::peak {text label} {
+    if {![regexp {(?m)^peak\s*=\s*(\S+)\s+at=\s*(\S+)} $text -> peak centre]} {
+        error "$label: no gain peak in the sweep"
+    }
+    if {![string is double -strict $peak] || ![string is double -strict $centre]} {
+        error "$label: gain peak is not a number"
+    }
+    if {$centre < 110e3 || $centre > 3.6e6} {
+        error "$label: the gain peak at $centre Hz lies on the edge of the sweep"
+    }
+    set values [values $text]
+    set low [value $values low]
+    set high [value $values high]
+    if {!($high > $low)} {
+        error "$label: -3 dB points out of order ($low, $high)"
+    }
+    return [dict create f0 $centre gain_db $peak q [expr {$centre / ($high - $low)}]]
 }
