@@ -7,15 +7,21 @@ CONFIG := signoff/sieve_lock.toml
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE_CELLS := core compressor integ_lossy integ_lossless expander
 
-.PHONY: all models rtl layout layout-png tune test test-own test-rtl test-measure signoff review sweeps mismatch-corners mismatch-slow mismatch-fast clean
+.PHONY: all models model rtl layout layout-png flow plots records tune test test-own test-rtl test-measure signoff review sweeps mismatch-corners mismatch-slow mismatch-fast clean
 
-all: models rtl
+all: models rtl model
 
 models: $(MODELS:%=build/models/%.spice)
 
 build/models/%.spice:
 	@mkdir -p $(@D)
 	echo ".lib $(KIT_LIB) $*" > $@
+
+model: build/model/sieve_lock.osdi
+
+build/model/sieve_lock.osdi: model/sieve_lock.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 rtl: build/rtl/cal_ctrl_cosim
 
@@ -41,6 +47,20 @@ build/layout/core_merged.spice: build/layout/core.gds build/layout/core_schemati
 	signoff extract signoff/core.toml core -D merged= -j 1 --out build/layout/extract --to build/layout/magic
 	tclsh layout/merge_fingers.tcl build/layout/magic/core.spice $@
 
+# the calibration logic through the kit's stock OpenROAD flow, timed at slow and fast
+flow:
+	tclsh benches/flow.tcl build/flow
+
+# the datasheet's curves, at the codes of the sign-off run in SIGNOFF_RUN
+SIGNOFF_RUN ?= build/signoff/sieve_lock
+plots: all layout
+	tclsh benches/plots/plots.tcl $(SIGNOFF_RUN)
+
+# outside ci: records from the model, with the parameters of the model bench at typical
+records: all layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/records/bench
+	tclsh model/records.tcl build/records/bench/spec/model/tt/sieve_lock.params
+
 layout-png: doc/core_layout.png
 
 doc/core_layout.png: build/layout/core.gds layout/picture.py
@@ -56,8 +76,11 @@ test: all test-own signoff
 
 test-own: test-measure test-rtl
 
-test-measure:
+test-measure: model
 	tclsh tests/measure/run.tcl
+	tclsh tests/measure/model.tcl
+	tclsh tests/measure/logic.tcl
+	tclsh tests/measure/flow.tcl
 
 test-rtl: rtl
 	PDK_ROOT=$(PDK_ROOT) tclsh tests/rtl/run.tcl

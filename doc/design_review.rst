@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The f0 error budget took the step and the tone images too small.
      - high
      - The budget is signed and taken at each corner's code.
-     - tune at every corner (row f0). The logic bench with an ideal biquad is not built yet.
+     - tune at every corner (row f0). The logic bench (``benches/logic.tcl``) runs cal_ctrl in Icarus against the filter's law with Q = 2 and the images' lead of 0.0166 rad, over 221 offsets of f0 before calibration from 360 to 1020 kHz and 27 runs locked exactly at a code: every final code is the ideal one, or within one step of it where a decision falls inside the latch's 13 mV band (failures = 0). The lead of 0.0166 rad is taken as given there; an ideal biquad fed by the eight-step tone was not simulated to confirm it.
    * - 4
      - Exponential devices sized for an inversion coefficient of 0.1 leave a large second harmonic.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The logic in d_cosim draws nothing from vdd, so the supply figure leaves it out.
      - medium
      - tune adds an OpenSTA report_power estimate of the synthesised cal_ctrl with its clock gate closed, and prints both parts.
-     - tune prints idd_analog_ua and idd_logic_estimate_ua (0.077 uA with the gate closed, 4.66 uA with it held open). The planted fault that holds the gate open is not built yet.
+     - tune prints idd_analog_ua and idd_logic_estimate_ua (0.077 uA with the gate closed, 4.66 uA with it held open). The logic bench checks that the gated clock inside cal_ctrl has no edge after cal_done. A planted patch that holds the gate open and raises the logic part is not built.
    * - 7
      - At the ss, -10 C, passives-low crossing the readout swing falls under 200 mV.
      - medium

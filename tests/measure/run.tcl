@@ -1,27 +1,5 @@
 source [file join [file dirname [info script]] .. .. benches lib sieve.tcl]
-
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL: $name"
-    }
-}
-
-proc fails {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script}]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL: $name did not fail"
-    }
-}
+source [file join [file dirname [info script]] harness.tcl]
 
 # values from ngspice output
 set text "Doing analysis\nf0                  =  6.012000e+05 at=  6.0e+05\npeak = -3.5e-01\n@m.x1.m1\[delvto\] = -6.6e-04\nq = 2.1\n"
@@ -185,5 +163,4 @@ append deck [sieve::tian f vtian pm] "\n.endc\n.end\n"
 set margin [sieve::value [sieve::values [sieve::ngspice $run tian_unstable $deck]] pm_margin]
 check "tian negative margin $margin against $expected" {$expected < 0 && abs($margin - $expected) < 0.5}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary
