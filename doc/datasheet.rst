@@ -1,9 +1,33 @@
 Sieve-lock datasheet
 ====================
 
-Sieve-lock is a class-A log-domain band-pass filter for SKY130 with a centre frequency of 600 kHz, a Q of 2 and unity current gain at f0. It calibrates its own centre frequency at start-up against a 600 kHz tone derived from the 4.8 MHz clock, then switches its calibration path off. It is meant for the carrier in the receive channel of a bio-impedance patch.
+Sieve-lock is a class-A log-domain band-pass filter for SKY130 with a centre frequency of 600 kHz, a Q of 2 and unity current gain at f0. It selects the carrier in the receive channel of a bio-impedance patch. At start-up it calibrates its own centre frequency against a 600 kHz tone derived from the 4.8 MHz clock, then switches its calibration path off.
 
-The filter core is drawn. Every whole-circuit figure in this sheet comes from the extracted core with the other blocks as schematics, and names the run that made it.
+The filter is synthesised by the externally-linear, internally-nonlinear (ELIN) method of "A general modular design of ELIN filters based on F^-1NF models" (Festila, Topa, Hintea, Cirlugea, Groza; Sections 2 and 3). Every block of a two-integrator band-pass is replaced by its exponential counterpart, built from subthreshold nfet_01v8 transconductors on cap_mim_m3_1 capacitors.
+
+Features
+--------
+
+- 600 kHz centre frequency, Q of 2, unity current gain at f0
+- Self-calibration in 48.75 us from reset release, against a tone divided from the 4.8 MHz clock
+- 6-bit current DAC from a PTAT reference, tuning I_o from 0.65 to 1.35 times nominal
+- 17.5 uA supply current after calibration at typical, calibration path and logic clock off
+- Filter core drawn in Magic from the kit's device generators, with common-centroid exponential pairs
+- Verilog-A behavioural model (OpenVAF) whose parameters are measured on the extracted core
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+             tone (8 steps)                 readout copy (cascoded) -> res_high_po load -> samplers -> StrongARM --+
+                  |                                     ^                                                          |
+    iin --->+---->+--> compressor --v0--> lossy integ. (C1) --v1--> expander --> iout                              |
+            |                               ^   |   ^                                                              |
+     bias I_o                               |   v   |                                                              v
+                                            lossless integ. (C2) <-v1                              clk --> cal_ctrl (SAR)
+                                                v2                                                                 |
+    iref --> DAC 0.65..1.35 --> I_o --> bias: mirrors and vref --> every filter current  <---------- code[5:0] ---+
 
 Pins
 ----
@@ -19,7 +43,7 @@ Pins
      - 1.62 to 1.98 V
    * - iin
      - input
-     - signal current, AC only. The source must have no more than 0.5 pF to vss, because the input node is about 39 kohm.
+     - signal current, AC only. The filter adds its own class-A bias I_o. The source must have no more than 0.5 pF to vss, because the input node is about 39 kohm.
    * - iout
      - output
      - I_o plus the filtered signal, sunk from the next stage's pfet diode. The testbenches load it with a pfet diode of w = 40 um, l = 1 um on its own supply, which holds iout about one V_SG below that supply.
@@ -31,7 +55,7 @@ Pins
      - 4.8 MHz, to cal_ctrl
    * - rst_n
      - input
-     - active low; calibration starts at its rising edge
+     - active low. Calibration starts at its rising edge.
    * - cal_done
      - output
      - high once the code is frozen and the calibration path is off
@@ -39,101 +63,257 @@ Pins
      - output
      - the calibrated DAC code
 
-The analog top (``cells/sieve_lock.spice``) also brings out the logic's ports (code, step, sample_r, sample_f, strobe, cal_en and dec), because cal_ctrl is synthesised logic placed beside it.
+The analog top (``cells/sieve_lock.spice``) also brings out the ports between the logic and the analog blocks (code, step, sample_r, sample_f, strobe, cal_en and dec), because cal_ctrl is synthesised logic placed beside it.
 
 Operation
 ---------
 
 Each state is a current I_o e^((v - vref)/n U_T) carried on a gate voltage. The compressor turns the input current I_o + x into v0, the lossy integrator on C1 forms v1 from v0 and v2, the lossless integrator on C2 forms v2 from v1, and the expander turns v1 back into the output current. Every term of each integrator is an exponential nfet pair sharing a source node, held by a local loop so that the device whose gate is the integrator's own state carries exactly I_o. The balancing terms are driven from vref, the gate voltage of a diode of two units carrying 2 I_o on a raised source of about 0.25 V.
 
-The DAC sets I_o = I_ref (0.65 + code / 90). After rst_n rises, cal_ctrl turns the calibration path on, starts the tone at code 32, and runs a successive-approximation search over six bits. Each bit gets three tone periods of settling and one of measurement. In the measuring period two samplers hold the readout load at the tone's rising and falling zero crossings, and the latch compares them. The search keeps the largest code that is not too fast. The calibration path is off and cal_done is high 48.3 us after the synchronised release.
+The centre frequency is f0 = I_o / (2 pi n U_T) sqrt(Q / (C1 C2)). Both I_ref and U_T are proportional to absolute temperature, so the uncalibrated f0 moves with C, n and the reference resistor. The DAC sets I_o = I_ref (0.65 + code / 90), so one step is 1/(58.5 + code) of the current in use, 1.7 % at code 0 and 0.8 % at code 63.
 
-While cal_en is high the compressor cuts iin off, so a carrier already present at the input cannot move the measured phase.
-
-Performance
+Calibration
 -----------
 
-Figures on the extracted core, at tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). Every figure comes from the whole run of ``signoff run signoff/sieve_lock.toml`` in a clean-clone run of ``.ci/run`` on the core as now drawn and extracted, with the DAC, bias, tone, readout and latch as schematics.
+At the rising edge of rst_n, cal_ctrl turns the calibration path on and starts an eight-step tone of 0.5 I_o peak at v0 with the DAC at code 32. A successive-approximation search then tries each bit from bit 5 down. In the last tone period of each bit, two samplers hold the readout load at the tone's rising and falling zero crossings and the StrongARM latch compares them. Their difference is 2A sin(phi), where phi is the output's phase at 600 kHz, so the load's level and every even harmonic cancel. The load inverts the copy current, so a negative difference means the filter is too fast and the trial bit is cleared. The search keeps the largest code that is not too fast.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - tt
-     - slow
-     - fast
+   * - phase
+     - clock edges after release
+     - tone periods
+     - time
+   * - reset synchroniser
+     - 1 to 3
+     -
+     - 0.6 us
+   * - tone on at code 32, filter settles
+     - ticks 0 to 31
+     - 4
+     - 6.7 us
+   * - bits 5 to 0, each 3 periods settling and 1 measuring (holds at ticks 24 and 28 of the slot, the last period's rising and falling zero crossings, strobe at tick 29, decision at the next slot's first tick)
+     - ticks 32 to 223
+     - 24
+     - 40.0 us
+   * - calibration path off, cal_done high
+     - ticks 224 to 231
+     - 1
+     - 1.7 us
+   * - calibration done after reset release (tune bench)
+     -
+     -
+     - 48.75 us
+
+The counts are fixed, so the calibration time does not move with corner. While cal_en is high the compressor cuts iin off, so a carrier already present at the input cannot move the measured phase.
+
+Electrical characteristics
+--------------------------
+
+Figures on the extracted core, with the DAC, bias, tone, readout and latch as schematics. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high, I_ref 0.878 of nominal) and fast (ff, 1.98 V, 70 C, res and cap low, I_ref 1.173 of nominal). Minimum and maximum are taken over the three corners and, where the mismatch column says so, over 20 fixed-seed mismatch samples at each corner. Every figure comes from the whole ``signoff run signoff/sieve_lock.toml`` of a clean-clone run of ``.ci/run`` (commit 7f86a8c), except the mismatch figures at slow and fast, which come from ``make mismatch-corners`` on the present drawing, run before the calibration transient moved to its present tolerance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typ (tt)
+     - max
      - specification
-   * - calibrated code
-     - 32
-     - 58
-     - 12
-     - 1 to 62
-   * - f0
+     - mismatch
+   * - f0, calibrated
      - 607.3 kHz
-     - 611.3 kHz
+     - 607.3 kHz
      - 616.5 kHz
      - 576 to 624 kHz
+     - 591.7 to 615.7 kHz over 60 samples
+   * - calibrated code
+     - 12 (fast)
+     - 32
+     - 58 (slow)
+     - 1 to 62
+     - 6 to 63, 6 slow samples at 63
+   * - f0 at code 32, before calibration
+     - -19.9 % (slow)
+     - +1.2 %
+     - +30.4 % (fast)
+     - reported
+     - sigma 3.9 % at tt
    * - Q
      - 2.227
-     - 2.229
+     - 2.227
      - 2.235
      - 1.7 to 2.3
-   * - gain at f0
+     - 1.97 to 2.49, 19 of 60 above 2.3 (not met)
+   * - current gain at f0
+     - -0.06 dB
      - +0.14 dB
      - +0.19 dB
-     - -0.06 dB
      - -1 to +1 dB
-   * - f0 at code 32, before calibration
-     - +1.2 %
-     - -19.9 %
-     - +30.4 %
-     - reported
+     - -0.52 to +2.13 dB
    * - THD, 0.5 uA peak at 600 kHz
-     - 1.53 %
      - 1.26 %
-     - 1.33 %
-     - 1 % at most
-   * - noise, 300 kHz to 1.2 MHz, input-referred
-     - 2.86 nA rms
-     - 2.80 nA rms
+     - 1.53 %
+     - 1.53 %
+     - 1 % at most (not met)
      -
+   * - noise, 300 kHz to 1.2 MHz, over the gain at f0 (tt and slow)
+     - 2.80 nA rms
+     - 2.86 nA rms
+     - 2.86 nA rms
      - 3 nA rms at most
+     -
+   * - dynamic range, 1 % THD input over the noise (tt and slow)
+     - 38.9 dB
+     - 38.9 dB
+     - 40.6 dB
+     - 46 dB at least (stretch, not met)
+     -
    * - calibration time from reset release
      - 48.75 us
      - 48.75 us
      - 48.75 us
      - 80 us at most
-   * - start-up from zero state
-     - 15.4 us
-     - 14.3 us
-     - 9.9 us
-     - 20 us at most
-   * - supply current after calibration
-     - 17.42 uA analog plus 0.077 uA logic (estimate)
      -
+   * - supply current after calibration (tt)
+     -
+     - 17.50 uA
      -
      - 20 uA at most
+     -
+   * - start-up from zero state
+     - 9.9 us
+     - 15.4 us
+     - 15.4 us
+     - 20 us at most
+     -
+   * - least phase margin of the local loops, codes 0 and 63
+     - 48.4 deg
+     - 48.4 deg
+     - 49.7 deg
+     - 45 deg at least
+     -
 
-On the previous drawing, 4 of 20 mismatch samples at tt locked off frequency (444.5 to 652.1 kHz), most likely because the circuit still held the limit cycle described below (not proven sample by sample). On the present drawing, 20 samples at slow and 20 at fast (``make mismatch-corners``, run while the calibration transient still used a relative tolerance of 1e-4) all locked inside 576 to 624 kHz (591.7 to 615.7 kHz), Q spanned 1.97 to 2.49 with 13 of the 40 above 2.3, and 6 slow samples ended at code 63. On the present drawing at tt (the whole sign-off run above, 20 samples), every sample locked at 607.3 to 615.7 kHz with codes 25 to 39, and Q spanned 1.99 to 2.47 with 6 samples above 2.3; the error before calibration had a sigma of 3.9 % (-5.3 to +9.8 %).
+The supply current is the analog current from the calibration transient (17.42 uA) plus an estimate of 0.077 uA for the logic from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, which is not a simulation. ngspice has no periodic noise analysis, so the noise is taken from .noise with the calibration path off and the digital ports held. The full table of rows is left by ``make test`` in ``build/signoff/sieve_lock/spec/table.md``, and the rows not met are listed in ``signoff/pending``.
 
-The supply current is the analog current from the transient plus an estimate from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, which is not a simulation. The whole set of rows, with mismatch, is in the sign-off table that ``make test`` leaves in ``build/signoff/sieve_lock/spec/table.md``, and the rows not met are listed in ``signoff/pending``.
+Behavioural model
+-----------------
+
+``model/sieve_lock.va`` is a current-in, current-out Verilog-A model of the filter, compiled by OpenVAF. It holds the two ELIN states of the linear prototype, with I_o following the DAC code through a measured base and step, time constants C n U_T / I_o, and input, loss, state and feed ratios measured in the running core. Three shot-noise sources on C1, C2 and the output are scaled to the core's .noise. The model bench measures the parameters at each corner and at 10 C either side of it, then compares the model's f0 with the transistors' at codes 0, 32 and 63. The lossy integrator's ratios are set from the core's response at code 32, so that code agrees by construction and codes 0 and 63 test the tuning law. The records made with the model (calibration over 300 parameter draws, f0 from -10 C to 70 C, a long output spectrum) are in ``doc/records.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (model bench, sign-off run)
+     - tt
+     - slow
+     - fast
+     - specification
+   * - model_f0, worst f0 error of the model at codes 0, 32 and 63
+     - 0.44 %
+     - 0.27 %
+     - 0.57 %
+     - 2 % at most
+   * - f0 at code 0, model / transistors
+     - 398.2 / 400.0 kHz
+     - 315.8 / 316.6 kHz
+     - 512.9 / 515.9 kHz
+     -
+   * - f0 at code 63, model / transistors
+     - 805.2 / 804.5 kHz
+     - 635.0 / 636.1 kHz
+     - 1037.5 / 1034.0 kHz
+     -
+   * - model_drift, f0 over 10 C either side with the code held (code)
+     - 0.17 % (31)
+     - 0.31 % (56)
+     - 0.32 % (10)
+     - reported
+   * - n at code 32
+     - 1.503
+     - 1.499
+     - 1.510
+     -
+
+Calibration logic
+-----------------
+
+cal_ctrl is synthesisable SystemVerilog (``rtl/cal_ctrl.sv``): a divide by eight for the tone, the six-bit search, the sampler and strobe timing, the power-down and a latch-based clock gate that stops the logic's clock once cal_done is high. Its self-checking bench (``benches/logic.tcl``) runs it in Icarus against a model of the filter's phase at the tone and of the latch, sweeping the error before calibration over and past the DAC's range and asserting rst_n in 33 phases of the sequence. A reset test starts every register unknown and counts unknown or floating output bits after rst_n. The flow bench runs it through the kit's stock OpenROAD flow on sky130hd at 4.8 MHz to detailed route, and times the routed design at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate and extracted wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (sign-off run)
+     - result
+     - specification
+   * - failed checks of the logic bench
+     - 0
+     - 0
+   * - unknown output bits after reset
+     - 0
+     - 0
+   * - worst setup slack, slow and fast
+     - 101.67 ns
+     - 0 ns or more
+   * - worst hold slack, slow and fast
+     - 0.297 ns
+     - 0 ns or more
+   * - routing violations after detailed route
+     - 0
+     - 0
+
+Typical curves
+--------------
+
+Every curve below is drawn by ``make plots`` (``benches/plots/plots.tcl``) on the extracted core with the DAC, bias and readout as schematics, at the code that each corner's calibration found in the sign-off run named above. Each is an AC, noise or transient run of the core alone with its digital ports held.
+
+Response at each corner, with its calibrated code:
+
+.. image:: response.png
+
+f0 against DAC code, transistors and model (the model from the model bench of the same run):
+
+.. image:: f0_code.png
+
+The code through the search at each corner, from the tune bench's calibration transient:
+
+.. image:: calibration.png
+
+THD against input amplitude at 600 kHz, at typical:
+
+.. image:: thd.png
+
+Output noise current density at typical and slow (the band of the noise row is marked):
+
+.. image:: noise.png
+
+Application notes
+-----------------
+
+**Recalibration.** rst_n resets cal_ctrl asynchronously from any state, including after cal_done, and reopens its clock gate. When rst_n rises again the calibration restarts from code 32. The code is lost while rst_n is low, so the output is on frequency again 48.75 us after the release. The supply must have settled and the core reached its operating point before the release: from a supply ramp the core settles within 15.4 us at every corner (start-up bench), and the testbenches release reset 20 us after the ramp starts.
+
+**Input during calibration.** The compressor cuts iin off through a transmission gate while cal_en is high, and the tone drives v0 directly, so a carrier at the input during calibration does not move the code (a carrier of 0.5 uA at 600 kHz is held at iin in the carrier bench). The output carries the tone's response while cal_en is high, and the next stage should ignore it until cal_done.
+
+**Reference and clock.** iref must be PTAT so that I_o tracks U_T. The clock is needed only during calibration. After cal_done the logic's clock gate is closed, and the clock may stop.
+
+**Output.** iout must be sunk by a pfet diode or mirror. Every figure here was taken with the testbenches' pfet diode of w = 40 um, l = 1 um on its own supply, which holds iout near 0.87 V at typical. At slow and code 63 the output cascode has almost no saturation margin left when iout is held at 0.6 V (see Known limits), so the output compliance is not yet stated.
 
 Layout
 ------
 
-The core measures 228.6 um by 203.7 um (46,701 um2 by the sign-off's count). Each group of exponential units that share a source node is one row of 5 um by 2-finger units in a mirrored common-centroid order with a dummy at each end, every device sits in its own guard ring, and C1 and C2 are arrays of 26.6 um MIM units, C1 at both ends of two rows and C2 between. No dummy ring surrounds the capacitor array.
-
-The picture below is drawn from the built GDS by ``make layout-png`` (layout/picture.py).
+The core measures 228.6 um by 203.7 um (46,701 um2 by the sign-off's count). Each group of exponential units that share a source node is one row of 5 um by 2-finger units in a mirrored common-centroid order with a dummy at each end, every device sits in its own guard ring, and C1 and C2 are arrays of 26.6 um MIM units, C1 at both ends of two rows and C2 between. No dummy ring surrounds the capacitor array. The picture is drawn from the built GDS by ``make layout-png`` (``layout/picture.py``).
 
 .. image:: core_layout.png
 
 Known limits
 ------------
 
-The THD at 0.5 uA peak is 1.3 to 1.5 % against 1 %. The integrators' source-node loops no longer set it. The compressor's input node v0, about 39 kohm, carries the source capacitance and the gates on v0, and its output alone shows most of the distortion.
+The THD at 0.5 uA peak is 1.3 to 1.5 % against 1 %. The compressor's input node v0, about 39 kohm, carries the source capacitance and the gates on v0, and the integrators' exponential devices lose about 6 % of ln-slope per decade of current.
 
-Mismatch is not yet covered by the sizing. The lossless integrator's positive-term pfet mirror runs in weak inversion at about I_o and gives three quarters of the spread of Q and most of the 4 % sigma of f0 before calibration, so Q leaves 2.3 in about a third of the samples and the slow corner can run out of code.
+Q is 2.23 at every corner, 11 % above 2, from 2.7 deg of excess phase in the loop. Over mismatch it leaves 2.3 in about a third of the samples, mostly through the lossless integrator's positive-term pfet mirror in weak inversion, which also gives most of the 3.9 % sigma of f0 before calibration. Six of 20 samples at slow end at code 63.
 
-On the first extraction the filter kept a limit cycle near f0 after start-up, because the wiring of the drawn core slowed the source-node loops until their sinks reached their current limits. The lossy drain capacitor is now 3 x 3 um and the limits are wider; start-up then takes 9.9 to 15.4 us, the loop testbench's least margin is 48.4 deg (tt), and the .noise total at tt, which had read nan, is 2.86 nA rms.
+Every corner locks above 600 kHz (+1.2 % at tt, +1.9 % at slow, +2.75 % at fast), because the samplers' fixed hold delay does not track the lag of the copy path. The 2 % stretch row is missed at fast.
 
-The readout holds 200 mV of swing at every corner and crossing of the specification, but at ff, 1.62 V, 70 C with the passives high its load falls to about 0.09 V.
+At slow and code 63 the saturation margins of the output cascode, the lossy integrator's positive-term cascode, the lossless input cascode and the compressor's cascode are 0.3 to 26 mV, short of the 50 mV aimed for, because the cascode bias comes from an nfet replica that rises at slow and cold.
+
+At ff, 1.62 V, 70 C with the passives high, beyond the crossings of the specification's corners, the readout load falls to about 0.09 V.

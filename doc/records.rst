@@ -73,12 +73,12 @@ Note that the model is exactly linear from input to output while its exponential
 Making the records
 ------------------
 
-The records take the parameters of a model bench run at typical and run on one thread in under three minutes (about 70 s for the bench and 80 s for the records):
+The records take the parameters of a model bench run at typical and run on one thread in under three minutes (about 70 s for the bench and 80 s for the records). ``make records`` runs both steps:
 
 .. code-block:: sh
 
    signoff sim signoff/sieve_lock.toml model --corner tt --samples 0 -j 1 --out build/records/bench
-   tclsh model/records.tcl
+   tclsh model/records.tcl build/records/bench/spec/model/tt/sieve_lock.params
 
 ``model/records.tcl`` takes another parameter file as its argument. It writes ``records.txt``, ``calibration.csv``, ``temperature.csv`` and ``spectrum.txt`` to ``build/records``. Every record below was made by these two commands, and none of them failed.
 

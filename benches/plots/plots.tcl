@@ -62,8 +62,8 @@ proc gnuplot {script} {
     close $channel
 }
 
-set head "set terminal pngcairo size 640,400 font 'sans,10'\nset grid\nset key top right\n"
-set stamp "set label 1 'make plots (benches/plots/plots.tcl), extracted core' at screen 0.01,0.02 font 'sans,7'\n"
+set head "set terminal pngcairo size 640,400 font 'sans,10'\nset tmargin 2\nset grid\nset key top right\n"
+set stamp "set label 1 'make plots (benches/plots/plots.tcl), extracted core' at screen 0.01,0.975 font 'sans,7'\n"
 
 # response
 set plots {}
@@ -74,6 +74,7 @@ gnuplot "$head$stamp
 set output '[file join $doc response.png]'
 set logscale x
 set xlabel 'frequency (kHz)'
+set xrange \[100:4000\]
 set ylabel 'current gain (dB)'
 set yrange \[-30:5\]
 plot [join $plots {, }]"
@@ -87,6 +88,7 @@ gnuplot "$head$stamp
 set output '[file join $doc noise.png]'
 set logscale x
 set xlabel 'frequency (kHz)'
+set xrange \[100:4000\]
 set ylabel 'output noise current (pA/rtHz)'
 set arrow from 300,graph 0 to 300,graph 1 nohead dt 2
 set arrow from 1200,graph 0 to 1200,graph 1 nohead dt 2
@@ -123,10 +125,11 @@ plot [join $plots {, }]"
 # the search
 set path_file [file join $out path.dat]
 set channel [open $path_file w]
-foreach index {0 1 2 3 4 5 6} {
+# the final code is written twice, so that its step is drawn as wide as the others
+foreach index {0 1 2 3 4 5 6 7} {
     set row [list $index]
     foreach corner $corners {
-        lappend row [lindex [dict get $results $corner path] $index]
+        lappend row [lindex [dict get $results $corner path] [expr {min($index, 6)}]]
     }
     puts $channel $row
 }
@@ -138,12 +141,12 @@ foreach corner $corners {
     incr column
 }
 gnuplot "$head
-set label 1 'make plots (benches/plots/plots.tcl), tune bench of the sign-off run' at screen 0.01,0.02 font 'sans,7'
+set label 1 'make plots (benches/plots/plots.tcl), tune bench of the sign-off run' at screen 0.01,0.975 font 'sans,7'
 set output '[file join $doc calibration.png]'
 set xlabel 'decisions taken'
 set ylabel 'DAC code'
 set key bottom right
-set xrange \[0:6.5\]
+set xrange \[0:7\]
 set yrange \[0:64\]
 set xtics 1
 plot [join $plots {, }]"

@@ -23,3 +23,5 @@ Two changes, tried on the calibration transient of mismatch sample 1 at tt (one 
 The small-signal, noise and distortion decks keep 1e-4. Over the 20 samples at tt (``signoff sim signoff/sieve_lock.toml tune --corner tt --samples 20``), 12 of the 13 samples that the earlier clean-clone run had calibrated at 1e-4 ended at the same code, and the 11 of them that had an f0 and a Q in that run gave the same f0 and a Q within 0.00001; sample 2 ended one step higher, at code 39 and 615.7 kHz against code 38 and 609.3 kHz, so its last decision lies within the solver's tolerance of the latch's threshold. The whole tt run, 21 calibrations on 8 cores, took about 20 minutes, one calibration about 6.5 minutes under full load.
 
 KLU was first set for every deck of the sign-off, and the clean-clone run of ``.ci/run`` on that revision failed at the noise bench: ngspice stops with "Noise simulation is not (yet) supported with 'option KLU'". The option now stands only in the calibration and distortion decks, and the AC, noise and start-up decks keep Sparse. ``signoff sim signoff/sieve_lock.toml noise --corner slow --samples 0`` then printed 2.80 nA rms with a gain of 1.023 at f0 and a dynamic range of 40.6 dB, in about 7 minutes.
+
+The clean-clone run of ``.ci/run`` on commit 7f86a8c, which adds the model, logic and flow benches and their two faults, took 18 min 21 s on 8 cores (103 CPU-minutes, the sign-off's spec check 933 s of it) with nothing else running on the machine. The clean-clone run on commit 1cea5f9, with the same calibration, distortion and noise decks, had taken 38.0 minutes. The added benches cannot account for the difference, so the run time depends on the machine and on what else it runs, and a machine with fewer cores will take longer.

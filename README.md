@@ -17,9 +17,9 @@ The analog IP is `cells/sieve_lock.spice`, one hand-written SPICE subcircuit a b
 
 ## Results
 
-The filter core (compressor, both integrators and expander with C1 and C2) is drawn in `layout/core.tcl` and signed off in its own configuration, `signoff/core.toml` (SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, pex, 46,701 um2, both planted faults caught). Its row core_q, the Q of the extracted core at the code that puts its gain peak nearest 600 kHz, reads 2.227 to 2.235 over tt, slow and fast. Every whole-circuit figure below comes from the extracted core with the DAC, bias, tone, readout and latch as schematics.
+The filter core (compressor, both integrators and expander with C1 and C2) is drawn in `layout/core.tcl` and signed off in its own configuration, `signoff/core.toml` (SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, pex, 46,701 um2, both planted faults caught). Its row core_q, the Q of the extracted core at the code that puts its gain peak nearest 600 kHz, reads 2.227 to 2.235 over tt, slow and fast. Every whole-circuit figure below comes from the extracted core with the DAC, bias, tone, readout and latch as schematics. Note that signoff's own table labels the rows of this configuration "on the schematic", because the configuration is of kind models, while the core it simulates is the project's extraction (`build/signoff/sieve_lock/netlists/core.spice` opens with "core, extracted by the project").
 
-The figures come from the whole `signoff run signoff/sieve_lock.toml` in a clean-clone run of `.ci/run` on the present drawing and benches (38.0 minutes on 8 cores), except the mismatch entries at slow and fast, which come from `make mismatch-corners` (20 samples of tune at each corner, run before the calibration transient moved to its present tolerance). The rows not met and the parts not built yet are listed in `signoff/pending`, so the verdict is SIGNOFF OPEN and not SIGNOFF PASS.
+The figures come from the whole `signoff run signoff/sieve_lock.toml` in a clean-clone run of `.ci/run` on commit 7f86a8c, except the mismatch entries at slow and fast, which come from `make mismatch-corners` on the present drawing (20 samples of tune at each corner, run before the calibration transient moved to its present tolerance). The rows not met are listed in `signoff/pending`, so the verdict is SIGNOFF OPEN and not SIGNOFF PASS.
 
 | row | specification | tt | slow | fast | mismatch |
 |---|---|---|---|---|---|
@@ -34,12 +34,16 @@ The figures come from the whole `signoff run signoff/sieve_lock.toml` in a clean
 | supply current after calibration | 20 uA at most | 17.50 | | | |
 | least phase margin of the local loops | 45 deg at least | 48.4 | 49.7 | 49.0 | |
 | start-up from zero state | 20 us at most | 15.4 | 14.3 | 9.9 | |
+| model f0 against transistors, codes 0, 32, 63 | 2 % at most | 0.44 | 0.27 | 0.57 | |
+| model f0 drift over 10 C either side (reported) | | 0.17 | 0.31 | 0.32 | |
+| logic bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | |
+| setup and hold slack at slow and fast, routing violations | 0 ns or more, 0 | 101.67 ns, 0.297 ns, 0 | | | |
 
-The supply figure is 17.42 uA of analog current from the transient plus an OpenSTA estimate of 0.077 uA for the logic with its clock gate closed. On the previous drawing the filter kept a limit cycle near f0 after start-up, which gave a start-up of 57.8 us, no loop margin, a nan in the noise total at tt and 4 of 20 samples at tt off frequency (failure note Limit cycle near f0 after start-up on the extracted core). The whole run before took 63.5 minutes on 8 cores; the calibration and distortion transients now use ngspice's KLU solver and the calibration transient runs at ngspice's default relative tolerance, which took one calibration under full load from about 11 to about 6.5 minutes and the whole of `.ci/run` to 38.0 minutes (failure note Extracted core too slow to simulate).
+The supply figure is 17.42 uA of analog current from the transient plus an OpenSTA estimate of 0.077 uA for the logic with its clock gate closed. The model's agreement at code 32 is partly built in, because the lossy integrator's ratios are set from the core's response at that code (doc/records.rst). That clean-clone run of `.ci/run` took 18.4 minutes on 8 cores with nothing else running, within the aim of 30. The run before, with the same calibration decks, took 38.0 minutes, so the time depends on the machine (failure note Extracted core too slow to simulate).
 
 ## Tools
 
-The project needs these tools, which the `chip` machine provides: ngspice 45 with its XSPICE d_cosim and Icarus Verilog's `ivlng` library, Icarus Verilog 13, Yosys with read_slang, OpenSTA (`sta`), Magic 8.3 with the kit's magicrc, Netgen, KLayout, tclsh 8.6, GNU make, and the SKY130 PDK under `$PDK_ROOT` (sky130A). Sign-off is the machine's `signoff` command, which the project uses as it is. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The project needs these tools, which the `chip` machine provides: ngspice 45 with its XSPICE d_cosim, OSDI and Icarus Verilog's `ivlng` library, OpenVAF, Icarus Verilog 13, Yosys with read_slang, OpenSTA (`sta`), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (sky130hd), Magic 8.3 with the kit's magicrc, Netgen, KLayout, tclsh 8.6, GNU make, and the SKY130 PDK under `$PDK_ROOT` (sky130A). `make plots` also needs gnuplot (Debian's gnuplot-nox), which CI does not use. Sign-off is the machine's `signoff` command, which the project uses as it is. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 ## Use
 
@@ -48,6 +52,9 @@ The project needs these tools, which the `chip` machine provides: ngspice 45 wit
 | `make tune` | runs the calibration from power-up at one of the specification's corners (`CORNER=tt`, `slow` or `fast`, passives included) through `signoff sim`, and prints the code, f0, Q, gain and the other tune figures |
 | `make layout` | draws the core into build/layout/ with Magic, extracts it and merges its parallel fingers into the netlist that the benches simulate |
 | `make layout-png` | redraws doc/core_layout.png from the built GDS |
+| `make plots` | redraws the datasheet's curves (doc/response.png, f0_code.png, calibration.png, thd.png, noise.png) at the codes of a sign-off run (`SIGNOFF_RUN=build/signoff/sieve_lock` by default) |
+| `make flow` | runs cal_ctrl through the stock OpenROAD flow into build/flow and prints its slacks and routing violations |
+| `make records` | the model's records, outside CI (doc/records.rst) |
 | `make test` | the test command: builds everything, runs the project's own tests, runs `signoff run` whole on signoff/core.toml and signoff/sieve_lock.toml and prints `signoff/pending` |
 | `make review` | the block benches of the design review's findings |
 | `make mismatch-corners` | 20 mismatch samples of the tune bench at slow and fast, outside CI |
