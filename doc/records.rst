@@ -1,7 +1,7 @@
 Model records
 =============
 
-The behavioural model of Sieve-lock is a current-in, current-out two-port written in Verilog-A (``model/sieve_lock.va``). It holds the two ELIN states of the filter as in the Transfer function section of the Sieve-lock architecture, with measured ratios in place of the ideal 1 and 2, an ideal compressor at the input and an expander at the output. The tuning current follows the DAC code as I_o = I_ref (base + step code) with I_ref = 1 uA (T / 300.15 K) iref_scale, and each integrator's time constant is C n U_T / I_o with U_T taken from the simulation temperature. The model uses ``ddt()`` alone. OpenVAF compiles it into ``build/model/sieve_lock.osdi``, and every deck loads it with ``pre_osdi`` in its control section.
+The behavioural model of Sieve-lock is a current-in, current-out two-port written in Verilog-A (``model/sieve_lock.va``). It holds the two ELIN states of the filter as in the Transfer function section of the Sieve-lock architecture, with measured ratios in place of the ideal 1 and 2, an ideal compressor at the input and an expander at the output. The tuning current follows the DAC code as I_o = I_ref (base + step code) with I_ref = 1 uA (T / 300.15 K) iref_scale, and each integrator's time constant is C n U_T / I_o with U_T taken from the simulation temperature. The model uses ``ddt()`` alone. ``make model`` compiles it with OpenVAF into ``build/model/sieve_lock.osdi``, which the records and the model's tests load with ``pre_osdi`` in their control sections. The model bench compiles its own copy into its run folder, so that a sign-off run never loads a stale build.
 
 The records below are runs of the model that are too long for CI. Every figure on this page comes from the model, with its parameters measured by the model bench at typical on the extracted core, the DAC and the bias being schematics.
 
