@@ -160,6 +160,11 @@ proc model_noise {run parameters code} {
     return [expr {[sieve::value [sieve::values $text] onoise_total] / pow(10, [dict get $peak gain_db] / 20)}]
 }
 
+# I_o at a code, from the run's PTAT reference and a DAC's base and step
+proc tuning_current {run dac code} {
+    return [expr {[sieve::iref [dict get $run temp] [dict get $run iref_scale]] * ([dict get $dac base] + $code * [dict get $dac step])}]
+}
+
 # transistors at the three codes
 set transistors [dict create]
 foreach code $codes {
@@ -174,7 +179,7 @@ set high [expr {1.6 * $centre}]
 set currents {}
 set slopes {}
 foreach code {32 0 63} {
-    set io [expr {[sieve::iref $temp [dict get $run iref_scale]] * ([dict get $dac_centre base] + $code * [dict get $dac_centre step])}]
+    set io [tuning_current $run $dac_centre $code]
     lappend currents $io
     lappend slopes [expr {$io / ([extract::thermal_voltage $temp] * [dict get $transistors $code expander_gm])}]
 }
@@ -186,7 +191,7 @@ foreach {label offset} [list below -$span centre 0 above $span] {
     set local [at $run [expr {$temp + $offset}]]
     set dac [expr {$label eq "centre" ? $dac_centre : [dac_currents $local $label]}]
     set core [core_parameters $local 32 $low $high $label [expr {$label eq "centre"}]]
-    set io [expr {[sieve::iref [dict get $local temp] [dict get $local iref_scale]] * ([dict get $dac base] + 32 * [dict get $dac step])}]
+    set io [tuning_current $local $dac 32]
     set fitted [extract::core [dict get $core runs] $io [dict get $local temp] [dict get $core response] $inversion]
     dict set measured $label [dict merge $dac $fitted]
     if {$label eq "centre"} {

@@ -237,16 +237,22 @@ proc sieve::top {run {ramp 0}} {
 # digital ports held by sources, for the small-signal decks
 proc sieve::held {run code cal_en} {
     set vdd [dict get $run vdd]
-    set lines {}
-    for {set bit 0} {$bit < 6} {incr bit} {
-        lappend lines "vcode$bit code$bit 0 [expr {(($code >> $bit) & 1) ? $vdd : 0}]"
-    }
+    set lines [code_sources $vdd $code]
     foreach name [concat [bits step 8] {sample_r sample_f strobe}] {
         lappend lines "v$name $name 0 0"
     }
     lappend lines "vcal_en cal_en 0 [expr {$cal_en ? $vdd : 0}]"
     lappend lines "vsupply vdd 0 $vdd"
     return [join $lines \n]\n
+}
+
+# the code's six ports held by sources
+proc sieve::code_sources {vdd code} {
+    set lines {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines "vcode$bit code$bit 0 [expr {(($code >> $bit) & 1) ? $vdd : 0}]"
+    }
+    return $lines
 }
 
 # a device that stays schematic, since extraction renumbers the core's
@@ -291,38 +297,34 @@ proc sieve::calibrate {run {stimulus ""}} {
         "tran 2n 80u 0 10n" \
         "meas tran done_at when v(cal_done)=[expr {$vdd / 2}] rise=1" \
         ] \n]\n
-    for {set bit 0} {$bit < 6} {incr bit} {
-        append deck "meas tran level$bit find v(code$bit) at=79u\n"
-    }
 
-    # code through the search
+    # code at the end and through the search
     # The sequence's first tick falls on the third clock edge after the release at 20 us, and
     # the decisions on ticks 64 to 224, so the middle of each slot shows one trial code.
     set ticks {48 80 112 144 176 208 240}
+    set reads [list level 79e-6]
     foreach tick $ticks {
-        set at [expr {20e-6 + (3 + $tick) * $period}]
+        lappend reads path${tick}_ [expr {20e-6 + (3 + $tick) * $period}]
+    }
+    foreach {prefix at} $reads {
         for {set bit 0} {$bit < 6} {incr bit} {
-            append deck "meas tran path${tick}_$bit find v(code$bit) at=$at\n"
+            append deck "meas tran $prefix$bit find v(code$bit) at=$at\n"
         }
     }
     append deck "meas tran supply avg i(vsupply) from=74u to=80u\n"
     append deck "print [probe]\nwrnodev calibrated_state.txt\n.endc\n.end\n"
     set values [values [ngspice $run calibrate $deck]]
 
-    set levels {}
-    for {set bit 0} {$bit < 6} {incr bit} {
-        lappend levels [value $values level$bit]
-    }
-    dict set result code [code $levels $vdd]
-    set path {}
-    foreach tick $ticks {
+    set codes {}
+    foreach {prefix at} $reads {
         set levels {}
         for {set bit 0} {$bit < 6} {incr bit} {
-            lappend levels [value $values path${tick}_$bit]
+            lappend levels [value $values $prefix$bit]
         }
-        lappend path [code $levels $vdd]
+        lappend codes [code $levels $vdd]
     }
-    dict set result path $path
+    dict set result code [lindex $codes 0]
+    dict set result path [lrange $codes 1 end]
     dict set result cal_time_us [expr {([value $values done_at] - 20e-6) * 1e6}]
     dict set result idd_analog_ua [expr {-[value $values supply] * 1e6}]
     dict set result draw [value $values [probe]]
@@ -522,10 +524,8 @@ proc sieve::core_deck {run code title {core core} {taps ""}} {
         "ritone itone vdd 1g" \
         "rvr vr vss 1g" \
         "rvf vf vss 1g" \
-        "iac 0 iin dc 0 ac 1"] \n]\n
-    for {set bit 0} {$bit < 6} {incr bit} {
-        append deck "vcode$bit code$bit 0 [expr {(($code >> $bit) & 1) ? $vdd : 0}]\n"
-    }
+        "iac 0 iin dc 0 ac 1" \
+        {*}[code_sources $vdd $code]] \n]\n
     return $deck
 }
 
