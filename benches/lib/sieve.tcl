@@ -38,9 +38,16 @@ proc sieve::setup {{work ""}} {
     set header [file join $dir header.spice]
     write_file $header [join [list ".include $models" ".temp [dict get $conditions temp]" \
         ".param vdd=[dict get $conditions vdd]" ".param iref_scale=[dict get $conditions iref_scale]"] \n]\n
+    # SIEVE_CORE names a core netlist (the extraction, or a copy changed by hand) that stands in
+    # for the core's schematic cells
     set netlist [file join $dir cells.spice]
     set text ""
-    foreach cell $leaves {
+    set cells $leaves
+    if {[info exists ::env(SIEVE_CORE)]} {
+        append text [read_file $::env(SIEVE_CORE)] \n
+        set cells [lmap cell $leaves {expr {$cell in {compressor integ_lossy integ_lossless expander} ? [continue] : $cell}}]
+    }
+    foreach cell $cells {
         append text [read_file [file join $root cells $cell.spice]] \n
     }
     write_file $netlist $text
