@@ -1,41 +1,83 @@
 source [file join [file dirname [info script]] .. lib sieve.tcl]
 
+# arguments: [code] [input peak, uA] [iout level, V, or "load" for the bench's next stage] [state file]
 set run [sieve::setup core/margins]
 set code [expr {[llength $argv] ? [lindex $argv 0] : 32}]
-set input [expr {[llength $argv] > 1 ? [lindex $argv 1] : 1.0}]
-set iref [sieve::iref [dict get $run temp] [dict get $run iref_scale]]
+set peak [expr {[llength $argv] > 1 ? [lindex $argv 1] : 0.5}]
+set iout [expr {[llength $argv] > 2 ? [lindex $argv 2] : 0.6}]
+set state [expr {[llength $argv] > 3 ? [sieve::nodeset [sieve::read_file [lindex $argv 3]]] : ""}]
 
 # switches, the parked copy path and the limits, which sit in triode by design
 set skipped {xinvp xinvn xpassn xpassp xoff xcopy xcopyc xptone xlim xrelease}
 
-set deck [sieve::preamble $run "saturation margins, code $code, input at $input of bias"]
-append deck [sieve::top $run] [sieve::held $run $code 0]
-append deck "idc 0 iin dc [expr {($input - 1.0) * $iref * (0.65 + $code / 90.0)}]\n.control\nop\n"
+# the output held at a fixed level in place of the next stage
+set top [sieve::top $run]
+if {$iout ne "load"} {
+    set lines {}
+    foreach line [split $top \n] {
+        switch -- [lindex $line 0] {
+            vload { lappend lines "vload iout 0 $iout" }
+            vnext - xnext {}
+            default { lappend lines $line }
+        }
+    }
+    set top [join $lines \n]\n
+}
+
+# the input at its two peaks and at rest, held at dc
+set deck [sieve::preamble $run "saturation margins, code $code, input peak $peak ua, iout at $iout"]
+append deck $top [sieve::held $run $code 0] $state
+append deck "idc 0 iin dc 0\n.control\n"
 set devices {}
+set lets {}
 foreach {cell instance} {compressor xcore.xcompressor integ_lossy xcore.xlossy integ_lossless xcore.xlossless expander xcore.xexpander bias xbias} {
     foreach line [split [sieve::read_file [file join $sieve::root cells $cell.spice]] \n] {
-        if {![regexp {^(x\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__([np])fet_01v8\s} $line -> name type]} {
+        if {![regexp {^(x\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__([np]fet_01v8(?:_lvt)?)\s} $line -> name type]} {
             continue
         }
         if {$name in $skipped} {
             continue
         }
-        set label [string map {xcore. {}} $instance].$name
-        set model "@m.xdut.$instance.$name.msky130_fd_pr__${type}fet_01v8"
-        append deck "let m_[string map {. _} $label] = abs($model\[vds\]) - abs($model\[vdsat\])\n"
-        lappend devices [string map {. _} $label]
+        set label [string map {xcore. {} . _} $instance.$name]
+        set model "@m.xdut.$instance.$name.msky130_fd_pr__$type"
+        lappend lets "let m_$label = abs($model\[vds\]) - abs($model\[vdsat\])"
+        lappend devices $label
     }
 }
-foreach device $devices {
-    append deck "print m_$device\n"
+set cases [list rest 0 high [expr {$peak * 1e-6}] low [expr {-$peak * 1e-6}]]
+foreach {case current} $cases {
+    append deck "alter @idc\[dc\] = $current\nop\n"
+    foreach let $lets device $devices {
+        append deck "[string map [list "let m_$device" "let ${case}_$device"] $let]\nprint ${case}_$device\n"
+    }
 }
 append deck ".endc\n.end\n"
 set values [sieve::values [sieve::ngspice $run margins_$code $deck]]
 
-set least 1e9
+# least margin of each device over the three inputs, smallest first
+set rows {}
 foreach device $devices {
-    set margin [sieve::value $values m_$device]
-    puts [format "%-32s %7.1f mV" $device [expr {$margin * 1e3}]]
-    set least [expr {min($least, $margin)}]
+    set least 1e9
+    set worst ""
+    foreach {case current} $cases {
+        set margin [sieve::value $values ${case}_$device]
+        if {$margin < $least} {
+            set least $margin
+            set worst $case
+        }
+    }
+    lappend rows [list $device [expr {$least * 1e3}] $worst]
 }
-sieve::emit least_margin_mv [expr {$least * 1e3}]
+set rows [lsort -real -index 1 $rows]
+foreach row $rows {
+    puts [format "%-32s %7.1f mV  (%s)" {*}$row]
+}
+sieve::emit least_margin_mv [lindex $rows 0 1]
+foreach block {lossy lossless bias} {
+    foreach row $rows {
+        if {[string match x${block}_* [lindex $row 0]]} {
+            sieve::emit least_${block}_margin_mv [lindex $row 1]
+            break
+        }
+    }
+}
