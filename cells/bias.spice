@@ -17,7 +17,7 @@ xbypass4 vref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * nfet sink bias
 xpbn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to the plain sink in integ_lossy
+xnbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to the plain sink in integ_lossy, long for matching
 
 * cascode bias
 xpc vcasc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half of i_o

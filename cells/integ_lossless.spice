@@ -37,4 +37,11 @@ xc2b v2 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
 xc2c v2 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
 xc2d v2 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
 
+* estimated wire loads
+cw1 src vss 180f
+cw2 drn vss 110f
+cw3 pos vss 40f
+cw4 inc vss 60f
+cw5 bald vss 60f
+
 .ends integ_lossless

@@ -16,14 +16,16 @@ xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; with the drain's wiring, abou
 xlim lim vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * terms into c1
-* The cascodes hold the drains of xin, xbal and xstate at one voltage, near that of xref, so
-* drain-induced barrier lowering cannot move their ratios.
-xin posc v0 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200.58 ps=200.58 ; +i_o e^((v0-v1)/n ut)
+* The loop's excess phase at 600 khz, about 2.7 deg from the state cascode, the source-node loop
+* and the gates on the lossless source node, lowers 1/q by that angle in radians. xloss is
+* therefore 1.1 i_o, which sets the loss to 1 + q theta; xin is 1.1 i_o as well, which keeps the
+* gain at one and balances the dc sum. The angle is a ratio of capacitances at a calibrated i_o.
+xin posc v0 src vss sky130_fd_pr__nfet_01v8 w=110 l=0.5 nf=22 ad=31.9 as=31.9 pd=220.58 ps=220.58 ; +1.1 i_o e^((v0-v1)/n ut)
 xbal posc vref src vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=40 ad=58 as=58 pd=400.58 ps=400.58 ; +2 i_o e^((vref-v1)/n ut), balances the state term
 xstate statec v2 src vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=40 ad=58 as=58 pd=400.58 ps=400.58 ; -2 i_o e^((v2-v1)/n ut)
 xposc pos vcasc posc vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xstatec v1 vcasc statec vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xloss v1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; plain -i_o
+xloss v1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=8 ad=1.276 as=1.276 pd=9.38 ps=9.38 ; plain -1.1 i_o, 1.1 times xnbn
 
 * positive terms mirrored onto c1, cascoded
 * The cascodes hold both mirror drains at the same voltage. Without them the 60 mV between
@@ -42,5 +44,12 @@ xc1e v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
 xc1f v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
 xc1g v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
 xc1h v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
+
+* estimated wire loads
+cw1 src vss 320f
+cw2 drn vss 140f
+cw3 statec vss 120f
+cw4 posc vss 140f
+cw5 pos vss 70f
 
 .ends integ_lossy

@@ -1,9 +1,19 @@
 source [file join [file dirname [info script]] .. lib sieve.tcl]
 
-# arguments: [code]; core deck at a held code, each core MOSFET in turn given a gate
-# offset of one sigma of its threshold
+# arguments: [code] [state file]; core deck at a held code, each core MOSFET in turn given a
+# gate offset of one sigma of its threshold; a calibrated_state.txt, when given, is the
+# solver's first guess for the nominal operating point
 set run [sieve::setup blocks/core_mismatch]
 set code [expr {[llength $argv] ? [lindex $argv 0] : 32}]
+set guess ""
+if {[llength $argv] > 1} {
+    # whole-circuit nets, named as the core deck has them
+    foreach line [split [sieve::nodeset [sieve::read_file [lindex $argv 1]]] \n] {
+        if {[regexp {^\.nodeset v\(xdut\.((?:xcore|xbias)\.[^()]+|v0|vref|vbp|vbn|vcasc)\)=(.*)$} $line -> net value]} {
+            append guess ".nodeset v($net)=$value\n"
+        }
+    }
+}
 
 # pelgrom coefficients of the kit's mismatch models, V um
 set pelgrom {nfet_01v8 3.356e-3 pfet_01v8 5.856e-3 nfet_01v8_lvt 5.456e-3 pfet_01v8_lvt 10.89e-3}
@@ -42,7 +52,7 @@ set fets [core_fets $run]
 
 # The core has more than one operating point, so every offset deck starts from the nominal one.
 set deck [sieve::core_deck $run $code "core operating point, code $code"]
-append deck ".control\nop\nwrnodev nominal_state.txt\n.endc\n.end\n"
+append deck $guess ".control\nop\nwrnodev nominal_state.txt\n.endc\n.end\n"
 sieve::ngspice $run nominal_$code $deck
 set state {}
 foreach line [split [sieve::read_file [file join [dict get $run dir] nominal_state.txt]] \n] {
