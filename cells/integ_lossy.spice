@@ -16,23 +16,25 @@ xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; with the drain's wiring, abou
 xlim lim vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * terms into c1
-* The loop's excess phase at 600 khz, about 2.7 deg from the state cascode, the source-node loop
-* and the gates on the lossless source node, lowers 1/q by that angle in radians. xloss is
-* therefore 1.1 i_o, which sets the loss to 1 + q theta; xin is 1.1 i_o as well, which keeps the
-* gain at one and balances the dc sum. The angle is a ratio of capacitances at a calibrated i_o.
+* The loop's excess phase at 600 khz, about 5 deg from the lossless mirror, the state cascode,
+* the source-node loop and the gates on the lossless source node, lowers 1/q by that angle in
+* radians. xloss is therefore 1.18 i_o, which sets the loss to 1 + q theta, and xbal carries the
+* 0.08 i_o that balances it. xin is 1.1 i_o, which brings the gain at f0 back to one against the
+* compressor's dc offset on v0 (v0 sits about 2.6 mv below vref). The angle is a ratio of
+* capacitances at a calibrated i_o.
 xin posc v0 src vss sky130_fd_pr__nfet_01v8 w=110 l=0.5 nf=22 ad=31.9 as=31.9 pd=220.58 ps=220.58 ; +1.1 i_o e^((v0-v1)/n ut)
-xbal posc vref src vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=40 ad=58 as=58 pd=400.58 ps=400.58 ; +2 i_o e^((vref-v1)/n ut), balances the state term
+xbal posc vref src vss sky130_fd_pr__nfet_01v8 w=208 l=0.5 nf=40 ad=60.32 as=60.32 pd=416.58 ps=416.58 ; +2.08 i_o e^((vref-v1)/n ut), balances the state term and the extra loss
 xstate statec v2 src vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=40 ad=58 as=58 pd=400.58 ps=400.58 ; -2 i_o e^((v2-v1)/n ut)
 xposc pos vcasc posc vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xstatec v1 vcasc statec vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xloss v1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=8 ad=1.276 as=1.276 pd=9.38 ps=9.38 ; plain -1.1 i_o, 1.1 times xnbn
+xloss v1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.72 l=8 ad=1.369 as=1.369 pd=10.02 ps=10.02 ; plain -1.18 i_o, 1.18 times xnbn
 
 * positive terms mirrored onto c1, cascoded
 * The cascodes hold both mirror drains at the same voltage. Without them the 60 mV between
 * pos and v1 cost 3 % of mirror gain, which removed a tenth of the loss.
-xpdiode pd pos vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; short and near weak inversion, for a mirror pole far above f0
+xpdiode pd pos vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=27.84 as=27.84 pd=192.58 ps=192.58 ; wide, deep in weak inversion, so pos leaves xposc room at slow
 xpcd pos vbp pd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xpout po pos vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpout po pos vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=27.84 as=27.84 pd=192.58 ps=192.58
 xpco v1 vbp po vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * c1, about 11.5 pf of mim, 5 % small because extraction adds about 5 % of metal4 over each plate
