@@ -39,3 +39,40 @@ At the working point the pair's gate (pos) sits at 0.87 V, so the pfet takes 0.9
 Why it is not mended yet
 ------------------------
 At about 1 uA the mirror's speed and its matching pull against each other. A larger gate area lowers the offset with the root of the area but slows the mirror's pole in proportion to the area, and a source resistor that lowers the error by a factor k also lowers the diode's conductance by k. The mirror's pole already sets much of the lossless integrator's excess phase: removing the extracted wiring capacitance on its input node pos and on the cascode node inc takes Q at typical from 2.229 to 2.170 and 2.166 (same deck, one change each). A mirror sized for 0.5 % would either lag several degrees at 600 kHz, need several times the current, or need headroom that the stack does not have at 1.62 V; each is a change to the integrator cell that needs its own review. They are listed for the next revision of the lossless integrator together with the excess phase of finding 12.
+
+Schematic redesign
+------------------
+
+The positive-term mirrors were reworked on the schematic (sign-off headers, with the estimated wire loads except in the rows marked (a)). Each candidate for the lossless mirror pair below was judged by the phase error of the lossless input term y21 at 600 kHz (state admittance testbench, typical) and by whether the calibration from power-up ends in the working state (tune testbench, typical):
+
+========================================================================  ================  ===========================================================
+lossless mirror pair                                                      y21 (deg)         result
+========================================================================  ================  ===========================================================
+pfet_01v8 w = 8 um, l = 0.5 um, as drawn                                  -1.0              working; sigma of Q 0.103, of f0 4.0 % (code 26)
+pfet_01v8_lvt w = 2 um, l = 8 um, strong inversion                        -14.3 (a)         too slow
+pfet_01v8_lvt w = 3 um, l = 6 um                                          -8.6 (a)          too slow
+pfet_01v8_lvt w = 8 um, l = 1 um, 170 kohm res_high_po in each source      -3.1 (a)          power-up ends with v2 at the rail; the resistors cap the mirror
+as above, a pfet bypass across each resistor, gate on pos                 -3.6 (a)          calibrates at typical; the core testbench's dc solver finds no operating point at typical, code 32
+as above, with the estimated wire loads                                   -6.5              as above
+as above, the bypass on the output side only                                                dc solver converges; power-up ends in the high-v2 state with a 24 uA supply
+pfet_01v8_lvt w = 4 um, l = 4 um, both mirrors lvt                                          power-up ends in the high-v2 state with a 25 uA supply
+pfet_01v8 w = 64 um, l = 0.5 um (nf = 8), lossy pair w = 96 um            -3.3              working at all three corners
+========================================================================  ================  ===========================================================
+
+Source degeneration has the best ratio of matching to lag (the lag grows with 1 + gm R and the error falls by the same factor, while a larger gate area costs the square of the matching gained), but with the low-threshold pair the mirror leaks nanoamperes into v2 when v2 is high and v1 low, and with resistors the mirror cannot outpull xbal when v2 collapses. Both need a start-up arrangement of their own.
+
+The pair at w = 64 um, l = 0.5 um runs deeper in weak inversion: the offset falls by the root of the area and pos rises by n U_T ln 8, which gives xinc its room at slow (see the note on small headroom). The lossy pair at w = 96 um does the same for xposc. The larger lag is taken up by the lossy integrator's loss (see the note on the excess phase of the integrator terms). One-sigma offsets, core testbench's deck at typical, code 23, schematic:
+
+============================================  ==============  =========  ==========  =========
+device                                        size (um)       dQ         df0 (%)     Q share
+============================================  ==============  =========  ==========  =========
+lossless, positive-term mirror output         w 64, l 0.5     +0.038     +1.04       27.2 %
+lossless, positive-term mirror diode          w 64, l 0.5     -0.035     -0.92       23.7 %
+lossy, reference load (xload)                 w 2, l 4        +0.027     +0.81       13.5 %
+lossy, plain loss sink (xloss)                w 4.72, l 8     +0.022     0           8.9 %
+lossy, reference unit (xref)                  w 100, l 0.5    +0.020     +0.69       7.4 %
+lossless, reference load (xload)              w 2, l 4        +0.020     +0.81       7.4 %
+all core devices, root of the sum of squares                  0.073      2.14
+============================================  ==============  =========  ==========  =========
+
+Sigma of Q is 3.6 % of Q. Sigma of f0 before calibration is 2.14 %, where the two reference loads, copies of the vbp diode (w = 2 um, l = 4 um), now give 1.1 % together. A larger copy needs the diode in the bias block to grow with it, since a copy at another length falls in another bin of the kit's model and carried about a fifth less current.
