@@ -28,7 +28,7 @@ xcasc v2 vcasc bald vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 * positive term mirrored onto c2, cascoded so that its gain is exactly one
 * An offset in this mirror moves the balance of v2, so v1 settles off vref and Q and f0 follow
 * the root of the mirror's gain. The pair is wide for matching and, deeper in weak inversion,
-* leaves xinc about 50 mv more at slow. Its pole lags the input term by about 2 deg more,
+* leaves xinc about 100 mv more at slow. Its pole lags the input term by about 2 deg more,
 * which the lossy integrator's loss takes up.
 xpdiode pd pos vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xpcd pos vbp pd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -16,6 +16,8 @@ xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; with the drain's wiring, abou
 xlim lim vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * terms into c1
+* The cascodes hold the drains of xin, xbal and xstate at one voltage, near that of xref, so
+* drain-induced barrier lowering cannot move their ratios.
 * The loop's excess phase at 600 khz, about 5 deg from the lossless mirror, the state cascode,
 * the source-node loop and the gates on the lossless source node, lowers 1/q by that angle in
 * radians. xloss is therefore 1.18 i_o, which sets the loss to 1 + q theta, and xbal carries the

@@ -76,3 +76,5 @@ all core devices, root of the sum of squares                  0.073      2.14
 ============================================  ==============  =========  ==========  =========
 
 Sigma of Q is 3.6 % of Q. Sigma of f0 before calibration is 2.14 %, where the two reference loads, copies of the vbp diode (w = 2 um, l = 4 um), now give 1.1 % together. A larger copy needs the diode in the bias block to grow with it, since a copy at another length falls in another bin of the kit's model and carried about a fifth less current.
+
+Twenty mismatch samples of the core testbench at typical (seeds 1 to 20, the kit's mismatch models switched on, schematic) gave Q from 1.91 to 2.32, mean 2.10 and sigma 0.084, with one sample above 2.3, and calibrated codes from 15 to 24 (sigma 2.2 codes). The gain at f0 spread from -0.45 to +1.20 dB (sigma 0.44 dB).
