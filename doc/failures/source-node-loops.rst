@@ -34,3 +34,24 @@ Remaining cause
 ---------------
 
 The loops no longer dominate. In the present netlist the compressor's output, expressed as e^((v0 - vref)/n U_T), carries 3.9 % THD against 1.7 % for v1 and 1.1 % for v2 (typical, code 29). The input node v0 is the log diode, about n U_T / I_o = 39 kohm, and it carries the bench's 0.5 pF source capacitance behind the input switch as well as the gates on v0. The capacitor current is C n U_T (dX/dt) / X, which holds a second harmonic of roughly (w C n U_T / I_o)(m / 2), 2 to 3 % of the input at 50 % modulation. The band-pass passes about a third of it at 2 f0. With the bench's 0.5 pF cut to 0.01 pF the same deck gives 1.28 % at the output and 1.85 % in e^((v0 - vref)/n U_T), so the source capacitance and the on-chip load of v0 share the compressor's part about equally. A compressor whose input node is held at low impedance by its own loop, with the log device's gate driven from that loop, would remove it, and the same change is the fix named in the note on the source capacitance. A cascode on each integrator's reference device, tried on the same deck, gave only 1.43 %.
+
+Integrators after the mirror and loss changes
+---------------------------------------------
+
+THD at 600 kHz, 0.5 uA peak, held code from the calibrated state (held-code distortion testbench, schematic with the estimated wire loads, sign-off headers). The rows after the first two keep the present netlist's calibrated state and code 23, so they compare the change and not a recalibrated f0:
+
+====================================================================================  ========  =========
+netlist                                                                               code      THD (%)
+====================================================================================  ========  =========
+integrators as first drawn, typical                                                   27        1.89
+loss at 1.1 I_o, mirrors as drawn, typical                                            26        1.61
+present netlist (wide mirrors, loss at 1.18 I_o), typical                             23        2.02
+present netlist, slow                                                                 47        1.83
+present netlist, fast                                                                 4         1.82
+present netlist, lossless mirror back at w = 8 um                                     23        1.77
+present netlist, lossy mirror back at w = 24 um                                       23        2.14
+present netlist, lossy sink twice as wide                                             23        2.26
+present netlist, every exponential device of both integrators twice as wide           23        2.38
+====================================================================================  ========  =========
+
+Neither larger units nor a higher loop gain lowers the distortion: both add capacitance at the source nodes and lag to the terms. The wide lossless mirror costs about 0.25 % at typical, the price of its matching and of the room it leaves xinc at slow.
