@@ -13,20 +13,20 @@ THD at 600 kHz, 0.5 uA peak
 
 Held code 29 at typical, through the bench's next stage, schematic, one change at a time:
 
-==========================================================================  =========
-netlist                                                                     THD (%)
-==========================================================================  =========
-first cut, without wire loads                                               3.30
-weak-inversion sinks, no guard (lossless state latched at the rail)        2.95
-weak-inversion sinks with a guard, 10 % extra damping kept                 0.62
-as above, damping removed and positive-term mirrors cascoded               0.80
-present netlist (drain cascodes, sink limits, vcasc at 1.11 V)             1.58
-present netlist, compressor capacitor 6 x 6 um                             1.49
-present netlist, vcasc at 1.40 V from the first-cut bias                   1.15
-present netlist without the drain cascodes                                 1.39
-present netlist, next stage w = 10, 4 or 2 um instead of 40 um             1.56
-present netlist, next stage w = 2 um, l = 4 um (iout at 0.57 V)            0.71
-==========================================================================  =========
+===========================================================================  =========
+netlist                                                                      THD (%)
+===========================================================================  =========
+first cut, without wire loads                                                3.30
+weak-inversion sinks, no guard (lossless state latched at the rail)          2.95
+weak-inversion sinks with a guard, 10 % extra damping kept                   0.62
+as above, damping removed and positive-term mirrors cascoded                 0.80
+present netlist (drain cascodes, sink limits, vcasc at 1.11 V)               1.58
+present netlist, compressor capacitor 6 x 6 um                               1.49
+present netlist, vcasc at 1.40 V from the first-cut bias                     1.15
+present netlist without the drain cascodes                                   1.39
+present netlist, next stage w = 10, 4 or 2 um instead of 40 um               1.56
+present netlist, next stage w = 2 um, l = 4 um (iout at 0.57 V)              0.71
+===========================================================================  =========
 
 The linearity testbench at typical, which calibrates first (code 32), reads 1.30 %. At the codes that the tune testbench finds for the present netlist the same deck reads 0.67 % at slow (code 57) and 1.73 % at fast (code 11), and 0.63 % at slow, code 63, and 2.36 % at fast, code 4.
 
