@@ -38,9 +38,10 @@ build/layout/core.gds: layout/core.tcl layout/geometry.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; false)
 	@grep "core size" build/layout/magic.log
 
+# the cells' estimated wire loads are left out, since the extraction holds the drawn ones
 build/layout/core_schematic.spice: $(CORE_CELLS:%=cells/%.spice)
 	@mkdir -p $(@D)
-	cat $^ > $@
+	sed '/^cw[0-9]* /d' $^ > $@
 
 # the extraction is taken with the configuration's extracted key cleared, so that magic writes it
 build/layout/core_merged.spice: build/layout/core.gds build/layout/core_schematic.spice layout/merge_fingers.tcl
