@@ -49,9 +49,13 @@ proc margin {run block cells core top iref code state cal_en} {
 }
 
 # codes 0 and 63, input from 0.3 to 1.7 times bias; the expander's source node
-# also carries the readout copy while calibrating
+# also carries the readout copy while calibrating; block names given as arguments
+# pick those blocks alone
 set worst 1e9
 foreach block {compressor integ_lossy integ_lossless expander} {
+    if {[llength $argv] && $block ni $argv} {
+        continue
+    }
     set modes [expr {$block eq "expander" ? {0 1} : {0}}]
     foreach code {0 63} {
         foreach state {0.3 1.0 1.7} {

@@ -14,7 +14,7 @@ xpassp iin en v0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 * log pair
 xin v0 v0 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200.58 ps=200.58 ; diode, v0 = vref + n ut ln(x/io); w/l 200 keeps 1 ua near weak inversion
 xref refd vref src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200.58 ps=200.58 ; matched to xin, held at i_o
-xcasc drn vcasc refd vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; keeps the drain swing off vref through cgd
+xcasc drn vcasc refd vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; keeps the drain swing off vref through cgd, and narrow so that refd sits low enough for its margin at slow
 xload drn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; i_o into the reference side
 
 * source-node loop
