@@ -42,33 +42,7 @@ append deck [join {
 } \n]\n
 set text [sieve::ngspice $run $label $deck]
 
-# harmonic rows of the table: number, frequency, magnitude, phase, normalised magnitude and phase
-set rows [dict create]
-set table [string range $text [string first "Fourier analysis for v(out)" $text] end]
-foreach line [split $table \n] {
-    if {[regexp {^\s*([1-9])\s+\S+\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s*$} $line -> harmonic magnitude phase]} {
-        if {![dict exists $rows $harmonic]} {
-            dict set rows $harmonic [list $magnitude $phase]
-        }
-    }
-}
-foreach harmonic {1 2 3} {
-    if {![dict exists $rows $harmonic]} {
-        error "no harmonic $harmonic in the fourier output"
-    }
-}
-
-# each harmonic's phase against n times the fundamental's, in (-180, 180]
-lassign [dict get $rows 1] fundamental phase1
-foreach harmonic {2 3} {
-    lassign [dict get $rows $harmonic] magnitude phase
-    set angle [expr {fmod($phase - $harmonic * $phase1, 360.0)}]
-    if {$angle > 180.0} {
-        set angle [expr {$angle - 360.0}]
-    } elseif {$angle <= -180.0} {
-        set angle [expr {$angle + 360.0}]
-    }
-    sieve::emit hd${harmonic}_pct [expr {100.0 * $magnitude / $fundamental}]
-    sieve::emit hd${harmonic}_deg $angle
+dict for {name value} [sieve::harmonics $text] {
+    sieve::emit $name $value
 }
 sieve::emit thd_pct [sieve::thd_percent $text]

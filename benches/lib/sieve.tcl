@@ -559,3 +559,46 @@ proc sieve::peak {text label} {
     }
     return [dict create f0 $centre gain_db $peak q [expr {$centre / ($high - $low)}]]
 }
+
+# second and third harmonics of v(out) from ngspice's fourier table, in percent of the
+# fundamental and in degrees against n times the fundamental's phase, folded into (-180, 180]
+proc sieve::harmonics {text} {
+    set start [string first "Fourier analysis for v(out)" $text]
+    if {$start < 0} {
+        error "no fourier table for v(out)"
+    }
+    set rows [dict create]
+    foreach line [lrange [split [string range $text $start end] \n] 1 end] {
+        if {[regexp {^\s*Fourier analysis} $line]} {
+            break
+        }
+        if {[regexp {^\s*([1-9])\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s*$} $line -> harmonic frequency magnitude phase]} {
+            if {![string is double -strict $magnitude] || ![string is double -strict $phase]} {
+                error "harmonic $harmonic is not a number: $magnitude, $phase"
+            }
+            dict set rows $harmonic [list $magnitude $phase]
+        }
+    }
+    foreach harmonic {1 2 3} {
+        if {![dict exists $rows $harmonic]} {
+            error "no harmonic $harmonic in the fourier table"
+        }
+    }
+    lassign [dict get $rows 1] fundamental phase1
+    if {!($fundamental > 0)} {
+        error "no fundamental in the fourier table"
+    }
+    set result [dict create]
+    foreach harmonic {2 3} {
+        lassign [dict get $rows $harmonic] magnitude phase
+        set angle [expr {fmod($phase - $harmonic * $phase1, 360.0)}]
+        if {$angle > 180.0} {
+            set angle [expr {$angle - 360.0}]
+        } elseif {$angle <= -180.0} {
+            set angle [expr {$angle + 360.0}]
+        }
+        dict set result hd${harmonic}_pct [expr {100.0 * $magnitude / $fundamental}]
+        dict set result hd${harmonic}_deg $angle
+    }
+    return $result
+}

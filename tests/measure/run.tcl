@@ -26,6 +26,20 @@ check "thd is not the fundamental" {[sieve::thd_percent [string map {3.63572 0.5
 fails "no fourier table" {sieve::thd_percent "Doing analysis\n"}
 fails "garbled thd" {sieve::thd_percent [string map {3.63572 3.6.3} $table]}
 
+# harmonic vectors from the fourier table
+set rows "Harmonic Frequency   Magnitude   Phase       Norm. Mag   Norm. Phase\n-------- ---------   ---------   -----       ---------   -----------\n 0       0           -9.4e-07    0           0           0\n 1       600000      1e-06       10          1           0\n 2       1.2e+06     2e-08       50          0.02        40\n 3       1.8e+06     5e-09       -170        0.005       -180\n"
+set vector [sieve::harmonics "$table\n$rows"]
+check "hd2 magnitude" {[near [dict get $vector hd2_pct] 2.0 1e-9]}
+check "hd2 phase against twice the fundamental's" {[near [dict get $vector hd2_deg] 30.0 1e-9]}
+check "hd3 magnitude" {[near [dict get $vector hd3_pct] 0.5 1e-9]}
+check "hd3 phase folded" {[near [dict get $vector hd3_deg] 160.0 1e-9]}
+set lines [split $rows \n]
+set swapped [join [list {*}[lrange $lines 0 3] [lindex $lines 5] [lindex $lines 4]] \n]
+check "rows in either order" {[dict get [sieve::harmonics "$table\n$swapped"] hd2_pct] == [dict get $vector hd2_pct]}
+fails "no third harmonic" {sieve::harmonics "$table\n[join [lrange $lines 0 4] \n]"}
+fails "garbled harmonic" {sieve::harmonics "$table\n[string map {2e-08 2e-0.8} $rows]"}
+fails "no fourier table for v(out)" {sieve::harmonics $rows}
+
 # noise shares by block
 set text "onoise_total = 5e-09
 onoise_total.m.xdut.xcore.xlossy.xref.msky130_fd_pr__nfet_01v8 = 3e-09
