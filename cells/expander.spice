@@ -7,7 +7,7 @@ xrefc drn ocas refd vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 
 * source-node loop
 xsink src drn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; weak inversion, carries the output and copy currents with a small gate swing
-xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; dominant pole of the loop
+xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; dominant pole of the loop, which lost the drain capacitance of xref to the cascode
 
 * output
 xout outd v1 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200.58 ps=200.58 ; iout = i_o e^((v1-vref)/n ut)

@@ -33,6 +33,8 @@ held at 0.75 V                1.38      1.37 at 111    0.14 at 75
 held at 0.90 V                1.38      1.37 at 111    0.14 at 75
 ============================  ========  =============  =============
 
+The cascode took the drain capacitance of xref off the expander's loop node, and the loop bench at slow then read 16 deg (code 63, input at bias, input switch closed). The loop capacitor xcomp grew from 6 x 6 um to 20 x 20 um, and the same case reads 60 deg with 22 x 22 um and 52 deg with 16 x 16 um. Coupling ocas to src instead of vss, so that the cascode bias follows the source node at every frequency, gave 31 deg.
+
 The core margins bench at slow, code 63, input at 1.48 times bias and iout held at 0.6 V reads 162 mV on xout, 158 mV on xoutc and 139 mV on xrefc. The compressor's reference cascode xcasc narrowed from 10 um to 2 um so that refd sits lower, and reads 63 mV there and 68 mV with input at 0.52 times bias.
 
 Regulated input
@@ -51,6 +53,7 @@ Schematic, typical, code 27, held state (rows 4 and 5 also carry the output stag
 4   fold gate on vcasc (v0 at refd), follower at 2 I_o, 100 kohm and 1.5 pF,    1.37      1.26 at 162    0.50 at 88     19 (code 63, input open)
     0.5 pF switched onto v0 while calibrating
 5   as 4 with a follower of w = 80 um, 15 kohm and 2 pF                         1.70      1.61 at 159    0.54 at 76     25 (code 63, 1.7 of bias)
+6   as 4 with the follower at I_o, 50 kohm, and 0.5 pF from hold to the gate   --        --             --             32 (code 63, 1.7 of bias)
 ==  ==========================================================================  ========  =============  =============  =====================================
 
 (a) the linearity bench, calibrated at code 27.
