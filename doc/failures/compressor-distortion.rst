@@ -40,7 +40,7 @@ The core margins bench at slow, code 63, input at 1.48 times bias and iout held 
 Regulated input
 ---------------
 
-The source capacitance and the gates on v0 take their charge current out of the log diode, about n U_T C dX/dt over X. A compressor whose summing node is held by its own loop removes this, and one was tried: the input current into the drain of the log device, a common-gate fold xfold carrying the class-A bias into the summing node, its drain (hold) integrated on a capacitor to the summing node through a resistor, and an lvt follower from hold to the log device's gate. The charge of the gates is then supplied by the follower, and that of the summing node only in proportion to its own small swing. The fraction of the signal lost to the summing node's capacitance is about 1 / |1 + L| at the harmonic's frequency, where L is the loop gain.
+The source capacitance and the gates on v0 take their charge current out of the log diode, about n U_T C dX/dt over X. A compressor whose summing node is held by its own loop removes this, and one was tried: the input current into the drain of the log device, a common-gate fold xfold carrying the class-A bias into the summing node, its drain (hold) integrated on a capacitor to the summing node through a resistor, and an lvt follower from hold to the log device's gate. The charge of the gates is then supplied by the follower, and that of the summing node only in proportion to its own small swing. The fraction of the signal lost to the summing node's capacitance is about ``1 / |1 + L|`` at the harmonic's frequency, where L is the loop gain.
 
 Schematic, typical, code 27, held state (rows 4 and 5 also carry the output stage above). The least phase margin is from the loop bench's double injection at hold, at typical, over the cases tried (code 0 with input at 0.3 of bias, code 63 with input at 1.7 of bias, code 63 with the input open):
 
@@ -53,7 +53,7 @@ Schematic, typical, code 27, held state (rows 4 and 5 also carry the output stag
 4   fold gate on vcasc (v0 at refd), follower at 2 I_o, 100 kohm and 1.5 pF,    1.37      1.26 at 162    0.50 at 88     19 (code 63, input open)
     0.5 pF switched onto v0 while calibrating
 5   as 4 with a follower of w = 80 um, 15 kohm and 2 pF                         1.70      1.61 at 159    0.54 at 76     25 (code 63, 1.7 of bias)
-6   as 4 with the follower at I_o, 50 kohm, and 0.5 pF from hold to the gate   --        --             --             32 (code 63, 1.7 of bias)
+6   as 4 with the follower at I_o, 50 kohm and 0.5 pF from hold to the gate     --        --             --             32 (code 63, 1.7 of bias)
 ==  ==========================================================================  ========  =============  =============  =====================================
 
 (a) the linearity bench, calibrated at code 27.
