@@ -2,24 +2,23 @@
 
 * reference side, held at i_o
 xload drn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the vbp diode
-xref refd vref src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200.58 ps=200.58 ; unit exponential device
-xrefc drn ocas refd vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as xoutc, so refd sits at outd and drain-induced barrier lowering cancels
+xref drn vref src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200.58 ps=200.58 ; unit exponential device
 
 * source-node loop
 xsink src drn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; weak inversion, carries the output and copy currents with a small gate swing
-xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; dominant pole of the loop, which lost the drain capacitance of xref to the cascode
+xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; dominant pole of the loop
 
 * output
 xout outd v1 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200.58 ps=200.58 ; iout = i_o e^((v1-vref)/n ut)
 xoutc iout ocas outd vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; small drain capacitance, since the iout swing across it is not linear in the current
 
 * output cascode bias
-* xobot shares its gate with xocr and runs in triode, so outd and refd sit about
-* n ut ln 50 above src, enough for the unit devices and no more, which leaves iout
-* free down to 0.6 v at slow.
+* xobot shares its gate with xocr and runs in triode, so outd sits about n ut ln 80
+* above src. That leaves iout free down to 0.6 v at slow and keeps xout's drain within
+* about 0.1 v of xref's, whose drain is the loop node.
 xocp ocas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; about i_o / 10
 xocr ocas ocas omid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; xoutc's density
-xobot omid ocas src vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; w/l a fiftieth of xocr
+xobot omid ocas src vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; w/l an eightieth of xocr, and l = 16 um since the ss models return nan at l = 20 um
 xocbyp ocas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; holds ocas against the outd swing through xoutc
 
 * readout copy, cascoded
