@@ -20,9 +20,9 @@ The source capacitance adds HD2 of 0.66 % at 77 deg, the charge current of the 0
 Output stage
 ------------
 
-xoutc sat on vcasc, an nfet replica that rises at slow and cold, so outd sat near 0.52 V and the cascode had no margin with iout at 0.6 V. xoutc now has its own bias, ocas, made from about I_o / 10 in xocr, a diode at xoutc's density, over xobot, which shares the gate and runs in triode at a fiftieth of xocr's w/l. outd then sits about n U_T ln 50 above the expander's src, enough for the unit devices and no more. The reference device xref gets a cascode xrefc on the same bias, so that refd sits at outd and drain-induced barrier lowering, about 2.9 % of current per 100 mV in a unit at l = 0.5 um, is the same in both. xoutc shrank from 40 um to 10 um to cut its drain capacitance, since the iout swing across it is not linear in the current.
+xoutc sat on vcasc, an nfet replica that rises at slow and cold, so outd sat near 0.52 V and the cascode had no margin with iout at 0.6 V. xoutc now has its own bias, ocas, made from about I_o / 10 in xocr, a diode at xoutc's density, over xobot, which shares the gate and runs in triode at an eightieth of xocr's w/l. outd then sits about n U_T ln 80 above the expander's src. xoutc shrank from 40 um to 10 um to cut its drain capacitance, since the iout swing across it is not linear in the current.
 
-Schematic, typical, code 27, with the output stage changed:
+Schematic, typical, code 27, with the output stage changed (first cut, with outd n U_T ln 50 above src and a cascode on xref as well):
 
 ============================  ========  =============  =============
 iout                          THD (%)   HD2 (%, deg)   HD3 (%, deg)
@@ -33,9 +33,20 @@ held at 0.75 V                1.38      1.37 at 111    0.14 at 75
 held at 0.90 V                1.38      1.37 at 111    0.14 at 75
 ============================  ========  =============  =============
 
-The cascode took the drain capacitance of xref off the expander's loop node, and the loop bench at slow then read 16 deg (code 63, input at bias, input switch closed). The loop capacitor xcomp grew from 6 x 6 um to 20 x 20 um, and the same case reads 60 deg with 22 x 22 um and 52 deg with 16 x 16 um. Coupling ocas to src instead of vss, so that the cascode bias follows the source node at every frequency, gave 31 deg.
+Drain-induced barrier lowering moves a unit at l = 0.5 um by about 2.9 % of current per 100 mV, so the first cut put a cascode xrefc on xref with the same bias, to hold refd at outd. That took the drain capacitance of xref off the expander's loop node, and the loop bench at slow read 16 deg (code 63, input at bias, input switch closed). A loop capacitor of 16 x 16 um or 22 x 22 um instead of 6 x 6 um gave 52 or 60 deg, and coupling ocas to src instead of vss gave 31 deg. With the larger capacitor, though, the tune bench locked at code 29 and 619.3 kHz against code 27 and 606.1 kHz before, since the readout copy shares the expander's source node. The cascode was removed and outd raised from n U_T ln 50 to n U_T ln 80 above src, within about 0.1 V of xref's drain, which costs about 0.4 dB of gain (tune bench, typical: -0.57 dB against -0.17 dB, both at code 27 and 606.1 kHz).
 
-The core margins bench at slow, code 63, input at 1.48 times bias and iout held at 0.6 V reads 162 mV on xout, 158 mV on xoutc and 139 mV on xrefc. The compressor's reference cascode xcasc narrowed from 10 um to 2 um so that refd sits lower, and reads 63 mV there and 68 mV with input at 0.52 times bias.
+Schematic, typical, code 27, final output stage:
+
+============================  ========  =============  =============
+iout                          THD (%)   HD2 (%, deg)   HD3 (%, deg)
+============================  ========  =============  =============
+bench's pfet diode            1.32      1.31 at 112    0.15 at 78
+held at 0.60 V                1.30      1.29 at 109    0.14 at 79
+held at 0.75 V                1.30      1.29 at 110    0.14 at 79
+held at 0.90 V                1.30      1.29 at 110    0.14 at 79
+============================  ========  =============  =============
+
+The core margins bench at slow, code 63, input at 1.48 times bias and iout held at 0.6 V reads 208 mV on xout and 111 mV on xoutc. The compressor's reference cascode xcasc narrowed from 10 um to 2 um so that refd sits lower, and reads 63 mV there and 68 mV with input at 0.52 times bias.
 
 Regulated input
 ---------------
