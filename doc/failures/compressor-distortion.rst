@@ -48,6 +48,21 @@ held at 0.90 V                1.30      1.29 at 110    0.14 at 79
 
 The core margins bench at slow, code 63, input at 1.48 times bias and iout held at 0.6 V reads 208 mV on xout and 111 mV on xoutc. The compressor's reference cascode xcasc narrowed from 10 um to 2 um so that refd sits lower, and reads 63 mV there and 68 mV with input at 0.52 times bias.
 
+Result
+------
+
+Linearity bench, schematic, calibrated code, before and after the output stage and the compressor's cascode:
+
+========  ==================  ==================  =============  =============
+corner    before              after               HD2 (%, deg)   HD3 (%, deg)
+========  ==================  ==================  =============  =============
+typical   1.53 % (code 27)    1.32 % (code 27)    1.31 at 112    0.15 at 78
+slow      1.69 % (code 40)    1.39 % (code 40)    1.35 at 116    0.29 at 80
+fast      --                  1.08 % (code 15)    1.08 at 108    0.07 at 72
+========  ==================  ==================  =============  =============
+
+The remaining HD2 lies mostly in the integrators, and the compressor's source capacitance adds about 0.7 % at a phase within 70 deg of it.
+
 Regulated input
 ---------------
 
