@@ -59,7 +59,10 @@ corner    before              after               HD2 (%, deg)   HD3 (%, deg)
 typical   1.53 % (code 27)    1.32 % (code 27)    1.31 at 112    0.15 at 78
 slow      1.69 % (code 40)    1.39 % (code 40)    1.35 at 116    0.29 at 80
 fast      --                  1.08 % (code 15)    1.08 at 108    0.07 at 72
+fast (b)  1.48 % (code 7)     1.35 % (code 7)     1.35 at 106    0.08 at 86
 ========  ==================  ==================  =============  =============
+
+(b) the sign-off's model headers, with the passives' corner parameters.
 
 The remaining HD2 lies mostly in the integrators, and the compressor's source capacitance adds about 0.7 % at a phase within 70 deg of it.
 
