@@ -10,7 +10,16 @@ xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; dominant pole of the loop
 
 * output
 xout outd v1 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200.58 ps=200.58 ; iout = i_o e^((v1-vref)/n ut)
-xoutc iout vcasc outd vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; wide, so outd sits low and iout can too
+xoutc iout ocas outd vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; small drain capacitance, since the iout swing across it is not linear in the current
+
+* output cascode bias
+* xobot shares its gate with xocr and runs in triode, so outd sits about n ut ln 80
+* above src. That leaves iout free down to 0.6 v at slow and keeps xout's drain within
+* about 0.1 v of xref's, whose drain is the loop node.
+xocp ocas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; about i_o / 10
+xocr ocas ocas omid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; xoutc's density
+xobot omid ocas src vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; w/l an eightieth of xocr, and l = 16 um since the ss models return nan at l = 20 um
+xocbyp ocas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; holds ocas against the outd swing through xoutc
 
 * readout copy, cascoded
 xcopy cmid v1 src vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=80 ad=116 as=116 pd=800.58 ps=800.58 ; four units, copy ratio 4

@@ -7,8 +7,9 @@ set peak [expr {[llength $argv] > 1 ? [lindex $argv 1] : 0.5}]
 set iout [expr {[llength $argv] > 2 ? [lindex $argv 2] : 0.6}]
 set state [expr {[llength $argv] > 3 ? [sieve::nodeset [sieve::read_file [lindex $argv 3]]] : ""}]
 
-# switches, the parked copy path and the limits, which sit in triode by design
-set skipped {xinvp xinvn xpassn xpassp xoff xcopy xcopyc xptone xlim xrelease}
+# switches, the parked copy path, the limits and the cascode bias's bottom device, which
+# sit in triode by design
+set skipped {xinvp xinvn xpassn xpassp xoff xcopy xcopyc xptone xlim xrelease xobot}
 
 # the output held at a fixed level in place of the next stage
 set top [sieve::top $run]
@@ -52,7 +53,7 @@ foreach {case current} $cases {
     }
 }
 append deck ".endc\n.end\n"
-set values [sieve::values [sieve::ngspice $run margins_$code $deck]]
+set values [sieve::values [sieve::ngspice $run [string map {. p} margins_${code}_$input[expr {$held eq "" ? "" : "_$held"}]] $deck]]
 
 # least margin of each device over the three inputs, smallest first
 set rows {}
@@ -73,7 +74,7 @@ foreach row $rows {
     puts [format "%-32s %7.1f mV  (%s)" {*}$row]
 }
 sieve::emit least_margin_mv [lindex $rows 0 1]
-foreach block {lossy lossless bias} {
+foreach block {compressor lossy lossless expander bias} {
     foreach row $rows {
         if {[string match x${block}_* [lindex $row 0]]} {
             sieve::emit least_${block}_margin_mv [lindex $row 1]

@@ -13,8 +13,50 @@ if {[llength $argv] >= 2} {
     set code [expr {[llength $argv] ? [lindex $argv 0] : [dict get $calibration code]}]
     set state [dict get $calibration state]
 }
+# The schematic core is flattened into the extraction's names (xlossy_src for the lossy block's
+# src), so that the same variants apply to it.
+proc flat_core {cells root} {
+    set top [sieve::read_file [file join $root cells core.spice]]
+    set lines {}
+    foreach line [split $top \n] {
+        if {[regexp -nocase {^\.subckt\s+core\s} $line] || [regexp -nocase {^\.ends} $line]} {
+            lappend lines $line
+            continue
+        }
+        if {![regexp {^(x\S+)\s+(.*)\s+(\S+)\s*$} $line -> instance nets cell]} {
+            continue
+        }
+        set block [sieve::subcircuit $cells $cell]
+        set header [lindex [split $block \n] 0]
+        set map [dict create]
+        foreach port [lrange $header 2 end] net $nets {
+            dict set map $port $net
+        }
+        foreach device [lrange [split $block \n] 1 end-1] {
+            if {[regexp {^\s*(\*.*)?$} $device]} {
+                continue
+            }
+            set fields [split [regsub -all {\s+} [regsub {\s*;.*$} $device ""] " "] " "]
+            set name [lindex $fields 0]
+            set count [expr {[string match -nocase x* $name] ? ([llength [lsearch -all -glob $fields *=*]] ? [lsearch -glob $fields *=*] - 2 : [llength $fields] - 2) : 2}]
+            set renamed [list [string index $name 0]${instance}_[string range $name 1 end]]
+            foreach net [lrange $fields 1 $count] {
+                lappend renamed [expr {[dict exists $map $net] ? [dict get $map $net] : "${instance}_$net"}]
+            }
+            lappend lines [join [concat $renamed [lrange $fields [expr {$count + 1}] end]] " "]
+        }
+    }
+    return [join $lines \n]
+}
+
 set cells [sieve::read_file [dict get $run netlist]]
-set core [sieve::subcircuit $cells core]
+if {[catch {sieve::subcircuit $cells core} core]} {
+    set core [flat_core $cells $sieve::root]
+    append cells \n $core \n
+    set flat [file join [dict get $run dir] cells_flat.spice]
+    sieve::write_file $flat $cells
+    dict set run netlist $flat
+}
 set kelvin [expr {[dict get $run temp] + 273.15}]
 set thermal [expr {1.380649e-23 * $kelvin / 1.602176634e-19}]
 
@@ -164,22 +206,6 @@ proc ideal_loop {core block group operating} {
     error "no reference unit on [dict get $group src]"
 }
 
-# harmonics 2 and 3 of the output current, each phase taken against k times the fundamental's
-proc vectors {text} {
-    foreach harmonic {1 2 3} {
-        if {![regexp "(?m)^\\s*$harmonic\\s+\\S+\\s+(\\S+)\\s+(\\S+)\\s+\\S+\\s+\\S+\\s*$" $text -> magnitude($harmonic) phase($harmonic)]} {
-            error "no harmonic $harmonic in the fourier output"
-        }
-    }
-    set result [dict create thd [sieve::thd_percent $text]]
-    foreach harmonic {2 3} {
-        set angle [expr {fmod($phase($harmonic) - $harmonic * $phase(1) + 3600.0, 360.0)}]
-        dict set result hd$harmonic [expr {100.0 * $magnitude($harmonic) / $magnitude(1)}]
-        dict set result phase$harmonic [expr {$angle > 180 ? $angle - 360 : $angle}]
-    }
-    return $result
-}
-
 # KLU cannot take a .nodeset on a net that an ideal source holds
 proc without {state nets} {
     set lines {}
@@ -203,11 +229,9 @@ proc distortion {run code state label core_text extra held {next ""}} {
         regsub -line {^xnext .*$} $top "vnext_ideal iout_next 0 dc $next" top
         set state [without $state iout_next]
     }
-    set deck [sieve::preamble $run "sieve-lock distortion causes, $label, simulation-only"]
-    append deck $top [sieve::held $run $code 0] $state $extra
-    append deck ".option klu\nisine 0 iin dc 0 sin(0 0.5u 600k)\nhsense out 0 vload 1\n"
-    append deck ".control\ntran 2n 25u 0 5n\nfourier 600k v(out)\n.endc\n.end\n"
-    return [vectors [sieve::ngspice $run thd_$label $deck]]
+    set result [sieve::thd $run $code $state 0.5e-6 $label "* simulation-only ideal elements: $label\n$extra" $top]
+    return [dict create thd [dict get $result thd_pct] hd2 [dict get $result hd2_pct] phase2 [dict get $result hd2_deg] \
+        hd3 [dict get $result hd3_pct] phase3 [dict get $result hd3_deg]]
 }
 
 set v0_cap [expr {[info exists ::env(V0_CAP)] ? $::env(V0_CAP) : 0.787e-12}]

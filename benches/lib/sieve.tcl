@@ -448,9 +448,9 @@ proc sieve::tian {net source label} {
 }
 
 # thd of the output for a sine input at 600 kHz, digital ports held at the code, from a calibrated state
-proc sieve::thd {run code state amplitude label} {
+proc sieve::thd {run code state amplitude label {extra ""} {top ""}} {
     set deck [preamble $run "sieve-lock distortion, $label"]
-    append deck [top $run] [held $run $code 0] $state
+    append deck [expr {$top eq "" ? [top $run] : $top}] [held $run $code 0] $state $extra
     append deck ".option klu\n"
     append deck "isine 0 iin dc 0 sin(0 $amplitude 600k)\n"
     append deck "hsense out 0 vload 1\n"
@@ -461,7 +461,7 @@ proc sieve::thd {run code state amplitude label} {
     } \n]
     append deck "\nprint [probe]\n.endc\n.end\n"
     set text [ngspice $run thd_$label $deck]
-    return [dict create thd_pct [thd_percent $text] draw [value [values $text] [probe]]]
+    return [dict merge [harmonics $text] [dict create thd_pct [thd_percent $text] draw [value [values $text] [probe]]]]
 }
 
 # the THD that ngspice's fourier command prints, in percent
@@ -565,4 +565,47 @@ proc sieve::peak {text label} {
         error "$label: -3 dB points out of order ($low, $high)"
     }
     return [dict create f0 $centre gain_db $peak q [expr {$centre / ($high - $low)}]]
+}
+
+# second and third harmonics of v(out) from ngspice's fourier table, in percent of the
+# fundamental and in degrees against n times the fundamental's phase, folded into (-180, 180]
+proc sieve::harmonics {text} {
+    set start [string first "Fourier analysis for v(out)" $text]
+    if {$start < 0} {
+        error "no fourier table for v(out)"
+    }
+    set rows [dict create]
+    foreach line [lrange [split [string range $text $start end] \n] 1 end] {
+        if {[regexp {^\s*Fourier analysis} $line]} {
+            break
+        }
+        if {[regexp {^\s*([1-9])\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s*$} $line -> harmonic frequency magnitude phase]} {
+            if {![string is double -strict $magnitude] || ![string is double -strict $phase]} {
+                error "harmonic $harmonic is not a number: $magnitude, $phase"
+            }
+            dict set rows $harmonic [list $magnitude $phase]
+        }
+    }
+    foreach harmonic {1 2 3} {
+        if {![dict exists $rows $harmonic]} {
+            error "no harmonic $harmonic in the fourier table"
+        }
+    }
+    lassign [dict get $rows 1] fundamental phase1
+    if {!($fundamental > 0)} {
+        error "no fundamental in the fourier table"
+    }
+    set result [dict create]
+    foreach harmonic {2 3} {
+        lassign [dict get $rows $harmonic] magnitude phase
+        set angle [expr {fmod($phase - $harmonic * $phase1, 360.0)}]
+        if {$angle > 180.0} {
+            set angle [expr {$angle - 360.0}]
+        } elseif {$angle <= -180.0} {
+            set angle [expr {$angle + 360.0}]
+        }
+        dict set result hd${harmonic}_pct [expr {100.0 * $magnitude / $fundamental}]
+        dict set result hd${harmonic}_deg $angle
+    }
+    return $result
 }
