@@ -8,10 +8,11 @@ xref drn v2 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200
 xsink src drn lim vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; weak inversion at 3 i_o
 xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; with the drain's wiring the dominant pole; at 4 x 4 um the extracted loop gain stays near 1 up to 1 GHz
 
-* sink current limit, near 24 i_o
+* sink current limit, near 48 i_o
 * Without it a collapsed v2 latches: src at vss, xbal sinking all that the mirror gives.
-* At 16 i_o the extracted core clipped here after start-up and kept a limit cycle near f0.
-xlim lim vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* At 16 i_o, and at 24 i_o once the mirrors grew, the extracted core clipped here after
+* start-up and kept a limit cycle.
+xlim lim vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * release of a high v2
 * Far above vref, v2 turns both terms off and nothing pulls it back, while xstate in the lossy

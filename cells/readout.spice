@@ -11,9 +11,9 @@ xload vdd icopy vss sky130_fd_pr__res_high_po w=0.35 l=176 $ about 190 kohm at 2
 * nand's pfet on the delayed node is low-threshold so that its trip point stays near mid-supply
 * at ss, -10 C and 1.62 V, where a standard pfet moved the hold 13 ns later.
 xrise_delay sample_r rise_late vss sky130_fd_pr__res_high_po w=0.35 l=136.6 $ 140 kohm
-xrise_delay_cap vss rise_late vss vss sky130_fd_pr__nfet_01v8 w=6.8 l=6.8 ad=1.97 as=1.97 pd=14.18 ps=14.18 $ about 0.35 pf in inversion
+xrise_delay_cap vss rise_late vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=8.6 ad=2.494 as=2.494 pd=17.78 ps=17.78 $ about 0.56 pf in inversion
 xfall_delay sample_f fall_late vss sky130_fd_pr__res_high_po w=0.35 l=136.6
-xfall_delay_cap vss fall_late vss vss sky130_fd_pr__nfet_01v8 w=6.8 l=6.8 ad=1.97 as=1.97 pd=14.18 ps=14.18
+xfall_delay_cap vss fall_late vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=8.6 ad=2.494 as=2.494 pd=17.78 ps=17.78
 
 * sample drive
 xrise_nand_p1 rise_b rise_late vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long pfets, the short ones leak

@@ -16,44 +16,47 @@ set devices {
     compressor xpassp  pfet  4    0.15 1  1   input_off        iin                 v0
     compressor xin     unit  -    -    -  10  v0               v0                  compressor_src
     compressor xref    unit  -    -    -  10  vref             compressor_refd     compressor_src
-    compressor xcasc   nfet  5    0.5  2  1   vcasc            compressor_drn      compressor_refd
+    compressor xcasc   nfet  2    0.5  1  1   vcasc            compressor_drn      compressor_refd
     compressor xload   pfet  2    4    1  1   vbp              compressor_drn      vdd
     compressor xsink   nfet  5    0.5  4  1   compressor_drn   compressor_src      vss
 
     lossy      xload   pfet  2    4    1  1   vbp              lossy_drn           vdd
     lossy      xref    unit  -    -    -  10  v1               lossy_drn           lossy_src
     lossy      xsink   nfet  5    0.5  12 1   lossy_drn        lossy_src           lossy_lim
-    lossy      xlim    nfet  5    1    6  1   vbn              lossy_lim           vss
-    lossy      xin     unit  -    -    -  10  v0               lossy_posc          lossy_src
-    lossy      xbal    unit  -    -    -  20  vref             lossy_posc          lossy_src
+    lossy      xlim    nfet  5    1    12 1   vbn              lossy_lim           vss
+    lossy      xin     unit  -    -    -  11  v0               lossy_posc          lossy_src
+    lossy      xbal    unit  -    -    -  21  vref             lossy_posc          lossy_src
     lossy      xstate  unit  -    -    -  20  v2               lossy_statec        lossy_src
     lossy      xposc   nfet  5    0.5  6  1   vcasc            lossy_pos           lossy_posc
     lossy      xstatec nfet  5    0.5  4  1   vcasc            v1                  lossy_statec
-    lossy      xloss   nfet  2    4    1  1   vbn              v1                  vss
-    lossy      xpdiode pfet  4    0.5  6  1   lossy_pos        lossy_pd            vdd
+    lossy      xloss   nfet  4.8  8    1  1   vbn              v1                  vss
+    lossy      xpdiode pfet  8    0.5  12 1   lossy_pos        lossy_pd            vdd
     lossy      xpcd    pfet  4    0.5  3  1   vbp              lossy_pos           lossy_pd
-    lossy      xpout   pfet  4    0.5  6  1   lossy_pos        lossy_po            vdd
+    lossy      xpout   pfet  8    0.5  12 1   lossy_pos        lossy_po            vdd
     lossy      xpco    pfet  4    0.5  3  1   vbp              v1                  lossy_po
 
     lossless   xload   pfet  2    4    1  1   vbp              lossless_drn        vdd
     lossless   xref    unit  -    -    -  10  v2               lossless_drn        lossless_src
     lossless   xsink   nfet  5    0.5  6  1   lossless_drn     lossless_src        lossless_lim
-    lossless   xlim    nfet  4    1    3  1   vbn              lossless_lim        vss
+    lossless   xlim    nfet  4    1    6  1   vbn              lossless_lim        vss
     lossless   xrelease nfet  0.42 4    1  1   lossless_src     v2                  vss
     lossless   xin     unit  -    -    -  10  v1               lossless_inc        lossless_src
     lossless   xinc    nfet  5    0.5  2  1   vcasc            lossless_pos        lossless_inc
     lossless   xbal    unit  -    -    -  10  vref             lossless_bald       lossless_src
     lossless   xcasc   nfet  5    0.5  2  1   vcasc            v2                  lossless_bald
-    lossless   xpdiode pfet  4    0.5  2  1   lossless_pos     lossless_pd         vdd
+    lossless   xpdiode pfet  8    0.5  8  1   lossless_pos     lossless_pd         vdd
     lossless   xpcd    pfet  4    0.5  1  1   vbp              lossless_pos        lossless_pd
-    lossless   xpout   pfet  4    0.5  2  1   lossless_pos     lossless_po         vdd
+    lossless   xpout   pfet  8    0.5  8  1   lossless_pos     lossless_po         vdd
     lossless   xpco    pfet  4    0.5  1  1   vbp              v2                  lossless_po
 
     expander   xload   pfet  2    4    1  1   vbp              expander_drn        vdd
     expander   xref    unit  -    -    -  10  vref             expander_drn        expander_src
     expander   xsink   nfet  5    0.5  6  1   expander_drn     expander_src        vss
     expander   xout    unit  -    -    -  10  v1               expander_outd       expander_src
-    expander   xoutc   nfet  5    0.5  8  1   vcasc            iout                expander_outd
+    expander   xoutc   nfet  5    0.5  2  1   expander_ocas    iout                expander_outd
+    expander   xocp    pfet  0.5  8    1  1   vbp              expander_ocas       vdd
+    expander   xocr    nfet  1    0.5  1  1   expander_ocas    expander_ocas       expander_omid
+    expander   xobot   nfet  0.42 16   1  1   expander_ocas    expander_omid       expander_src
     expander   xcopy   unit  -    -    -  40  v1               expander_cmid       expander_src
     expander   xcopyc  nfet  5    0.5  4  1   expander_cgate   icopy               expander_cmid
     expander   xinvp   pfet  1    0.15 1  1   copy_on          expander_enb        vdd
@@ -72,6 +75,7 @@ set capacitors {
     lossy      xcomp 3    3    1 lossy_drn
     lossless   xcomp 6    6    1 lossless_drn
     expander   xcomp 6    6    1 expander_drn
+    expander   xocbyp 16  16   1 expander_ocas
 }
 set outer_capacitor lossy.xc1
 set inner_capacitor lossless.xc2

@@ -175,16 +175,18 @@ proc core::tie {shape ox oy row body} {
 }
 
 # mirrored interleave of unit counts, so every device has its centroid at the row centre
+# Units with an odd count leave one unit each for the middle of the row; two of them sit side
+# by side there, each half a pitch off the centre, and a third is refused.
 proc core::centroid {counts} {
-    set odd ""
+    set odd {}
     set halves {}
     set total 0
     foreach {name count} $counts {
         if {$count % 2} {
-            if {$odd ne ""} {
-                error "$odd and $name both have an odd unit count"
+            if {[llength $odd] == 2} {
+                error "[join $odd {, }] and $name all have an odd unit count"
             }
-            set odd $name
+            lappend odd $name
         }
         lappend halves $name [expr {$count / 2}]
         incr total [expr {$count / 2}]
@@ -207,7 +209,7 @@ proc core::centroid {counts} {
         dict incr placed $best
         lappend sequence $best
     }
-    return [concat $sequence [expr {$odd eq "" ? {} : [list $odd]}] [lreverse $sequence]]
+    return [concat $sequence $odd [lreverse $sequence]]
 }
 
 # gap between the guard rings of neighbouring devices, wide enough for the pfets' wells
