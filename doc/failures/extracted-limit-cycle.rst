@@ -33,3 +33,18 @@ The lossy integrator's drain capacitor is 3 x 3 um instead of 6 x 6 um, the drai
 Check
 -----
 On the new extraction, through `signoff sim signoff/sieve_lock.toml startup --corner C --samples 0`: 15.4 us at tt, 14.3 us at slow and 9.9 us at fast. `signoff run signoff/core.toml`: drc, lvs and pex pass, and core_q reads 2.227 to 2.235 over tt, slow and fast (2.205 to 2.213 before). The loop testbench at tt finds a unity crossing in every case; its worst margin is that of the compressor (48.4 deg at code 63, 1.7 of bias).
+
+Again on the revised core
+-------------------------
+With the integrators' positive-term mirrors widened (w = 96 um and 64 um), the lossy loss at 1.2 I_o and the output cascode on its own bias, the first extraction calibrated at tt to code 57 with 44.3 uA of supply and f0 at 800.6 kHz: v1 fell to about 0.25 V 8 us after the supply ramp and kept a relaxation cycle with v2 near 0.75 to 0.79 V until the end (calibration deck of the tune testbench, values of v1 and v2 read at 3 to 79 us). The same deck run without ngspice's hs compatibility mode settled, so the working point and the cycle lie close together. One change at a time on the merged extraction, tune testbench at tt:
+
+======================================================================  ====  ==========  ===========
+change                                                                  code  f0 (kHz)    supply (uA)
+======================================================================  ====  ==========  ===========
+as drawn                                                                57    800.6       44.3
+lossy mirror back to w = 24 um                                          31    617.3       17.9
+lossless mirror back to w = 8 um                                        32    623.7       18.1
+both sink limits twice as wide (120 and 48 i_o)                         30    620.1       17.7
+======================================================================  ====  ==========  ===========
+
+The limits were widened (lossy xlim w = 60 um, lossless w = 24 um), since the mirrors' width is what the matching and the cascodes' room at slow need. The same netlist locked at slow and fast as well (codes 55 and 9).

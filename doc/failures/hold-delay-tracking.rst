@@ -10,3 +10,7 @@ The delay was a res_high_po resistor into a MIM capacitor, read by a nand. The k
 Fix
 ---
 The capacitor is an nfet gate, whose corner does not follow the resistor's, and the nand's pfet on the delayed node is a low-threshold device. The resistor was lengthened to 140 kohm, which holds 33.3 ns at typical. The delay then spans 26.8 to 40.6 ns over the corners and crossings, and the lock phase stays within -1.41 and +1.25 deg of typical (-0.62 to +0.55 % of f0), where it spanned -2.26 to +1.20 deg before. The longest delay is at ff and 70 C with the passives high, where the resistor is 14 % high and warm. A delay that does not depend on the passives at all can only come from the clock, for example a charge-balance delay that integrates over the one-clock sample pulse and discharges at a fixed current ratio, which is not built.
+
+Revised core
+------------
+The revised core's input term lags about 2 deg more at 600 kHz (admittance bench, the wider lossy mirror), and with the 0.35 pF gate capacitor the extracted core locked at 620.1 kHz (tt), 621.3 kHz (slow) and 616.5 kHz (fast) in the tune testbench. The gate capacitor is 8.6 x 8.6 um (about 0.56 pF), which puts the same decks at 613.3, 610.9 and 607.7 kHz. The delay still does not track the core's poles.
