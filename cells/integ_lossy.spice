@@ -20,16 +20,17 @@ xlim lim vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 
 * drain-induced barrier lowering cannot move their ratios.
 * The loop's excess phase at 600 khz, about 5 deg from the lossless mirror, the state cascode,
 * the source-node loop and the gates on the lossless source node, lowers 1/q by that angle in
-* radians. xloss is therefore 1.2 i_o, which sets the loss to about 1 + q theta, and xbal
-* carries the 0.1 i_o that balances it, in whole units. xin is 1.1 i_o, which brings the gain
-* at f0 back to one against the compressor's dc offset on v0 (v0 sits about 2.6 mv below
-* vref). The angle is a ratio of capacitances at a calibrated i_o.
+* radians. xloss is therefore 1.175 i_o, which sets the loss to about 1 + q theta, and xbal
+* carries the 0.1 i_o beside the state term's 2 i_o in whole units, so v1 rests about 0.3 mv
+* above vref. xin is 1.1 i_o, which brings the gain at f0 back to one against the
+* compressor's dc offset on v0 (v0 sits about 2.6 mv below vref). The angle is a ratio of
+* capacitances at a calibrated i_o.
 xin posc v0 src vss sky130_fd_pr__nfet_01v8 w=110 l=0.5 nf=22 ad=31.9 as=31.9 pd=220.58 ps=220.58 ; +1.1 i_o e^((v0-v1)/n ut)
 xbal posc vref src vss sky130_fd_pr__nfet_01v8 w=210 l=0.5 nf=42 ad=60.9 as=60.9 pd=420.58 ps=420.58 ; +2.1 i_o e^((vref-v1)/n ut), balances the state term and the extra loss
 xstate statec v2 src vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=40 ad=58 as=58 pd=400.58 ps=400.58 ; -2 i_o e^((v2-v1)/n ut)
 xposc pos vcasc posc vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xstatec v1 vcasc statec vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xloss v1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=8 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; plain -1.2 i_o, 1.2 times xnbn
+xloss v1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.7 l=8 ad=1.363 as=1.363 pd=9.98 ps=9.98 ; plain -1.175 i_o, 1.175 times xnbn
 
 * positive terms mirrored onto c1, cascoded
 * The cascodes hold both mirror drains at the same voltage. Without them the 60 mV between

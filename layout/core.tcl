@@ -29,7 +29,7 @@ set devices {
     lossy      xstate  unit  -    -    -  20  v2               lossy_statec        lossy_src
     lossy      xposc   nfet  5    0.5  6  1   vcasc            lossy_pos           lossy_posc
     lossy      xstatec nfet  5    0.5  4  1   vcasc            v1                  lossy_statec
-    lossy      xloss   nfet  4.8  8    1  1   vbn              v1                  vss
+    lossy      xloss   nfet  4.7  8    1  1   vbn              v1                  vss
     lossy      xpdiode pfet  8    0.5  12 1   lossy_pos        lossy_pd            vdd
     lossy      xpcd    pfet  4    0.5  3  1   vbp              lossy_pos           lossy_pd
     lossy      xpout   pfet  8    0.5  12 1   lossy_pos        lossy_po            vdd
