@@ -53,7 +53,7 @@ foreach {case current} $cases {
     }
 }
 append deck ".endc\n.end\n"
-set values [sieve::values [sieve::ngspice $run [string map {. p} margins_${code}_$input[expr {$held eq "" ? "" : "_$held"}]] $deck]]
+set values [sieve::values [sieve::ngspice $run [string map {. p} margins_${code}_${peak}_$iout] $deck]]
 
 # least margin of each device over the three inputs, smallest first
 set rows {}
