@@ -6,7 +6,7 @@ xref drn v2 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200
 
 * source-node loop
 xsink src drn lim vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; weak inversion at 3 i_o
-xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; with the drain's wiring the dominant pole; at 4 x 4 um the extracted loop gain stays near 1 up to 1 GHz
+xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; with the drain's wiring the dominant pole; at 4 x 4 um, and at 6 x 6 um with the wider limit and mirror at fast, code 0 and 0.3 of bias, the extracted loop gain stays near 1 up to 1 GHz
 
 * sink current limit, near 48 i_o
 * Without it a collapsed v2 latches: src at vss, xbal sinking all that the mirror gives.

@@ -73,7 +73,7 @@ set capacitors {
     lossless   xc2   26.6 26.6 4 v2
     compressor xcomp 12   12   1 compressor_drn
     lossy      xcomp 3    3    1 lossy_drn
-    lossless   xcomp 6    6    1 lossless_drn
+    lossless   xcomp 8    8    1 lossless_drn
     expander   xcomp 6    6    1 expander_drn
     expander   xocbyp 16  16   1 expander_ocas
 }
