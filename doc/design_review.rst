@@ -109,3 +109,45 @@ The first cut was then read against its own runs at the three corners, and seven
      - low
      - Every figure in the README and the datasheet names its run. The figures of the whole circuit come from ``signoff run``, which sets the specification's corners, passives included.
      - The README's table, read against the sign-off run's values.
+
+The drawn core was then read as netlists and its extraction re-run one change at a time, and rows 18 to 24 keep what it found. Rows 22 and 24 concern the calibration path and are taken up with it. Row R1 is the review of the one cell whose circuit changed here, the expander's output cascode bias, by a reviewer who was given only the specification and the cell with its equations. Figures marked CI come from the clean-clone run of ``.ci/run`` on commit a21d469.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, and what it printed
+   * - 18
+     - THD of 1.53 % (tt), 1.26 % (slow) and 1.33 % (fast), with no single dominant cause.
+     - high
+     - Decomposed as vectors with simulation-only ideal elements (``benches/blocks/thd_causes.tcl``, failure note Distortion of the drawn core by cause). The largest single cause is the lossy state term, half through its cascode node's swing and half through the unit's own law, whose ln-slope falls 5 to 7 % per decade of current in the kit model at any width or length tried. The output cascode now has its own bias and the output no longer depends on the next stage. A compressor with a regulated input was built in six forms and none kept 45 deg of margin with better THD (failure note Distortion at the compressor and the output), so the log diode stays. Not met.
+     - ``thd_vector`` block bench (schematic, tt, code 27): THD 1.298 to 1.301 % with iout held from 0.6 to 0.9 V. Linearity bench (CI, extracted): 1.68 % (tt, code 29), 1.59 % (slow, code 53), 1.72 % (fast, code 8), against 1.53, 1.26 and 1.33 % on the previous drawing, so the revision of rows 19 to 21 raised it.
+   * - 19
+     - Q of 2.23 at every corner from 2.7 deg of excess phase in the loop.
+     - high
+     - The lag is located by one change at a time (failure note Excess phase of the integrator terms): the state cascode, the lossy source-node loop and the gates of each integrator on the other's source node. Each local cure moved lag between terms, so the loss is raised by 1 + Q theta instead (xloss 1.175 I_o, xbal 21 units), which the note shows to be a ratio of capacitances steady within 0.34 deg over the corners. The terms' phases are not within 0.5 deg of ideal.
+     - State admittance bench (extracted, tt, slow, fast): loop lag -5.17, -5.01, -5.35 deg. Tune bench (CI, extracted): 2.026 (tt), 2.003 (slow), 2.031 (fast), and core_q 2.001 to 2.030 (core configuration), gain -0.30, -0.45 and -0.44 dB.
+   * - 20
+     - Q over 20 samples at tt from 1.99 to 2.47 (6 above 2.3) and sigma of f0 before calibration 3.9 %, mostly from the lossless positive-term mirror.
+     - high
+     - Both positive-term mirrors deeper in weak inversion and wide (w = 96 um and 64 um at l = 0.5 um), and Q centred at 2. An lvt mirror in moderate or strong inversion lagged 8.6 to 14.3 deg or started in the high-v2 state, and the lossless integrator at 2 I_o with C2 doubled was set aside on the supply (failure note Q spread over mismatch).
+     - One-at-a-time threshold table (``benches/blocks/core_mismatch.tcl``, schematic, tt): sigma of Q 3.6 %, of f0 before calibration 2.14 % (2 % asked, not met). Tune bench over 20 samples at tt (CI, extracted): Q 1.906 to 2.186, sigma 3.5 %, all 20 inside 1.7 to 2.3; gain -1.10 to +0.66 dB (one sample outside the +/- 1 dB aimed for). The precalibration error over those samples has a sigma of 2.38 %, since the DAC and the bias copies vary too (not met).
+   * - 21
+     - Saturation margins at slow, code 63, of 0.3 to 26 mV in four cascodes.
+     - high
+     - The output cascode has its own bias branch, the compressor's cascode is 2 um wide, and the wider, deeper positive-term mirrors leave the term cascodes more room under a vcasc unchanged. The term cascodes are not yet biased from the top of the stack.
+     - Core margins block bench (schematic, slow, code 63, 0.5 uA peak, iout held at 0.6 V, least over rest and both peaks): 60.3 mV (bias xlift), 67.8 mV (compressor xcasc), 82.7 mV (xposc), 110.7 mV (xoutc), 115.1 mV (xinc). Row R1 found less at fast and at slow under mismatch.
+   * - 23
+     - Noise of 2.86 nA (tt) and 2.80 nA (slow) left 5 % to the 3 nA limit.
+     - medium
+     - Not mended beyond the revision above. The budget's fallback (the lossless state at 2 I_o with C2 doubled) would take the supply past its margin with the present bias.
+     - Noise bench (CI, extracted): 2.76 nA rms (tt) and 2.66 nA rms (slow); of the output noise power the core gives 77.6 %, the bias block 17.7 % and the DAC 4.7 % at tt (the extracted core is flat, so the shares within it are not printed) against the 2.6 nA aimed for.
+   * - R1
+     - Review of the expander with its output cascode bias: alone, driven by an exactly logarithmic v1, it gives THD of 1.16 % (tt, iout at 0.6 V) because outd swings n U_T ln x through xout's drain sensitivity and about 80 fF; held at drn, 0.52 %. xoutc has -4 mV of margin at fast with I_o at 1.35 of nominal, iout at 0.6 V and the lowest output, since outd sits 0.29 to 0.33 V above src where 0.17 V was meant, and 43 mV at slow in the worst of 30 mismatch samples. The gain ratio varies from -3.5 % (slow) to +0.5 % (fast).
+     - high (THD), medium (margin), low (gain)
+     - Not mended here. The cure the review names for all three is an outd that tracks the reference's drain (a regulated cascode, or ocas taken from a replica of drn), the same cure that the state term's cascode node needs.
+     - The reviewer's own decks (ideal log drive, corners tt, ss and ff at both temperatures, 30 mismatch samples). Start-up of the bias branch, settling of ocas (1 mV ripple), the l = 16 um device and mismatch of the small devices were found sound.

@@ -73,3 +73,36 @@ lossy sink twice as wide                                                    1.59
 ==========================================================================  =======  ==============
 
 Holding statec removes about half of the state term's part (0.64 % at 82 deg), so the drain's swing through drain-induced barrier lowering of the l = 0.5 um units is one half, and the units' own law the other. Lower inversion alone helps less than its cost in area: twice the width lowers THD to 1.36 %, and a longer channel loads the source node and v2 and raises it. Removing the lossy loop's compensation capacitor changes nothing, so the loop's pole on drn is set by the rest of that node's capacitance, most likely the gate of the 60 um sink.
+
+
+Revised drawing
+---------------
+
+The same bench on the revised core (commit a21d469: wider positive-term mirrors, the lossy loss at 1.175 I_o with xin at 1.1 I_o, the output cascode on its own bias, wider sink limits), extracted, tt, code 29 held, from the calibrated state of the sign-off run on that drawing:
+
+======================================================  =======  ==============  ==============  ==================  ==================
+variant (one ideal element)                             THD (%)  HD2 (%, deg)    HD3 (%, deg)    cause HD2 (%, deg)  cause HD3 (%, deg)
+======================================================  =======  ==============  ==============  ==================  ==================
+as drawn                                                1.68     1.64 / 147      0.34 / 86
+v0: 0.787 pF cancelled by a negative capacitance        1.73     1.61 / -174     0.58 / 95       1.098 / 78          0.250 / -73
+next stage: ideal source at 0.6 V                       1.57     1.53 / 144      0.32 / 88       0.124 / 175         0.031 / 65
+vref held by an ideal source                            1.81     1.80 / 120      0.16 / 113      0.820 / -126        0.213 / 65
+compressor units: exponentials with their capacitances  1.77     1.74 / 147      0.34 / 84       0.100 / -23         0.011 / 144
+lossy units: exponentials with their capacitances       0.79     0.70 / -135     0.34 / 124      1.641 / 122         0.228 / 15
+lossless units: exponentials with their capacitances    2.07     2.06 / 144      0.18 / 73       0.433 / -48         0.168 / 99
+expander units: exponentials with their capacitances    1.87     1.85 / 120      0.23 / 93       0.830 / -122        0.122 / 72
+lossy state term (gate v2) alone                        1.52     1.41 / -158     0.52 / 110      1.426 / 92          0.250 / -37
+lossy balance term (gate vref) alone                    1.37     1.34 / 132      0.24 / 86       0.481 / -168        0.103 / 84
+lossy reference (gate v1) alone                         1.31     1.27 / 146      0.29 / 91       0.366 / 148         0.059 / 58
+lossy input term (gate v0) alone                        1.70     1.66 / 147      0.35 / 84       0.027 / 1           0.015 / -142
+expander output (gate v1) alone                         1.73     1.71 / 121      0.23 / 96       0.750 / -131        0.123 / 67
+compressor source-node loop ideal                       1.51     1.46 / 152      0.37 / 89       0.229 / 112         0.037 / -57
+lossy source-node loop ideal                            1.70     1.68 / 116      0.19 / 70       0.876 / -136        0.171 / 103
+lossless source-node loop ideal                         1.75     1.69 / 164      0.42 / 82       0.507 / 60          0.085 / -112
+expander source-node loop ideal                         2.06     2.02 / 147      0.36 / 78       0.387 / -32         0.053 / -169
+every loop ideal                                        1.69     1.66 / 140      0.31 / 64       0.182 / -120        0.130 / 150
+every unit an exponential with its capacitances         0.72     0.70 / 129      0.15 / 169      0.994 / 159         0.361 / 60
+every loop and every unit ideal                         0.84     0.84 / 130      0.01 / 29       0.868 / 163         0.336 / 88
+======================================================  =======  ==============  ==============  ==================  ==================
+
+THD rose from 1.53 % to 1.68 %. The lossy state term is still the largest single cause (1.43 % at 92 deg), the compressor's input node has grown to 1.10 % at 78 deg with the larger input term, and they are again partly cancelled by the expander's output unit, vref and the lossy loop. With every unit an exponential, THD falls to 0.72 %, so the units' law, through the kit model's falling ln-slope and the swing of the cascoded drains, holds most of the rest. A regulated cascode on statec and on the expander's outd (design review row R1) and a lower-impedance compressor input are the changes this table points to, and neither is built.

@@ -49,7 +49,7 @@ The three are fixed by capacitances against the transconductance of a calibrated
 Fix
 ---
 
-The lags are not removed where they arise: the cascode and the loop are held by weak-inversion devices at the bias current, and each cure tried above moves a lag from one term to another. The loss is raised instead by 1 + Q theta, with theta the loop's lag. After the wider positive-term mirrors of the note on the Q spread over mismatch, the loop lags about 5.3 deg, so xloss carries 1.18 I_o and xbal 2.08 I_o, which keep the dc sum at zero. The input term xin carries 1.1 I_o, since the gain at f0 follows the input term over the damping, and the compressor's v0 rests about 2.6 mV below vref, which costs 7 % of the input current. The layout should still place xstatec against the shared drains of xstate, since the statec wiring alone is worth 0.5 deg.
+The lags are not removed where they arise: the cascode and the loop are held by weak-inversion devices at the bias current, and each cure tried above moves a lag from one term to another. The loss is raised instead by 1 + Q theta, with theta the loop's lag. After the wider positive-term mirrors of the note on the Q spread over mismatch, the loop lags about 5.3 deg, so xloss carries 1.18 I_o and xbal 2.08 I_o, which keep the dc sum at zero. In the drawn core xbal is 21 whole units (2.1 I_o) and xloss 1.175 I_o, chosen on the extraction so that Q sits at 2.00 to 2.03 over the corners, and the 0.025 I_o left over sets v1 about 0.3 mV above vref. The input term xin carries 1.1 I_o, since the gain at f0 follows the input term over the damping, and the compressor's v0 rests about 2.6 mV below vref, which costs 7 % of the input current. The layout should still place xstatec against the shared drains of xstate, since the statec wiring alone is worth 0.5 deg.
 
 Check
 -----
@@ -65,3 +65,16 @@ fast      4       -4.98       -2.20       -3.22       -5.41        615.3       2
 ========  ======  ==========  ==========  ==========  ===========  ==========  =====  ===========
 
 The loop's lag moves by 0.3 deg over the corners, so Q stays within 2 % of 2. The terms still lag by more than 0.5 deg each. The input term's lag moves only the phase of the response. The codes are lower than the extracted core's, because the schematic carries less wiring on v1 and v2 and the mirrors' lag lifts f0 by about 2 %.
+
+The revised core, drawn and extracted, with xloss at 1.175 I_o and xbal at 2.1 I_o (state admittance testbench on the merged extraction at each corner's calibrated code, started from the calibrated state of a sign-off run on the commit before, whose core differed only in the lossless loop capacitor; Q from the tune testbench of the sign-off run on commit a21d469):
+
+========  ======  ==========  ==========  ==========  ===========  =====
+corner    code    y10 (deg)   y12 (deg)   y21 (deg)   loop (deg)   Q
+========  ======  ==========  ==========  ==========  ===========  =====
+tt        29      -4.03       -1.97       -3.20       -5.17        2.026
+slow      53      -3.90       -1.81       -3.20       -5.01        2.003
+fast      8       -4.22       -2.25       -3.10       -5.35        2.031
+========  ======  ==========  ==========  ==========  ===========  =====
+
+The loop's lag spans 0.34 deg over the corners on the extraction, and Q stays within 1.5 % of 2. Each term still lags by more than the 0.5 deg aimed for, which is not met.
+
