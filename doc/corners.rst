@@ -455,6 +455,44 @@ These figures are from the core as drawn after the change in the note on the lim
 Mismatch at slow and fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
+On the revised drawing (commit a21d469), ``make -j2 mismatch-corners JOBS=4`` ran the tune bench over 20 mismatch samples (seeds 1 to 20) at the slow and at the fast corner, passives included, on the extracted core with the calibration path as schematics. Every sample locked, and f0 and Q stayed inside their limits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - f0 before calibration (%)
+     - f0 (kHz)
+     - Q
+     - gain (dB)
+     - samples at code 0 or 63
+   * - tt (sign-off run)
+     - 24 to 32
+     - sigma 2.4
+     - 606.1 to 616.9
+     - 1.906 to 2.186 (sigma 3.5 %)
+     - -1.10 to +0.66
+     - 0
+   * - slow
+     - 47 to 58
+     - -20.3 to -12.0 (sigma 2.2)
+     - 605.7 to 613.7
+     - 1.882 to 2.178 (sigma 3.5 %)
+     - -1.31 to +0.54
+     - 0
+   * - fast
+     - 5 to 11
+     - +31.8 to +41.7 (sigma 2.7)
+     - 605.7 to 612.9
+     - 1.916 to 2.183 (sigma 3.4 %)
+     - -1.16 to +0.50
+     - 0
+
+No sample reached either end of the DAC, but the range is still short of five codes beyond 3 sigma at both ends: 3 sigma of f0 before calibration is about 8 % at fast, about 7 steps, and the fast corner's nominal code is 8. The gain over mismatch leaves +/- 1 dB in two samples at each corner. The sigma of Q is 3.4 to 3.5 %, within the 4 % aimed for, and the sigma of f0 before calibration is 2.2 to 2.7 %, above the 2 % aimed for.
+
+The rest of this section records the drawing before the revision.
+
 ``make -j2 mismatch-corners JOBS=4`` ran the tune bench over 20 mismatch samples (seeds 1 to 20) at the slow and at the fast corner of the specification, passives included, on the extracted core with the calibration path as schematics (``signoff sim signoff/sieve_lock.toml tune --corner slow --samples 20`` and the same at fast, each in its own run folder). Every sample locked and kept f0 inside 576 to 624 kHz:
 
 .. list-table::

@@ -110,7 +110,7 @@ The counts are fixed, so the calibration time does not move with corner. While c
 Electrical characteristics
 --------------------------
 
-Figures on the extracted core, with the DAC, bias, tone, readout and latch as schematics. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high, I_ref 0.878 of nominal) and fast (ff, 1.98 V, 70 C, res and cap low, I_ref 1.173 of nominal). Minimum and maximum are taken over the three corners and, where the mismatch column says so, over 20 fixed-seed mismatch samples at each corner. Every figure comes from the whole ``signoff run signoff/sieve_lock.toml`` of a clean-clone run of ``.ci/run`` (commit 7f86a8c), except the mismatch figures at slow and fast, which come from ``make mismatch-corners`` on the present drawing, run before the calibration transient moved to its present tolerance.
+Figures on the extracted core, with the DAC, bias, tone, readout and latch as schematics. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high, I_ref 0.878 of nominal) and fast (ff, 1.98 V, 70 C, res and cap low, I_ref 1.173 of nominal). Minimum and maximum are taken over the three corners. The mismatch column gives 20 fixed-seed samples at tt from the same run, and 20 at slow and at fast from ``make mismatch-corners`` on the same drawing. Every other figure comes from the whole ``signoff run signoff/sieve_lock.toml`` of a clean-clone run of ``.ci/run`` on commit a21d469.
 
 .. list-table::
    :header-rows: 1
@@ -123,50 +123,50 @@ Figures on the extracted core, with the DAC, bias, tone, readout and latch as sc
      - mismatch
    * - f0, calibrated
      - 607.3 kHz
-     - 607.3 kHz
-     - 616.5 kHz
+     - 612.9 kHz
+     - 612.9 kHz
      - 576 to 624 kHz
-     - 591.7 to 615.7 kHz over 60 samples
+     - tt 606.1 to 616.9 kHz; slow 605.7 to 613.7, fast 605.7 to 612.9
    * - calibrated code
-     - 12 (fast)
-     - 32
-     - 58 (slow)
+     - 8 (fast)
+     - 29
+     - 53 (slow)
      - 1 to 62
-     - 6 to 63, 6 slow samples at 63
+     - tt 24 to 32; slow 47 to 58, fast 5 to 11
    * - f0 at code 32, before calibration
-     - -19.9 % (slow)
-     - +1.2 %
-     - +30.4 % (fast)
+     - -16.6 % (slow)
+     - +5.6 %
+     - +36.1 % (fast)
      - reported
-     - sigma 3.9 % at tt
+     - sigma 2.4 % at tt, 2.2 % at slow, 2.7 % at fast
    * - Q
-     - 2.227
-     - 2.227
-     - 2.235
+     - 2.003
+     - 2.026
+     - 2.031
      - 1.7 to 2.3
-     - 1.97 to 2.49, 19 of 60 above 2.3 (not met)
+     - tt 1.906 to 2.186 (sigma 3.5 %); slow 1.882 to 2.178, fast 1.916 to 2.183
    * - current gain at f0
-     - -0.06 dB
-     - +0.14 dB
-     - +0.19 dB
+     - -0.45 dB
+     - -0.30 dB
+     - -0.30 dB
      - -1 to +1 dB
-     - -0.52 to +2.13 dB
+     - tt -1.10 to +0.66 dB; slow -1.31 to +0.54 dB; fast -1.16 to +0.50 dB
    * - THD, 0.5 uA peak at 600 kHz
-     - 1.26 %
-     - 1.53 %
-     - 1.53 %
+     - 1.59 %
+     - 1.68 %
+     - 1.72 %
      - 1 % at most (not met)
      -
    * - noise, 300 kHz to 1.2 MHz, over the gain at f0 (tt and slow)
-     - 2.80 nA rms
-     - 2.86 nA rms
-     - 2.86 nA rms
+     - 2.66 nA rms
+     - 2.76 nA rms
+     - 2.76 nA rms
      - 3 nA rms at most
      -
    * - dynamic range, 1 % THD input over the noise (tt and slow)
-     - 38.9 dB
-     - 38.9 dB
-     - 40.6 dB
+     - 38.6 dB
+     - 38.6 dB
+     - 39.5 dB
      - 46 dB at least (stretch, not met)
      -
    * - calibration time from reset release
@@ -177,24 +177,24 @@ Figures on the extracted core, with the DAC, bias, tone, readout and latch as sc
      -
    * - supply current after calibration (tt)
      -
-     - 17.50 uA
+     - 17.51 uA
      -
      - 20 uA at most
      -
    * - start-up from zero state
-     - 9.9 us
-     - 15.4 us
-     - 15.4 us
+     - 9.4 us
+     - 10.6 us
+     - 15.2 us
      - 20 us at most
      -
    * - least phase margin of the local loops, codes 0 and 63
-     - 48.4 deg
-     - 48.4 deg
-     - 49.7 deg
+     - 48.95 deg
+     - 48.95 deg
+     - 50.34 deg
      - 45 deg at least
      -
 
-The supply current is the analog current from the calibration transient (17.42 uA) plus an estimate of 0.077 uA for the logic from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, which is not a simulation. ngspice has no periodic noise analysis, so the noise is taken from .noise with the calibration path off and the digital ports held. The full table of rows is left by ``make test`` in ``build/signoff/sieve_lock/spec/table.md``, and the rows not met are listed in ``signoff/pending``.
+The supply current is the analog current from the calibration transient (17.43 uA) plus an estimate of 0.077 uA for the logic from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, which is not a simulation. ngspice has no periodic noise analysis, so the noise is taken from .noise with the calibration path off and the digital ports held. The full table of rows is left by ``make test`` in ``build/signoff/sieve_lock/spec/table.md``, and the rows not met are listed in ``signoff/pending``.
 
 Behavioural model
 -----------------
@@ -210,29 +210,29 @@ Behavioural model
      - fast
      - specification
    * - model_f0, worst f0 error of the model at codes 0, 32 and 63
-     - 0.44 %
-     - 0.27 %
-     - 0.57 %
+     - 1.31 %
+     - 1.22 %
+     - 1.66 %
      - 2 % at most
    * - f0 at code 0, model / transistors
-     - 398.2 / 400.0 kHz
-     - 315.8 / 316.6 kHz
-     - 512.9 / 515.9 kHz
+     - 410.5 / 415.9 kHz
+     - 325.2 / 329.2 kHz
+     - 528.1 / 537.1 kHz
      -
    * - f0 at code 63, model / transistors
-     - 805.2 / 804.5 kHz
-     - 635.0 / 636.1 kHz
-     - 1037.5 / 1034.0 kHz
+     - 847.7 / 839.5 kHz
+     - 667.4 / 662.3 kHz
+     - 1095.9 / 1081.5 kHz
      -
    * - model_drift, f0 over 10 C either side with the code held (code)
-     - 0.17 % (31)
-     - 0.31 % (56)
-     - 0.32 % (10)
+     - 0.07 % (27)
+     - 0.33 % (50)
+     - 0.41 % (8)
      - reported
    * - n at code 32
-     - 1.503
-     - 1.499
-     - 1.510
+     - 1.581
+     - 1.619
+     - 1.536
      -
 
 Calibration logic
@@ -296,24 +296,45 @@ Application notes
 
 **Reference and clock.** iref must be PTAT so that I_o tracks U_T. The clock is needed only during calibration. After cal_done the logic's clock gate is closed, and the clock may stop.
 
-**Output.** iout must be sunk by a pfet diode or mirror. Every figure here was taken with the testbenches' pfet diode of w = 40 um, l = 1 um on its own supply, which holds iout near 0.87 V at typical. At slow and code 63 the output cascode has almost no saturation margin left when iout is held at 0.6 V (see Known limits), so the output compliance is not yet stated.
+**Output.** iout must be sunk by a pfet diode or mirror, or held by the next stage anywhere from 0.6 V to 0.9 V. Every figure here was taken with the testbenches' pfet diode of w = 40 um, l = 1 um on its own supply, which holds iout near 0.87 V at typical. With iout held at 0.6, 0.75 or 0.9 V instead, THD reads 1.298, 1.301 and 1.301 % against 1.323 % with the diode (thd_vector block bench, schematic, tt, code 27, before the integrators' revision). The output cascode takes its gate from its own bias branch, which sits n U_T ln 80 above the expander's source node, so at slow, code 63, 0.5 uA peak and iout at 0.6 V every device of the signal and bias path keeps 60 mV or more beyond saturation (core margins block bench, schematic). The output compliance is 0.6 V to vdd - 0.9 V at slow and typical. At fast, with I_o at 1.35 of nominal and the lowest output current, the output cascode reaches the edge of saturation at 0.6 V (see Known limits).
 
 Layout
 ------
 
-The core measures 228.6 um by 203.7 um (46,701 um2 by the sign-off's count). Each group of exponential units that share a source node is one row of 5 um by 2-finger units in a mirrored common-centroid order with a dummy at each end, every device sits in its own guard ring, and C1 and C2 are arrays of 26.6 um MIM units, C1 at both ends of two rows and C2 between. No dummy ring surrounds the capacitor array. The picture is drawn from the built GDS by ``make layout-png`` (``layout/picture.py``).
+The core measures 238.7 um by 212.1 um (50,782 um2 by the sign-off's count). Each group of exponential units that share a source node is one row of 5 um by 2-finger units in a mirrored common-centroid order with a dummy at each end, every device sits in its own guard ring, and C1 and C2 are arrays of 26.6 um MIM units, C1 at both ends of two rows and C2 between. In the lossy row the input term (11 units) and the balance term (21 units) both have an odd count, so their middle units sit side by side, each half a pitch off the centre. No dummy ring surrounds the capacitor array. The picture is drawn from the built GDS by ``make layout-png`` (``layout/picture.py``).
+
+The wiring capacitance of the sensitive nets, summed over every coupling that the extraction reports (``tclsh layout/net_capacitance.tcl build/layout/core_merged.spice NET ...``, present drawing), against the estimated wire loads that the schematic carries:
+
+=========================  =====================  ======================
+net                        extracted (fF)         schematic estimate (fF)
+=========================  =====================  ======================
+v0                         160                    none
+vref                       168                    40 (bias block)
+lossy statec               123                    120
+lossy pos                  94                     70
+lossy posc                 149                    140
+lossless pos               62                     40
+lossless inc               65                     60
+compressor src             129                    none
+lossy src                  340                    320
+lossless src               188                    180
+expander src               289                    none
+expander ocas              107                    none
+=========================  =====================  ======================
 
 .. image:: core_layout.png
 
 Known limits
 ------------
 
-The THD at 0.5 uA peak is 1.3 to 1.5 % against 1 %. The compressor's input node v0, about 39 kohm, carries the source capacitance and the gates on v0, and the integrators' exponential devices lose about 6 % of ln-slope per decade of current.
+The THD at 0.5 uA peak is 1.59 to 1.72 % against 1 %. Its causes are of similar size and partly cancel as vectors. The largest is the lossy integrator's state term, through the swing of its cascode node and through the kit model's ln-slope, which falls 5 to 7 % per decade of current at any unit size. The expander's output node swings the same way (design review row R1).
 
-Q is 2.23 at every corner, 11 % above 2, from 2.7 deg of excess phase in the loop. Over mismatch it leaves 2.3 in about a third of the samples, mostly through the lossless integrator's positive-term pfet mirror in weak inversion, which also gives most of the 3.9 % sigma of f0 before calibration. Six of 20 samples at slow end at code 63.
+Each integrator term lags 2 to 4 deg at 600 kHz. The loop's lag is cancelled by a loss of 1.175 I_o, so Q sits at 2.00 to 2.03 over the corners, but the input term's lag still moves the phase at which the calibration locks.
 
-Every corner locks above 600 kHz (+1.2 % at tt, +1.9 % at slow, +2.75 % at fast), because the samplers' fixed hold delay does not track the lag of the copy path. The 2 % stretch row is missed at fast.
+Over 20 mismatch samples at tt, Q spreads with a sigma of about 5 %, and f0 before calibration with a sigma of 2.4 %, against 4 % and 2 % aimed for. The slow corner's samples need codes up to 62.
 
-At slow and code 63 the saturation margins of the output cascode, the lossy integrator's positive-term cascode, the lossless input cascode and the compressor's cascode are 0.3 to 26 mV, short of the 50 mV aimed for, because the cascode bias comes from an nfet replica that rises at slow and cold.
+Every corner locks above 600 kHz (+2.15 % at tt, +1.75 % at slow, +1.22 % at fast), because the samplers' fixed hold delay does not track the lag of the copy path. The 2 % stretch row is missed at tt by 0.9 kHz.
+
+At fast with I_o at 1.35 of nominal and iout held at 0.6 V, the output cascode has about -4 mV of saturation margin at the lowest output current (design review row R1), so the output compliance holds at slow and typical and not yet at fast.
 
 At ff, 1.62 V, 70 C with the passives high, beyond the crossings of the specification's corners, the readout load falls to about 0.09 V.
