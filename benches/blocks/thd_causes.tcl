@@ -226,12 +226,9 @@ proc distortion {run code state label core_text extra held {next ""}} {
     dict set run netlist $netlist
     set top [sieve::top $run]
     if {$next ne ""} {
-        regsub -line {^xnext .*$} $top "vnext_ideal iout_next 0 dc $next" top
-        set state [without $state iout_next]
+        lassign [sieve::held_output $top $state $next] top state
     }
-    set result [sieve::thd $run $code $state 0.5e-6 $label "* simulation-only ideal elements: $label\n$extra" $top]
-    return [dict create thd [dict get $result thd_pct] hd2 [dict get $result hd2_pct] phase2 [dict get $result hd2_deg] \
-        hd3 [dict get $result hd3_pct] phase3 [dict get $result hd3_deg]]
+    return [sieve::thd $run $code $state 0.5e-6 $label "* simulation-only ideal elements: $label\n$extra" $top]
 }
 
 set v0_cap [expr {[info exists ::env(V0_CAP)] ? $::env(V0_CAP) : 0.787e-12}]
@@ -296,9 +293,9 @@ foreach {label edit extra held next} $variants {
     }
     set result [distortion $run $code $state $label $text $extra $held $next]
     dict set results $label $result
-    puts [format "%-26s %7.3f %7.3f %8.1f %7.3f %8.1f" $label [dict get $result thd] \
-        [dict get $result hd2] [dict get $result phase2] [dict get $result hd3] [dict get $result phase3]]
-    foreach name {thd hd2 phase2 hd3 phase3} {
+    puts [format "%-26s %7.3f %7.3f %8.1f %7.3f %8.1f" $label [dict get $result thd_pct] \
+        [dict get $result hd2_pct] [dict get $result hd2_deg] [dict get $result hd3_pct] [dict get $result hd3_deg]]
+    foreach name {thd_pct hd2_pct hd2_deg hd3_pct hd3_deg} {
         sieve::emit ${label}_$name [dict get $result $name]
     }
 }
@@ -312,8 +309,8 @@ puts [format "\n%-26s %7s %8s %7s %8s" cause hd2_pct hd2_deg hd3_pct hd3_deg]
 foreach label [lrange [dict keys $results] 1 end] {
     set row {}
     foreach harmonic {2 3} {
-        lassign [polar [dict get $results as_drawn hd$harmonic] [dict get $results as_drawn phase$harmonic]] x0 y0
-        lassign [polar [dict get $results $label hd$harmonic] [dict get $results $label phase$harmonic]] x1 y1
+        lassign [polar [dict get $results as_drawn hd${harmonic}_pct] [dict get $results as_drawn hd${harmonic}_deg]] x0 y0
+        lassign [polar [dict get $results $label hd${harmonic}_pct] [dict get $results $label hd${harmonic}_deg]] x1 y1
         lappend row [expr {hypot($x0 - $x1, $y0 - $y1)}] [expr {atan2($y0 - $y1, $x0 - $x1) * 180 / acos(-1)}]
     }
     puts [format "%-26s %7.3f %8.1f %7.3f %8.1f" $label {*}$row]

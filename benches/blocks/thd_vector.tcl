@@ -14,10 +14,7 @@ set extra [expr {$extra_file eq "" ? "" : [sieve::read_file $extra_file]}]
 
 set top [sieve::top $run]
 if {$next ne ""} {
-    if {![regsub -line {^xnext .*$} $top "vheld iout_next 0 $next" top]} {
-        error "no next stage in the bench's top"
-    }
-    regsub -all -line {^\.nodeset v\(iout(_next)?\)=.*$} $state "" state
+    lassign [sieve::held_output $top $state $next] top state
 }
 
 set label vector_$code

@@ -241,6 +241,16 @@ proc sieve::top {run {ramp 0}} {
         "xdut $pins sieve_lock"] \n]\n
 }
 
+# the bench's top with iout held at a level in place of the next stage, and the state without
+# the output's nets, since KLU takes no .nodeset on a net that a source holds
+proc sieve::held_output {top state level} {
+    if {![regsub -line {^xnext .*$} $top "vheld iout_next 0 dc $level" top]} {
+        error "no next stage in the bench's top"
+    }
+    regsub -all -line {^\.nodeset v\(iout(_next)?\)=.*$} $state "" state
+    return [list $top $state]
+}
+
 # digital ports held by sources, for the small-signal decks
 proc sieve::held {run code cal_en} {
     set vdd [dict get $run vdd]
