@@ -86,9 +86,13 @@ test-measure: model
 test-rtl: rtl
 	PDK_ROOT=$(PDK_ROOT) tclsh tests/rtl/run.tcl
 
+# a failed run repeats its missed items (the open ones left out) at the end of the log
 signoff: all layout
 	signoff run signoff/core.toml
-	signoff run $(CONFIG)
+	@mkdir -p build
+	signoff run $(CONFIG) > build/signoff_run.log 2>&1; status=$$?; cat build/signoff_run.log; \
+	if [ $$status -ne 0 ]; then echo "missed items:"; grep -E '^ +(fail|error) ' build/signoff_run.log | grep -v '\[open:'; fi; \
+	exit $$status
 
 review: all
 	tclsh benches/blocks/review.tcl
