@@ -1,7 +1,35 @@
-.subckt readout vdd vss icopy vr vf sample_r sample_f en
+.subckt readout vdd vss icopy vr vf sample_r sample_f en vbp
 
-* load
-xload vdd icopy vss sky130_fd_pr__res_high_po w=0.35 l=176 $ about 190 kohm at 27 c, 200 mV peak at ss, -10 C and passives low
+* enable
+xen_inv_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen_inv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* i_o taken from vbp
+* One copy of the vbp diode only, switched at its drain, so that vbp carries a fixed gate load
+* and sees no charge from the switches.
+xref_copy ref_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the vbp diode
+xref_switch ref_top en ref_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref_diode ref_gate ref_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching, as the bias block's vbn diode
+xref_clear ref_gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xref_mirror source_gate ref_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* dc of the copy, 4 i_o
+* The sources are eight times the vbp diode's w/l, so that they saturate about 0.1 V from vdd
+* where the vbp diode's own copies need 0.25 V. That headroom is what lets the full swing fit
+* at ff, 1.62 V and 70 C with the passives high.
+xsource_diode source_gate source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource_clear source_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsource1 icopy source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i_o each
+xsource2 icopy source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource3 icopy source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource4 icopy source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* load, signal only
+* 176 kohm small-signal at typical, for 200 mV peak at ss, -10 C and passives low. The level,
+* 0.608 vdd, splits the room at 1.62 V evenly between the sources and the copy cascode.
+xupper vdd icopy vss sky130_fd_pr__res_high_po w=0.35 l=297.2
+xlower icopy lower_end vss sky130_fd_pr__res_high_po w=0.35 l=461
+xlower_switch lower_end en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold delay
 * Both samplers hold about 36 ns after the tone's crossings. The copy lags the tone by about
@@ -43,7 +71,10 @@ xfall_sw_p vf fall_b icopy vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24
 xfall_hold vf vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
 * estimated wire loads
-cw_icopy icopy vss 2f
+cw_icopy icopy vss 4f
+cw_ref_gate ref_gate vss 1f
+cw_source_gate source_gate vss 2f
+cw_enb enb vss 1f
 cw_vr vr vss 1f
 cw_vf vf vss 1f
 cw_rise rise vss 1f

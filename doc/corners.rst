@@ -234,7 +234,9 @@ The tone works at every corner and crossing. At ss and -10 C two steps (0 and 7)
 Readout
 -------
 
-The readout testbench draws the copy current (4 io_cal, with 2 io_cal peak at 600 kHz) through a replica of the expander's copy cascode, with the copy device's drain junction on its source and its gate on the two nfet diodes at io_cal / 2 of the bias block's cascode bias. The samples and the strobe come through 1 kohm with 1 ns edges, timed as cal_ctrl times them: sample_r falls at the current's rising crossing, sample_f four clocks later and the strobe one clock after that. The latch is the load on the hold nodes. The least level is the lowest load voltage over a tone period, and the least cascode V_DS is that of the copy cascode over the same period. The hold drift is the change of each held voltage from 60 ns after its hold to just before the strobe.
+The readout testbench draws the copy current (4 io_cal, with 2 io_cal peak at 600 kHz) through a replica of the expander's copy cascode, with the copy device's drain junction on its source and its gate on the two nfet diodes at io_cal / 2 of the bias block's cascode bias. The copy current stops when en falls, as the expander's copy does. vbp comes from a pfet diode of the bias block's size at io_cal with the bias block's 5 pF. The samples and the strobe come through 1 kohm with 1 ns edges, timed as cal_ctrl times them: sample_r falls at the current's rising crossing, sample_f four clocks later and the strobe one clock after that. The latch is the load on the hold nodes.
+
+The levels and margins are taken over the tone period before the first hold. The load is the small-signal resistance at icopy at 1 kHz, and the lag is that of the voltage at icopy behind a current drawn from it at 600 kHz, with every capacitance on the node and the samplers open. These figures come from ``benches/blocks/readout.sp`` on the cell with the pfet current sources and the divider load, run at every corner and crossing:
 
 .. list-table::
    :header-rows: 1
@@ -243,69 +245,180 @@ The readout testbench draws the copy current (4 io_cal, with 2 io_cal peak at 60
      - swing (mV peak)
      - DC level (V)
      - least level (V)
-     - least cascode V_DS (mV)
-     - rise hold drift (mV)
-     - fall hold drift (mV)
+     - most level (V)
      - load (kohm)
    * - tt
-     - 336
-     - 1.13
-     - 0.79
-     - 377
-     - -0.03
-     - -0.00
-     - 191
+     - 335
+     - 1.09
+     - 0.75
+     - 1.42
+     - 176
    * - slow
-     - 363
-     - 0.89
-     - 0.53
-     - 67
-     - -0.01
-     - -0.00
-     - 207
+     - 360
+     - 0.96
+     - 0.60
+     - 1.32
+     - 190
    * - fast
      - 301
-     - 1.38
-     - 1.08
-     - 727
-     - -0.06
-     - -0.01
-     - 173
+     - 1.21
+     - 0.91
+     - 1.51
+     - 159
    * - fast_low_supply
-     - 301
-     - 1.02
-     - 0.72
-     - 371
-     - -0.04
-     - -0.01
-     - 173
+     - 300
+     - 0.98
+     - 0.68
+     - 1.28
+     - 159
    * - slow_passives_low
-     - 211
-     - 1.20
-     - 0.99
-     - 522
-     - -0.05
-     - -0.01
-     - 155
+     - 212
+     - 0.97
+     - 0.76
+     - 1.19
+     - 144
    * - fast_passives_high
-     - 518
-     - 0.94
-     - 0.43
-     - 78
-     - 0.08
-     - 0.07
-     - 231
+     - 507
+     - 1.20
+     - 0.69
+     - 1.71
+     - 210
    * - fast_passives_high_low_supply
-     - 504
-     - 0.58
-     - 0.09
-     - 3
-     - 0.02
-     - 0.01
-     - 231
+     - 497
+     - 0.96
+     - 0.46
+     - 1.45
+     - 209
 
+The saturation margins are the least V_DS - V_DSAT (V_SD - V_SDSAT for the pfets) over the period. The four sources share one figure, and the copy's margin is the copy cascode's source level against the saturation voltage of a w = 400 um replica at the same current, with its source at vss as in the stand-in. The diodes are left out. The sampler on-resistance is the larger of the two transmission gates', 10 ns before each hold, at the level being held. The hold drift is the change of each held voltage from 60 ns after its hold to just before the strobe.
 
-The swing is 200 mV or more at every corner and crossing. The copy cascode's gate comes from the bias block's replica of the core cascodes (w = 10 um over w = 20 um, both at l = 0.5 um), which keeps the copy cascode saturated down to the least load level at every corner and crossing of the specification, with 67 mV left at the slow corner and 78 mV at ff, 1.98 V and 70 C with the passives high. With the earlier bias of two w = 1 um, l = 1 um diodes (vcasc of 1.45 V at the slow corner) the cascode had left saturation near the current peak in both cases. At ff, 1.62 V and 70 C with the passives high, beyond the specification's crossings, the load and the copy device's drain fall to about 0.09 V near the current peak, so the copy itself leaves saturation there. Its lock phase stays within 1.3 deg of typical in this testbench, but the case is not mended. A plain resistor cannot meet it together with the slow, passives-low crossing, because I_o R_load differs by a factor of 2.46 between the two.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sources (mV)
+     - copy cascode (mV)
+     - copy (mV)
+     - reference copy (mV)
+     - nfet mirror (mV)
+     - sampler (kohm)
+     - rise hold drift (mV)
+     - fall hold drift (mV)
+   * - tt
+     - 283
+     - 284
+     - 372
+     - 933
+     - 635
+     - 11.9
+     - 0.14
+     - 0.15
+   * - slow
+     - 210
+     - 85
+     - 434
+     - 715
+     - 396
+     - 26.3
+     - 0.04
+     - 0.05
+   * - fast
+     - 368
+     - 496
+     - 301
+     - 1140
+     - 883
+     - 6.3
+     - 0.24
+     - 0.27
+   * - fast_low_supply
+     - 241
+     - 268
+     - 299
+     - 779
+     - 524
+     - 11.0
+     - 0.03
+     - 0.05
+   * - slow_passives_low
+     - 354
+     - 252
+     - 428
+     - 760
+     - 421
+     - 22.2
+     - -0.02
+     - -0.00
+   * - fast_passives_high
+     - 159
+     - 272
+     - 309
+     - 1092
+     - 850
+     - 7.0
+     - 0.96
+     - 1.77
+   * - fast_passives_high_low_supply
+     - 56
+     - 40
+     - 304
+     - 730
+     - 491
+     - 11.5
+     - 0.24
+     - 0.26
+
+Every readout device is saturated at every corner and crossing, including fast_passives_high_low_supply, where the sources keep 56 mV at the top of the swing and the copy cascode 40 mV at its bottom. The swing is 212 mV peak or more. The load is a res_high_po divider from vdd to vss whose small-signal resistance is the plain load's, 176 kohm at typical, and the copy's DC comes from four pfet sources of I_o that saturate about 0.1 V below vdd (failure notes Readout swing short at the slow crossing and Readout current sources short of headroom). The level is 0.608 vdd, so it moves with the supply and not with I_o R. It was set where the sources and the copy cascode have about equal margin at fast_passives_high_low_supply, and the cascode then keeps 85 mV at the slow corner, its next tightest case.
+
+With en high the readout draws 7.3 to 10.0 uA (8.45 uA at typical), of which 4 I_o goes to the copy, I_o each to the reference copy and the local diode, and the rest to the divider. With en low it draws 0.06 nA at typical and 0.8 nA at ff and 70 C (operating point). When en falls, vbp moves by 0.73 to 0.98 mV and settles back within 0.02 mV.
+
+The sources' drains and the longer resistor add about 25 fF to icopy. The lag and the lock phase that the testbench's fit gives, with the plain load and with the divider load, under the same testbench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - lag, plain load (deg)
+     - lag, divider load (deg)
+     - lock phase, plain load (deg)
+     - lock phase, divider load (deg)
+   * - tt
+     - 1.24
+     - 2.19
+     - -7.60
+     - -6.63
+   * - slow
+     - 1.48
+     - 2.58
+     - -6.96
+     - -5.85
+   * - fast
+     - 1.03
+     - 1.81
+     - -8.09
+     - -6.98
+   * - fast_low_supply
+     - 1.07
+     - 1.85
+     - -6.43
+     - -5.58
+   * - slow_passives_low
+     - 1.02
+     - 1.79
+     - -5.91
+     - -4.81
+   * - fast_passives_high
+     - 1.49
+     - 2.60
+     - -9.30
+     - -8.33
+   * - fast_passives_high_low_supply
+     - 1.70
+     - 2.64
+     - -6.98
+     - -6.52
+
+The lock phase moves by 0.5 to 1.1 deg, about the change of the lag, and the hold delay is unchanged. The whole-circuit tune bench at tt (``signoff sim signoff/sieve_lock.toml tune --corner tt --samples 0``, extracted core) gives the same result as with the plain load: code 29, f0 612.92 kHz, Q 2.026, gain -0.30 dB and 17.51 uA after calibration. The other corners and the crossings were not run through the tune bench.
 
 Lock error
 ----------
