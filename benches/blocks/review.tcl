@@ -43,7 +43,7 @@ foreach copy_on {0 1} {
         "vinput_off input_off 0 0" \
         "vcopy_on copy_on 0 [expr {$copy_on ? [dict get $run vdd] : 0}]" \
         "xcore vdd 0 iin v0 iout icopy vref vbp vbn vcasc input_off copy_on core" \
-        "xreadout vdd 0 icopy vr vf 0 0 0 readout" \
+        "xreadout vdd 0 icopy vr vf 0 0 copy_on vbp readout" \
         "rin iin 0 1g" \
         "cin iin 0 0.5p" \
         "iac 0 iin dc 0 ac 1" \

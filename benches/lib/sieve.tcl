@@ -537,7 +537,7 @@ proc sieve::core_deck {run code title {core core} {taps ""}} {
         "xdac vdd vss iref [bits code 6] vbp dac" \
         "xbias vdd vss vbp vref vbn vcasc itone bias" \
         "xcore vdd vss iin v0 iout icopy vref vbp vbn vcasc cal_en cal_en[expr {$taps eq "" ? "" : " $taps"}] $core" \
-        "xreadout vdd vss icopy vr vf sample sample cal_en readout" \
+        "xreadout vdd vss icopy vr vf sample sample cal_en vbp readout" \
         "ritone itone vdd 1g" \
         "rvr vr vss 1g" \
         "rvf vf vss 1g" \
