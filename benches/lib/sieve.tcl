@@ -619,3 +619,42 @@ proc sieve::harmonics {text} {
     }
     return $result
 }
+
+# a phase folded into (-90, 90], for terms that are near 0 or 180 deg by their sign convention
+proc sieve::fold {degrees} {
+    set angle [expr {fmod($degrees, 180.0)}]
+    if {$angle > 90.0} {
+        set angle [expr {$angle - 180.0}]
+    } elseif {$angle <= -90.0} {
+        set angle [expr {$angle + 180.0}]
+    }
+    return $angle
+}
+
+# lag in degrees of a fundamental behind sin(w (t - t0)), from its sine and cosine integrals
+proc sieve::lag {sine cosine} {
+    if {![string is double -strict $sine] || ![string is double -strict $cosine] || ($sine == 0 && $cosine == 0)} {
+        error "no fundamental in the integrals $sine, $cosine"
+    }
+    return [expr {-atan2($cosine, $sine) * 180.0 / acos(-1)}]
+}
+
+# control lines that integrate a vector against sin and cos of the tone over whole periods;
+# the integrals come out as label_s, label_c and label_mean
+proc sieve::fundamental {vector label from periods {frequency 600e3}} {
+    set to [expr {$from + $periods / double($frequency)}]
+    return [join [list \
+        "let ${label}_sin = ($vector) * sin(2 * pi * $frequency * (time - $from))" \
+        "let ${label}_cos = ($vector) * cos(2 * pi * $frequency * (time - $from))" \
+        "meas tran ${label}_s integ ${label}_sin from=$from to=$to" \
+        "meas tran ${label}_c integ ${label}_cos from=$from to=$to" \
+        "meas tran ${label}_mean avg $vector from=$from to=$to"] \n]\n
+}
+
+# where a straight line through two points crosses zero
+proc sieve::zero_crossing {x0 y0 x1 y1} {
+    if {$y1 == $y0} {
+        error "no crossing: both points at $y0"
+    }
+    return [expr {$x0 - $y0 * ($x1 - $x0) / ($y1 - $y0)}]
+}

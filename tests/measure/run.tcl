@@ -126,6 +126,22 @@ proc broken_trial {code} {
 }
 fails "f0 that is no number at a discarded trial" {sieve::nearest_code 606e3 broken_trial}
 
+# phases, fundamentals and crossings for the lock error
+check "fold keeps a small lag" {[sieve::fold 3.5] == 3.5}
+check "fold takes off an inversion" {[near [sieve::fold -176.0] 4.0 1e-12]}
+check "fold past a half turn" {[near [sieve::fold 537.0] -3.0 1e-12]}
+check "lag of a pure sine" {abs([sieve::lag 1.0 0.0]) < 1e-12}
+check "lag of a delayed sine" {[near [sieve::lag [expr {cos(0.1)}] [expr {-sin(0.1)}]] [expr {0.1 * 180 / acos(-1)}] 1e-12]}
+check "lead of an early sine" {[near [sieve::lag [expr {cos(0.1)}] [expr {sin(0.1)}]] [expr {-0.1 * 180 / acos(-1)}] 1e-12]}
+fails "no fundamental" {sieve::lag 0 0}
+fails "integral no number" {sieve::lag nan 1}
+set lines [sieve::fundamental "i(v.xdut.vtone)" tone 2e-6 1]
+check "fundamental over one period" {[string match "*meas tran tone_s integ tone_sin from=2e-6 to=3.66666*e-6*" $lines]}
+check "fundamental has its mean" {[string match "*meas tran tone_mean avg i(v.xdut.vtone) from=2e-6*" $lines]}
+check "zero crossing between codes" {[near [sieve::zero_crossing 29 4.0 30 -12.0] 29.25 1e-12]}
+check "zero crossing outside" {[near [sieve::zero_crossing 29 4.0 30 2.0] 31.0 1e-12]}
+fails "flat line" {sieve::zero_crossing 29 1.0 30 1.0}
+
 # parallel fingers of an extracted device merged into one
 source [file join $sieve::root layout merge_fingers.tcl]
 set extracted ".subckt c a b\nX0 d g s b sky130_fd_pr__nfet_01v8 ad=1 pd=2 as=3 ps=4 w=5 l=0.5\nX1 s g d b sky130_fd_pr__nfet_01v8 ad=10 pd=20 as=30 ps=40 w=5 l=0.5\nX2 d h s b sky130_fd_pr__nfet_01v8 w=5 l=0.5\nX3 d g s b sky130_fd_pr__nfet_01v8 w=5 l=1\nX4 d vss sky130_fd_pr__cap_mim_m3_1 l=6 w=6\nC0 d s 1f\n.ends"
