@@ -266,6 +266,10 @@ sieve::emit load_lag_tran_deg [sieve::fold [dict get $stepped load_lag]]
 sieve::emit ideal_copy_lag_tran_deg [sieve::fold [dict get $ideal copy_lag]]
 sieve::emit ideal_load_lag_tran_deg [sieve::fold [dict get $ideal load_lag]]
 sieve::emit sampled_after_ns [expr {1e9 * [dict get $stepped taken]}]
+sieve::emit v0_lag_cal_deg [expr {-[sieve::fold [dict get $low v0_cal]]}]
+sieve::emit v0_lag_signal_deg [expr {-[sieve::fold [dict get $low v0_at_tone]]}]
+sieve::emit output_lag_at_peak_deg [expr {-[sieve::fold [dict get $low out_at_peak]]}]
+sieve::emit copy_path_against_output_deg [expr {[dict get $causes core_lag] + [sieve::fold [dict get $low out_at_peak]]}]
 dict for {name value} $causes {
     sieve::emit ${name}_deg $value
     sieve::emit ${name}_pct [expr {$value / $degrees_per_percent}]
