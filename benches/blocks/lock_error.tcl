@@ -57,7 +57,7 @@ proc probed {run tone} {
                 lassign $tone mean amplitude lag level reference
                 # the drawn tone still draws its bias, into a source at v0's mean level
                 lappend lines "vtone tone_out 0 dc $level"
-                lappend lines "btone 0 v0 i = $mean + $amplitude * sin(2 * pi * 600k * (time - $reference) - $lag * pi / 180)"
+                lappend lines "btone 0 v0 i = $mean + $amplitude * sin(2 * pi * $::frequency * (time - $reference) - $lag * pi / 180)"
             }
         }
         lappend lines $line
