@@ -1,12 +1,8 @@
 .subckt bias vdd vss vbp vref vbn vcasc itone
 
 * i_o from the dac
-* Every pfet source in the filter copies this diode, so its threshold offset moves every current
-* and f0 with them. The diode is long for matching (0.5 mV against 2.1 mV for a copy's own size),
-* and its width is set for the current of a w = 2 um, l = 4 um copy, because it falls in another
-* bin of the kit's model where the same w / l carries about a quarter less.
-xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=14 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 140 um2, 0.7 pf of gate
-xvbpcap vbp vss sky130_fd_pr__cap_mim_m3_1 w=46.4 l=46.4 ; 4.3 pf, with the diode's gate 5 pf, filters the dac's noise above 250 khz, where it would reach every current
+xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; every pfet source in the filter copies this diode
+xvbpcap vbp vss sky130_fd_pr__cap_mim_m3_1 w=49.8 l=49.8 ; 5 pf, filters the dac's noise above 250 khz, where it would reach every current
 
 * vref, on a raised source
 xpref vref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 i_o halves the impedance of vref

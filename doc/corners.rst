@@ -80,7 +80,7 @@ The slow corner is also the slow and cold crossing. fast_low_supply is the fast 
 
 DAC
 ---
-The DAC testbench sweeps all 64 codes at the operating point, loaded by a pfet diode of the size that the bias block uses (w = 10 um, l = 14 um), and feeds I_ref from a current source with 1 Gohm across it. The base and the step are the fitted I_o = I_ref (base + code step), which a behavioural model can take as its parameters. The cascode margin is V_DS - V_DSAT of the conducting output cascodes, and the saturation margin is the least V_DS - V_DSAT over every conducting device of the DAC, both at codes 0, 32 and 63.
+The DAC testbench sweeps all 64 codes at the operating point, loaded by a pfet diode of the size that the bias block uses (w = 2 um, l = 4 um), and feeds I_ref from a current source with 1 Gohm across it. The base and the step are the fitted I_o = I_ref (base + code step), which a behavioural model can take as its parameters. The cascode margin is V_DS - V_DSAT of the conducting output cascodes, and the saturation margin is the least V_DS - V_DSAT over every conducting device of the DAC, both at codes 0, 32 and 63.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ The DAC testbench sweeps all 64 codes at the operating point, loaded by a pfet d
      - 0.011109
      - 0.003
      - yes
-     - 298
+     - 291
      - 124
    * - slow
      - 0.771
@@ -116,7 +116,7 @@ The DAC testbench sweeps all 64 codes at the operating point, loaded by a pfet d
      - 0.011102
      - 0.014
      - yes
-     - 132
+     - 129
      - 91
    * - fast
      - 1.343
@@ -127,12 +127,12 @@ The DAC testbench sweeps all 64 codes at the operating point, loaded by a pfet d
      - 0.011112
      - 0.003
      - yes
-     - 442
+     - 431
      - 149
 
-The least cascode margin is at code 63 at every corner. At the slow corner the load diode holds the output at 0.32 V for code 63, and the output cascodes keep 132 mV above their saturation voltage. The testbench also moves the output 0.2 V below the diode's level at code 63, which changes the current by 3.7 % at the slow corner and by 0.03 % at typical, so the slow corner has little room left below the diode. The corner rows above are from the load of w = 10 um, l = 14 um. With the earlier diode of w = 2 um, l = 4 um the law was the same to the fifth digit and the cascode margins at code 63 were 291, 129 and 431 mV.
+The least cascode margin is at code 63 at every corner. At the slow corner the load diode holds the output at 0.32 V for code 63, and the output cascodes keep 129 mV above their saturation voltage. The testbench also moves the output 0.2 V below the diode's level at code 63, which changes the current by 3.8 % at the slow corner and by 0.04 % at typical, so the slow corner has little room left below the diode.
 
-Twenty mismatch samples (seeds 1 to 20) at each corner give the spread below, with the earlier load diode of w = 2 um, l = 4 um. They were not run again with the larger diode. Every sample is monotonic.
+Twenty mismatch samples (seeds 1 to 20) at each corner give the spread below. Every sample is monotonic.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +162,7 @@ Twenty mismatch samples (seeds 1 to 20) at each corner give the spread below, wi
      - 0.011072 to 0.011154
      - 403
 
-At the crossings the DAC testbench gives the same base and step as at the corner of its process (ff at 1.62 V: base 0.65106, step 0.011108), and stays monotonic. The least cascode margin at code 63 falls to 92 mV in ff at 1.62 V and 70 C (81 mV with the earlier diode), where the 1.62 V supply leaves the least room under the load diode.
+At the crossings the DAC testbench gives the same base and step as at the corner of its process (ff at 1.62 V: base 0.65106, step 0.011107), and stays monotonic. The least cascode margin at code 63 falls to 81 mV in ff at 1.62 V and 70 C, where the 1.62 V supply leaves the least room under the load diode.
 
 Tone
 ----

@@ -25,7 +25,7 @@ Xdac dac_vdd vss ref_pin code0 code1 code2 code3 code4 code5 io dac
 
 * bias block pfet diode
 Vload_sense vdd load_source 0
-Xload io io load_source vdd sky130_fd_pr__pfet_01v8 w=10 l=14 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xload io io load_source vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1
