@@ -31,29 +31,19 @@ xupper vdd icopy vss sky130_fd_pr__res_high_po w=0.35 l=297.2
 xlower icopy lower_end vss sky130_fd_pr__res_high_po w=0.35 l=461
 xlower_switch lower_end en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hold delay
-* Both samplers hold about 36 ns after the tone's crossings. The copy lags the tone by about
-* 6 deg more than the filter's own phase at its gain peak (input node, local loops, copy path),
-* and holding later by the same time puts the lock at the peak. Equal for both samplers.
-* The capacitor is a gate, not MIM, so that its corner does not add to the resistor's, and the
-* nand's pfet on the delayed node is low-threshold so that its trip point stays near mid-supply
-* at ss, -10 C and 1.62 V, where a standard pfet moved the hold 13 ns later.
-xrise_delay sample_r rise_late vss sky130_fd_pr__res_high_po w=0.35 l=136.6 $ 140 kohm
-xrise_delay_cap vss rise_late vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=8.6 ad=2.494 as=2.494 pd=17.78 ps=17.78 $ about 0.56 pf in inversion
-xfall_delay sample_f fall_late vss sky130_fd_pr__res_high_po w=0.35 l=136.6
-xfall_delay_cap vss fall_late vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=8.6 ad=2.494 as=2.494 pd=17.78 ps=17.78
-
 * sample drive
-xrise_nand_p1 rise_b rise_late vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long pfets, the short ones leak
+* Each sampler holds at its sample edge with no added delay. cal_ctrl puts that edge half a
+* clock after the tone's crossing, and the tone's step weights set the phase at lock.
+xrise_nand_p1 rise_b sample_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long pfets, the short ones leak
 xrise_nand_p2 rise_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrise_nand_n1 rise_b rise_late rise_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, double width
+xrise_nand_n1 rise_b sample_r rise_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, double width
 xrise_nand_n2 rise_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrise_inv_p rise rise_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrise_inv_n rise rise_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xfall_nand_p1 fall_b fall_late vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfall_nand_p1 fall_b sample_f vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfall_nand_p2 fall_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfall_nand_n1 fall_b fall_late fall_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfall_nand_n1 fall_b sample_f fall_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfall_nand_n2 fall_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfall_inv_p fall fall_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfall_inv_n fall fall_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -167,7 +167,7 @@ At the crossings the DAC testbench gives the same base and step as at the corner
 Tone
 ----
 
-The tone testbench biases the block from a pfet copy of io_cal, as the bias block does, and loads its output with an nfet diode held near the compressor's input level. It runs six tone periods and judges the last: the fundamental against I_o (0.4872 for an ideal eight-step staircase), the fundamental's lag behind the ideal staircase, the worst step level against its ideal, the time each step takes to settle within 1 % of I_o, and the supply current with the enable low.
+The tone testbench (``benches/blocks/tone.sp``) biases the block from a pfet copy of io_cal, as the bias block does, and loads its output with an nfet diode held near the compressor's input level. It runs six tone periods and judges the last: the fundamental against I_o (0.5264 for the ideal staircase of 3, 13, 13 and 7 units of I_o / 26), the fundamental's lag behind the clock's phase (7.56 deg for the ideal staircase), the worst step level against its ideal, the time each step takes to settle within 1 % of I_o, and the supply current with the enable low. The settling search ends 0.5 ns before the next step's edge; it used to run to that edge, and a step that stayed inside the band from its start then read the next edge as its settling, a full step of 208 ns. Each column comes from ``signoff sim benches/crossings/crossings.toml tone --corner C``.
 
 .. list-table::
    :header-rows: 1
@@ -181,62 +181,62 @@ The tone testbench biases the block from a pfet copy of io_cal, as the bias bloc
      - off current (nA)
    * - tt
      - 0.958
-     - 0.4884
-     - 0.26
-     - 1.37
-     - 26
-     - 0.07
+     - 0.5309
+     - 8.11
+     - 1.12
+     - 35
+     - 0.10
    * - slow
      - 0.949
-     - 0.4897
-     - 0.23
-     - 1.54
-     - 207
-     - 0.05
+     - 0.5325
+     - 7.85
+     - 1.41
+     - 164
+     - 0.08
    * - fast
      - 0.953
-     - 0.4857
-     - 0.52
-     - 1.26
-     - 50
-     - 0.26
+     - 0.5283
+     - 8.81
+     - 0.90
+     - 64
+     - 0.35
    * - fast_low_supply
      - 0.948
-     - 0.4888
-     - 0.24
-     - 1.24
-     - 30
-     - 0.21
+     - 0.5310
+     - 8.10
+     - 0.96
+     - 32
+     - 0.28
    * - slow_passives_low
      - 0.737
-     - 0.4899
-     - 0.25
-     - 1.62
-     - 208
-     - 0.05
+     - 0.5330
+     - 7.89
+     - 1.49
+     - 206
+     - 0.08
    * - fast_passives_high
      - 1.227
-     - 0.4866
-     - 0.44
-     - 1.21
-     - 40
-     - 0.26
+     - 0.5288
+     - 8.56
+     - 0.84
+     - 49
+     - 0.35
    * - fast_passives_high_low_supply
      - 1.221
-     - 0.4890
-     - 0.23
-     - 1.20
-     - 25
-     - 0.21
+     - 0.5309
+     - 8.01
+     - 0.91
+     - 34
+     - 0.28
 
-The tone works at every corner and crossing. At ss and -10 C two steps (0 and 7) still carry a slow tail and reach 1 % of I_o only at the end of their 208 ns, as recorded in the note Tone steps drifting within a step. The tail is small enough that the fundamental stays within 0.5 % of the ideal staircase and lags it by 0.25 deg.
+The tone works at every corner and crossing. Its own delay adds 0.3 to 1.3 deg of lag to the ideal staircase's 7.56 deg, most at ff and 70 C; the lock error testbench measures the tone's phase in the running circuit and counts it there. At ss and -10 C a step still carries a slow tail and reaches 1 % of I_o only 164 to 206 ns into its 208 ns, as recorded in the note Tone steps drifting within a step. The samplers hold in the middle of a step, about 104 ns in, where that tail is still moving, and the lock error testbench's tone images row (under 0.3 deg) counts what it does to the held difference.
 
 Readout
 -------
 
-The readout testbench draws the copy current (4 io_cal, with 2 io_cal peak at 600 kHz) through a replica of the expander's copy cascode, with the copy device's drain junction on its source and its gate on the two nfet diodes at io_cal / 2 of the bias block's cascode bias. The copy current stops when en falls, as the expander's copy does. vbp comes from a pfet diode of the bias block's size at io_cal with the bias block's 5 pF. The samples and the strobe come through 1 kohm with 1 ns edges, timed as cal_ctrl times them: sample_r falls at the current's rising crossing, sample_f four clocks later and the strobe one clock after that. The latch is the load on the hold nodes.
+The readout testbench (``benches/blocks/readout.sp``) draws the copy current (4 io_cal, with 2 io_cal peak at 600 kHz) through a replica of the expander's copy cascode, with the copy device's drain junction on its source and its gate on the two nfet diodes at io_cal / 2 of the bias block's cascode bias. The copy current stops when en falls, as the expander's copy does. vbp comes from a pfet diode of the bias block's size at io_cal with the bias block's 5 pF. The samples and the strobe come through 1 kohm with 1 ns edges: sample_r falls at the current's rising crossing, sample_f half a period later and the strobe after both, so the testbench reads the readout's own lag against its sample edges. In the circuit cal_ctrl holds half a clock after the tone's crossings, which the tone's step weights allow for (section Lock error). The latch is the load on the hold nodes.
 
-The levels and margins are taken over the tone period before the first hold. The load is the small-signal resistance at icopy at 1 kHz, and the lag is that of the voltage at icopy behind a current drawn from it at 600 kHz, with every capacitance on the node and the samplers open. These figures come from ``benches/blocks/readout.sp`` on the cell with the pfet current sources and the divider load, run at every corner and crossing:
+The levels and margins are taken over the tone period before the first hold. The load is the small-signal resistance at icopy at 1 kHz, and the lag is that of the voltage at icopy behind a current drawn from it at 600 kHz, with every capacitance on the node and the samplers open. Each column comes from ``signoff sim benches/crossings/crossings.toml readout --corner C``, on the cell with the pfet current sources, the divider load and the samplers driven from their sample edges with no delay:
 
 .. list-table::
    :header-rows: 1
@@ -309,44 +309,44 @@ The saturation margins are the least V_DS - V_DSAT (V_SD - V_SDSAT for the pfets
      - 284
      - 372
      - 933
-     - 635
-     - 11.9
-     - 0.14
-     - 0.15
+     - 634
+     - 10.1
+     - -0.03
+     - -0.00
    * - slow
      - 210
      - 85
      - 434
      - 715
      - 396
-     - 26.3
-     - 0.04
-     - 0.05
+     - 23.7
+     - -0.02
+     - -0.00
    * - fast
      - 368
      - 496
      - 301
      - 1140
-     - 883
-     - 6.3
-     - 0.24
-     - 0.27
+     - 882
+     - 5.5
+     - -0.04
+     - -0.01
    * - fast_low_supply
      - 241
      - 268
      - 299
-     - 779
+     - 778
      - 524
-     - 11.0
-     - 0.03
-     - 0.05
+     - 9.6
+     - -0.04
+     - -0.01
    * - slow_passives_low
      - 354
      - 252
      - 428
      - 760
      - 421
-     - 22.2
+     - 21.1
      - -0.02
      - -0.00
    * - fast_passives_high
@@ -354,129 +354,227 @@ The saturation margins are the least V_DS - V_DSAT (V_SD - V_SDSAT for the pfets
      - 272
      - 309
      - 1092
-     - 850
-     - 7.0
-     - 0.96
-     - 1.77
+     - 848
+     - 5.8
+     - -0.04
+     - -0.01
    * - fast_passives_high_low_supply
      - 56
      - 40
      - 304
      - 730
-     - 491
-     - 11.5
-     - 0.24
-     - 0.26
+     - 489
+     - 9.5
+     - -0.03
+     - -0.00
 
 Every readout device is saturated at every corner and crossing, including fast_passives_high_low_supply, where the sources keep 56 mV at the top of the swing and the copy cascode 40 mV at its bottom. The swing is 212 mV peak or more. The load is a res_high_po divider from vdd to vss whose small-signal resistance is the plain load's, 176 kohm at typical, and the copy's DC comes from four pfet sources of I_o that saturate about 0.1 V below vdd (failure notes Readout swing short at the slow crossing and Readout current sources short of headroom). The level is 0.608 vdd, so it moves with the supply and not with I_o R. It was set where the sources and the copy cascode have about equal margin at fast_passives_high_low_supply, and the cascode then keeps 85 mV at the slow corner, its next tightest case.
 
-With en high the readout draws 7.3 to 10.0 uA (8.45 uA at typical), of which 4 I_o goes to the copy, I_o each to the reference copy and the local diode, and the rest to the divider. With en low it draws 0.06 nA at typical and 0.8 nA at ff and 70 C (operating point). When en falls, vbp moves by 0.73 to 0.98 mV and settles back within 0.02 mV.
+With en high the readout draws 7.30 to 9.99 uA (8.45 uA at typical), of which 4 I_o goes to the copy, I_o each to the reference copy and the local diode, and the rest to the divider. With en low it draws 0.06 nA at typical and 0.81 nA at ff and 70 C (operating point). When en falls, vbp moves by 0.73 to 0.98 mV and settles back within 0.01 mV.
 
-The sources' drains and the longer resistor add about 25 fF to icopy. The lag and the lock phase that the testbench's fit gives, with the plain load and with the divider load, under the same testbench:
+The hold delay is the sampling gate's own, from the sample edge to the switch gate at vdd / 2, and the lock phase is the phase of the copy current at which the held difference is zero, from a straight-line fit over the testbench's phases:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - lag, plain load (deg)
-     - lag, divider load (deg)
-     - lock phase, plain load (deg)
-     - lock phase, divider load (deg)
+     - load lag (deg)
+     - hold delay, rise and fall (ns)
+     - lock phase (deg)
    * - tt
-     - 1.24
      - 2.19
-     - -7.60
-     - -6.63
+     - 0.46, 0.46
+     - +3.51
    * - slow
-     - 1.48
      - 2.58
-     - -6.96
-     - -5.85
+     - 0.61, 0.61
+     - +4.01
    * - fast
-     - 1.03
      - 1.81
-     - -8.09
-     - -6.98
+     - 0.36, 0.36
+     - +3.05
    * - fast_low_supply
-     - 1.07
      - 1.85
-     - -6.43
-     - -5.58
+     - 0.48, 0.48
+     - +3.09
    * - slow_passives_low
-     - 1.02
      - 1.79
-     - -5.91
-     - -4.81
+     - 0.61, 0.61
+     - +3.14
    * - fast_passives_high
-     - 1.49
      - 2.60
-     - -9.30
-     - -8.33
+     - 0.36, 0.36
+     - +3.97
    * - fast_passives_high_low_supply
-     - 1.70
      - 2.64
-     - -6.98
-     - -6.52
+     - 0.48, 0.47
+     - +4.02
 
-The lock phase moves by 0.5 to 1.1 deg, about the change of the lag, and the hold delay is unchanged. The whole-circuit tune bench at tt (``signoff sim signoff/sieve_lock.toml tune --corner tt --samples 0``, extracted core) gives the same result as with the plain load: code 29, f0 612.92 kHz, Q 2.026, gain -0.30 dB and 17.51 uA after calibration. The other corners and the crossings were not run through the tune bench.
+The readout alone lags 3.0 to 4.0 deg at its sample edges: the load's lag, the gate delay and 1.1 to 1.3 deg more, which this testbench does not split further. The RC hold delay of 46.6 to 57.0 ns that used to cancel part of the path's lag is gone (failure note Hold delay that moved with corner).
 
 Lock error
 ----------
 
-The lock phase is the phase of the copy current, against the tone, at which the held difference at the strobe is zero. It comes from a straight-line fit over five runs with the copy's phase at -10, -5, 0, 5 and 10 deg. The core's own lag from the tone to its copy is not in this testbench, so the table gives the lock phase against typical and the centre-frequency error that the readout alone adds, which is the phase difference divided by 2Q.
+The calibration keeps the largest code at which the held difference vr - vf is positive, so it stops between the code below and the code above the lock point, the f0 at which the held difference would be zero. The lock error is the distance of that point from 600 kHz, and the SAR floor then puts the final f0 0 to 1 DAC step below it. The testbench ``benches/blocks/lock_error.tcl`` calibrates the whole circuit from power-up, holds the final code and the next code up by sources, and drives the tone, the samplers and the strobe at the ticks that cal_ctrl uses (read from ``rtl/cal_ctrl.sv``, the samples half a clock later than their decode, as cal_ctrl retimes them on the falling edge). Each held run starts from the calibrated state and lasts three slots, and the difference held at the last strobe has settled to within 0.01 mV. The lock point is the straight-line zero of the held difference between the two codes, converted to f0 through the gain peaks of the two codes' AC sweeps. One percent of f0 moves the output's phase at 600 kHz by 2.3 to 2.6 deg, which the testbench takes from the same two sweeps.
+
+The causes are each measured with one change, in degrees of the tone at 600 kHz, and are positive when they move the lock above 600 kHz:
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - hold delay (ns)
-     - lock phase (deg)
-     - held difference (mV/deg)
-     - lock phase against tt (deg)
-     - f0 against tt (%)
-   * - tt
-     - 33.3
-     - -4.34
-     - 12.5
-     - +0.00
-     - +0.00
-   * - slow
-     - 34.7
-     - -3.92
-     - 13.4
-     - +0.42
-     - +0.18
-   * - fast
-     - 31.4
-     - -4.59
-     - 11.0
-     - -0.25
-     - -0.11
-   * - fast_low_supply
-     - 27.8
-     - -3.52
-     - 11.3
-     - +0.82
-     - +0.36
-   * - slow_passives_low
-     - 26.8
-     - -3.09
-     - 7.7
-     - +1.25
-     - +0.55
-   * - fast_passives_high
-     - 40.6
-     - -5.75
-     - 18.9
-     - -1.41
-     - -0.62
-   * - fast_passives_high_low_supply
-     - 35.8
-     - -3.12
-     - 21.5
-     - +1.22
-     - +0.53
+   * - cause
+     - how it is measured
+   * - tone phase
+     - fundamental of the tone current at v0 against the rising sampler's sample edge, in the held run (the tone's designed lag and the half clock from the crossing to the hold are in this row)
+   * - tone images
+     - held difference with the tone replaced by a sine current of the same mean, fundamental and phase (a simulation-only B-source), converted through the held difference's slope between the codes
+   * - input network
+     - lag of v0 for a current at v0 with cal_en high, less that for a current at iin through the 0.5 pF source with cal_en low (AC)
+   * - core lag
+     - lag from v0 to the copy current with cal_en high, less that from v0 to iout with cal_en low, both at 600 kHz, plus the lag of iout against iin at the output's gain peak (AC)
+   * - large-signal core lag
+     - the copy's fundamental in the held run against the tone's, less the small-signal lag from v0 to the copy
+   * - copy and load
+     - lag of the load voltage against the copy current (AC)
+   * - hold delay
+     - sample edge to the switch gate, both at vdd / 2, in the held run (a lead)
+   * - sampling instant
+     - the instant at which the load last had the held level, against the switch gate, mean of both samplers
 
+Every figure below comes from the extracted core (``build/layout/core_merged.spice``) with the DAC, bias, tone, readout and latch as schematics, each column from ``signoff sim benches/crossings/lock_crossings.toml lock_error --corner C -j 1``, a configuration that carries this testbench alone at the sign-off's corner conditions with the res and cap corner of each column. A run takes 5.4 to 5.7 minutes on one thread, of which 2.6 to 3.0 are the calibration from power-up.
+
+The design as built: the samplers hold half a clock after the tone's crossings with no delay of their own, the tone's steps carry 3, 13, 13 and 7 units (7.6 deg behind the clock's phase, so 14.9 deg ahead of the hold), and the readout's DC comes from pfet sources of I_o:
+
+.. list-table::
+   :header-rows: 1
+
+.. list-table::
+   :header-rows: 1
+
+   * - at the calibrated code
+     - tt
+     - slow
+     - fast
+     - slow_passives_low
+     - fast_passives_high
+   * - code
+     - 27
+     - 51
+     - 7
+     - 29
+     - 23
+   * - f0 (kHz)
+     - 599.3
+     - 600.1
+     - 598.5
+     - 601.3
+     - 596.1
+   * - f0 at the next code (kHz)
+     - 606.1
+     - 605.3
+     - 607.3
+     - 607.7
+     - 603.3
+   * - lock point (kHz)
+     - 602.2
+     - 600.6
+     - 604.5
+     - 605.3
+     - 600.4
+   * - DAC step (% of f0)
+     - 1.13
+     - 0.87
+     - 1.47
+     - 1.07
+     - 1.20
+
+The core lag is the largest cause. It is mostly the output's own lag at its gain peak (15.7 deg at tt, 19.2 deg at slow_passives_low, 13.5 deg at fast_passives_high), which counts because the specification's f0 is the gain peak, and the copy path adds 1.6 to 2.0 deg. Both are fixed angles at the calibrated code, since the core's poles scale with I_o as the filter's do, and they move only with the ratio of parasitic to MIM capacitance, which is largest with the passives low. The tone's lead on the hold, a ratio of unit currents and a half clock, cancels them at every corner. The lock point lies at +0.07 to +0.89 % over the three corners and two passive crossings, within the +/- 1 % asked before the SAR floor, and half a DAC step above 600 kHz on average, so that the floor, which ends 0 to 1 step below it, centres the result. Every calibrated f0 lies within 596.1 to 601.3 kHz (-0.65 to +0.22 %). The left-over term, the part of the lock point that the causes do not explain, is within +/- 0.25 deg.
+
+The first try with the holds at the tone's crossings (13.6 deg lead, holds on the rising edge) locked at +0.60, +0.52, +0.94, +1.17 and -0.25 %, but there each hold fell on a tone step edge and identical slots held levels up to 29 mV apart (failure note Lock above 600 kHz on the revised core). With the holds in the middle of a step the spread of the lock point over the corners and crossings fell from 1.42 to 0.82 %.
+
+Before, the samplers held 46.6 to 57.0 ns after the sample edges (140 kohm of res_high_po into an 8.6 x 8.6 um gate), the tone had no lead and the readout's DC flowed through its load. Those runs were made on commit f30a3d4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cause (deg, %)
+     - tt
+     - slow
+     - fast
+     - slow_passives_low
+     - fast_passives_high
+   * - tone phase
+     - +0.09, +0.04
+     - -0.12, -0.05
+     - +0.37, +0.15
+     - -0.07, -0.03
+     - +0.21, +0.09
+   * - tone images
+     - +1.14, +0.49
+     - +1.23, +0.52
+     - +1.10, +0.46
+     - +0.80, +0.31
+     - +1.44, +0.60
+   * - input network
+     - -4.71, -2.00
+     - -5.67, -2.42
+     - -5.04, -2.08
+     - -6.27, -2.43
+     - -4.00, -1.68
+   * - core lag
+     - +17.47, +7.43
+     - +17.74, +7.57
+     - +18.65, +7.70
+     - +20.74, +8.03
+     - +15.57, +6.52
+   * - large-signal core lag
+     - +1.02, +0.43
+     - +1.33, +0.57
+     - +0.72, +0.30
+     - +1.52, +0.59
+     - +0.71, +0.30
+   * - copy and load
+     - +0.24, +0.10
+     - +0.30, +0.13
+     - +0.19, +0.08
+     - +0.19, +0.07
+     - +0.31, +0.13
+   * - hold delay
+     - -10.34, -4.40
+     - -10.63, -4.53
+     - -10.06, -4.16
+     - -8.47, -3.28
+     - -12.32, -5.16
+   * - sampling instant
+     - +0.26, +0.11
+     - +0.79, +0.34
+     - +0.49, +0.20
+     - -0.90, -0.35
+     - +0.46, +0.19
+   * - sum of the causes
+     - +5.17, +2.20
+     - +4.97, +2.12
+     - +6.42, +2.65
+     - +7.53, +2.92
+     - +2.36, +0.99
+   * - lock point, whole circuit
+     - +5.46, +2.32
+     - +5.38, +2.29
+     - +6.06, +2.50
+     - +8.95, +3.46
+     - +2.84, +1.19
+   * - left over (deg)
+     - +0.29
+     - +0.40
+     - -0.36
+     - +1.41
+     - +0.48
+
+There the hold delay followed the resistor's corner while the core's lag did not, and the lock point moved by 2.3 % between the two crossings.
+
+The latch offset is the one cause that the held runs cannot show, since they have no mismatch. ``signoff sim benches/crossings/crossings.toml latch --corner tt --samples 10`` (schematic, seeds 1 to 10) gave offsets of +4.59, +0.16, -2.66, -2.59, +4.47, -1.91, +0.16, +3.16, +1.97 and -0.53 mV, a mean of +0.68 mV and a sigma of 2.75 mV. The held difference moves 8.3 to 16.5 mV per degree at lock (lock error testbench, latch_mv_per_deg), so the worst of the ten, 4.59 mV, moves the lock point by 0.28 to 0.56 deg, or 0.12 to 0.21 % of f0, most with the passives low, where the swing is least. That run ended with 8 of its 10 samples marked failed, because the testbench's decision cases (differences of +/- 0.5 and +/- 2 mV that change sign between two strobes) read a decision time only when the decision changes, and with an offset larger than the case's difference it does not; the offsets come from the bisection, which every sample completed.
+
+The held runs have no code change at the start of a slot, so the lock point is that of a settled filter. The calibration decides about 4.8 us after each code change. In the held runs the first slot, which starts from the calibrated state with the tone just switched on, holds a difference 0.28 to 0.33 deg below the settled one, and the second is within 0.01 mV of the third.
 
 Latch
 -----

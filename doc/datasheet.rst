@@ -20,7 +20,7 @@ Block diagram
 
 .. code-block:: text
 
-             tone (8 steps)                 readout copy (cascoded) -> res_high_po load -> samplers -> StrongARM --+
+             tone (8 steps)                 readout copy (cascoded) -> divider load    -> samplers -> StrongARM --+
                   |                                     ^                                                          |
     iin --->+---->+--> compressor --v0--> lossy integ. (C1) --v1--> expander --> iout                              |
             |                               ^   |   ^                                                              |
@@ -75,7 +75,7 @@ The centre frequency is f0 = I_o / (2 pi n U_T) sqrt(Q / (C1 C2)). Both I_ref an
 Calibration
 -----------
 
-At the rising edge of rst_n, cal_ctrl turns the calibration path on and starts an eight-step tone of 0.5 I_o peak at v0 with the DAC at code 32. A successive-approximation search then tries each bit from bit 5 down. In the last tone period of each bit, two samplers hold the readout load at the tone's rising and falling zero crossings and the StrongARM latch compares them. Their difference is 2A sin(phi), where phi is the output's phase at 600 kHz, so the load's level and every even harmonic cancel. The load inverts the copy current, so a negative difference means the filter is too fast and the trial bit is cleared. The search keeps the largest code that is not too fast.
+At the rising edge of rst_n, cal_ctrl turns the calibration path on and starts an eight-step tone at v0, whose fundamental is 0.53 I_o peak, with the DAC at code 32. A successive-approximation search then tries each bit from bit 5 down. In the last tone period of each bit, two samplers hold the readout load half a clock after the clock's rising and falling crossings of the tone, in the middle of a tone step, and the StrongARM latch compares them. Their difference is 2A sin(phi), where phi is the output's phase at 600 kHz against the holds, so the load's level and every even harmonic cancel. The tone's steps carry 3, 13, 13 and 7 unit currents, which put its fundamental 7.6 deg behind the clock's phase and so 14.9 deg ahead of the holds. That lead cancels the calibration path's lag at the calibrated code, a fixed angle because the path's poles scale with I_o as the filter's do, and puts the lock point about half a DAC step above 600 kHz, so that the search's floor centres f0. The load inverts the copy current, so a negative difference means the filter is too fast and the trial bit is cleared. The search keeps the largest code that is not too fast.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +92,7 @@ At the rising edge of rst_n, cal_ctrl turns the calibration path on and starts a
      - ticks 0 to 31
      - 4
      - 6.7 us
-   * - bits 5 to 0, each 3 periods settling and 1 measuring (holds at ticks 24 and 28 of the slot, the last period's rising and falling zero crossings, strobe at tick 29, decision at the next slot's first tick)
+   * - bits 5 to 0, each 3 periods settling and 1 measuring (samples decoded at ticks 23 and 27 of the slot and held on the falling edge at ticks 24.5 and 28.5, half a clock after the last period's rising and falling crossings, strobe at tick 29, decision at the next slot's first tick)
      - ticks 32 to 223
      - 24
      - 40.0 us
@@ -301,7 +301,7 @@ Application notes
 Layout
 ------
 
-The core measures 238.7 um by 212.1 um (50,782 um2 by the sign-off's count). Each group of exponential units that share a source node is one row of 5 um by 2-finger units in a mirrored common-centroid order with a dummy at each end, every device sits in its own guard ring, and C1 and C2 are arrays of 26.6 um MIM units, C1 at both ends of two rows and C2 between. In the lossy row the input term (11 units) and the balance term (21 units) both have an odd count, so their middle units sit side by side, each half a pitch off the centre. No dummy ring surrounds the capacitor array. The picture is drawn from the built GDS by ``make layout-png`` (``layout/picture.py``).
+The core measures 240.7 um by 212.1 um (51,206 um2 by the sign-off's count). Each group of exponential units that share a source node is one row of 5 um by 2-finger units in a mirrored common-centroid order with a dummy at each end, every device sits in its own guard ring, and C1 and C2 are arrays of 26.6 um MIM units, C1 at both ends of two rows and C2 between. In the lossy row the input term (11 units) and the balance term (21 units) both have an odd count, so their middle units sit side by side, each half a pitch off the centre. No dummy ring surrounds the capacitor array. The picture is drawn from the built GDS by ``make layout-png`` (``layout/picture.py``).
 
 The wiring capacitance of the sensitive nets, summed over every coupling that the extraction reports (``tclsh layout/net_capacitance.tcl build/layout/core_merged.spice NET ...``, present drawing), against the estimated wire loads that the schematic carries:
 
@@ -333,8 +333,4 @@ Each integrator term lags 2 to 4 deg at 600 kHz. The loop's lag is cancelled by 
 
 Over 20 mismatch samples at tt, Q spreads with a sigma of about 5 %, and f0 before calibration with a sigma of 2.4 %, against 4 % and 2 % aimed for. The slow corner's samples need codes up to 62.
 
-Every corner locks above 600 kHz (+2.15 % at tt, +1.75 % at slow, +1.22 % at fast), because the samplers' fixed hold delay does not track the lag of the copy path. The 2 % stretch row is missed at tt by 0.9 kHz.
-
 At fast with I_o at 1.35 of nominal and iout held at 0.6 V, the output cascode has about -4 mV of saturation margin at the lowest output current (design review row R1), so the output compliance holds at slow and typical and not yet at fast.
-
-At ff, 1.62 V, 70 C with the passives high, beyond the crossings of the specification's corners, the readout load falls to about 0.09 V.

@@ -25,6 +25,8 @@ module cal_ctrl (
     logic [7:0] index;
     logic [5:0] trial;
     logic       decide;
+    logic       rise_due;
+    logic       fall_due;
 
     // clock gate
     always_latch begin
@@ -66,8 +68,8 @@ module cal_ctrl (
     always_ff @(posedge gated_clk or negedge core_rst_n) begin
         if (!core_rst_n) begin
             step <= 8'd0;
-            sample_r <= 1'b0;
-            sample_f <= 1'b0;
+            rise_due <= 1'b0;
+            fall_due <= 1'b0;
             strobe <= 1'b0;
             cal_en <= 1'b0;
             cal_done <= 1'b0;
@@ -75,9 +77,22 @@ module cal_ctrl (
             cal_en <= index < LastDecision;
             cal_done <= index >= DoneTick;
             step <= (index < LastDecision) ? 8'd1 << index[2:0] : 8'd0;
-            sample_r <= index[7:5] != 3'd0 && index[4:0] == 5'd23;
-            sample_f <= index[7:5] != 3'd0 && index[4:0] == 5'd27;
+            rise_due <= index[7:5] != 3'd0 && index[4:0] == 5'd23;
+            fall_due <= index[7:5] != 3'd0 && index[4:0] == 5'd27;
             strobe <= index[7:5] != 3'd0 && index[4:0] == 5'd29;
+        end
+    end
+
+    // sampler timing
+    // The samples are retimed on the falling edge, so that each hold falls half a clock after
+    // the tone's crossing, in the middle of a tone step and away from the steps' switching.
+    always_ff @(negedge gated_clk or negedge core_rst_n) begin
+        if (!core_rst_n) begin
+            sample_r <= 1'b0;
+            sample_f <= 1'b0;
+        end else begin
+            sample_r <= rise_due;
+            sample_f <= fall_due;
         end
     end
 

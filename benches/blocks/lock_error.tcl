@@ -12,11 +12,16 @@ set vdd [dict get $run vdd]
 
 # sample and strobe ticks of a slot, as cal_ctrl sets them
 set rtl [sieve::read_file [file join $sieve::root rtl cal_ctrl.sv]]
-foreach name {sample_r sample_f strobe} {
-    if {![regexp "$name <= \[^;\]*index\\\[4:0\\\] == 5'd(\\d+);" $rtl -> at]} {
+# The sample pulses are decoded on the rising edge and retimed on the falling edge, half a
+# tick later.
+foreach {name register delay} {sample_r rise_due 0.5 sample_f fall_due 0.5 strobe strobe 0} {
+    if {![regexp "$register <= \[^;\]*index\\\[4:0\\\] == 5'd(\\d+);" $rtl -> at]} {
         error "no tick for $name in cal_ctrl"
     }
-    set ticks($name) $at
+    if {$delay && ![regexp "negedge gated_clk\[^;\]*;\[^\}\]*$name <= $register;" $rtl]} {
+        error "$name is not retimed on the falling edge in cal_ctrl"
+    }
+    set ticks($name) [expr {$at + $delay}]
 }
 
 if {[llength $argv] >= 2} {
@@ -166,7 +171,7 @@ proc held {run code state tone label} {
         set end [expr {$edge_at + 200e-9}]
         set at [expr {$last + $ticks(strobe) * $tick}]
         append deck "meas tran level_$held find v(xdut.$held) at=$at\n"
-        append deck "meas tran when_$held when v(xdut.icopy)=\$&level_$held cross=last from=$edge_at to=$end\n"
+        append deck "meas tran when_$held when v(xdut.icopy)=\$&level_$held cross=last from=[expr {$edge_at - 100e-9}] to=$end\n"
         append deck "let taken_$held = when_$held - $edge_at\nprint taken_$held\n"
     }
     append deck "print [sieve::probe]\n.endc\n.end\n"

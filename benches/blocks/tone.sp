@@ -58,13 +58,16 @@ let lag_ns = lag_deg/360*period*1e9
 let io_ua = io_avg*1e6
 echo "io_ua = $&io_ua"
 let ratio = amplitude/io_avg
-* 0.5 is ideal, 0.4872 for the ideal staircase
+* 0.5264 for the ideal staircase, which lags the clock's phase by 7.56 deg
 echo "fundamental_over_io = $&ratio"
 echo "fundamental_lag_deg = $&lag_deg"
 echo "fundamental_lag_ns = $&lag_ns"
 
 * step levels and settling
-* a step that stays inside the band reads a settling time of zero.
+* a step that stays inside the band reads a settling time of zero; the search ends 0.5 ns before
+* the next step's edge, so that edge is not read as this step's settling.
+* steps 4 to 7 sink what steps 0 to 3 source
+compose weights values 3 13 13 7
 let k = 0
 let worst_level = 0
 let worst_settle = 0
@@ -73,14 +76,16 @@ while k < 8
   let tb = ta + tclk
   let tm = tb - 50e-9
   meas tran level avg iout from=$&tm to=$&tb
-  let ideal = 0.5*io_avg*sin(2*pi*(k + 0.5)/8)
+  let half = floor(k/4)
+  let ideal = (1 - 2*half)*io_avg*weights[k - 4*half]/26
   let error_pct = 100*(level - ideal)/ideal
   let err = abs(iout - level)/io_avg
   let tw = ta + 1e-9
+  let te = tb - 0.5e-9
   let settle = ta
   let settle_fine = ta
-  meas tran settle when err=0.01 cross=last from=$&tw to=$&tb
-  meas tran settle_fine when err=0.005 cross=last from=$&tw to=$&tb
+  meas tran settle when err=0.01 cross=last from=$&tw to=$&te
+  meas tran settle_fine when err=0.005 cross=last from=$&tw to=$&te
   let settle_ns = (settle - ta)*1e9
   let settle_fine_ns = (settle_fine - ta)*1e9
   let level_over_io = level/io_avg

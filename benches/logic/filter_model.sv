@@ -84,7 +84,9 @@ module filter_model #(
     task automatic sense(output real volts, output bit valid);
         real theta;
         advance();
-        theta = 2.0 * Pi * (tone_step + ($realtime - step_start) / Period) / 8.0;
+        // The samplers hold half a clock after the tone's crossings, and the tone with the
+        // calibration path lags the clock's phase by the same angle at lock.
+        theta = 2.0 * Pi * (tone_step + ($realtime - step_start) / Period - 0.5) / 8.0;
         volts = Rest - Amplitude * (phasor_re * $sin(theta) + phasor_im * $cos(theta));
         valid = known;
     endtask
@@ -114,12 +116,12 @@ module filter_model #(
         falling = held_f;
         rising_known = held_r_known;
         falling_known = held_f_known;
-        if (sample_r !== 1'b0 || $realtime - hold_r < Period / 2) begin
+        if (sample_r !== 1'b0 || $realtime - hold_r < Period / 4) begin
             violations++;
             $display("FAIL strobe at %0.3f us while the rising sampler tracks", $realtime / 1e3);
             if (sample_r !== 1'b0) sense(rising, rising_known);
         end
-        if (sample_f !== 1'b0 || $realtime - hold_f < Period / 2) begin
+        if (sample_f !== 1'b0 || $realtime - hold_f < Period / 4) begin
             violations++;
             $display("FAIL strobe at %0.3f us while the falling sampler tracks", $realtime / 1e3);
             if (sample_f !== 1'b0) sense(falling, falling_known);

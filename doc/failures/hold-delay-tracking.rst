@@ -14,3 +14,7 @@ The capacitor is an nfet gate, whose corner does not follow the resistor's, and 
 Revised core
 ------------
 The revised core's input term lags about 2 deg more at 600 kHz (admittance bench, the wider lossy mirror), and with the 0.35 pF gate capacitor the extracted core locked at 620.1 kHz (tt), 621.3 kHz (slow) and 616.5 kHz (fast) in the tune testbench. The gate capacitor is 8.6 x 8.6 um (about 0.56 pF), which puts the same decks at 613.3, 610.9 and 607.7 kHz. The delay still does not track the core's poles.
+
+Replaced
+--------
+On the revised core the delay had grown to 46.6 to 57.0 ns over the corners and two passive crossings, and the lock point spread over 2.3 % of f0 between the crossings (lock error testbench). The delay was removed. The samplers now hold at their sample edges, half a clock after the tone's crossings, and the tone's step weights set its lead on the hold instead, which the note Lock above 600 kHz on the revised core describes.

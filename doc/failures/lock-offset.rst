@@ -10,3 +10,4 @@ Calibration finds the code at which the readout copy's phase crosses zero at 600
 Fix
 ---
 The expander's reference cascode was removed, its sink widened to w = 8 um, l = 1 um and its compensation set to 8 x 8 um, which gives 49 deg of phase margin. Both samplers now hold about 26 ns after the tone's crossings through an RC of res_high_po and MIM in front of their gate logic, which cancels about 6 deg of the path lag. The typical run then locked at code 29 and 597.7 kHz. How far the delay still moves with corner is recorded in the note Hold delay that moved with corner. The hold drift came from the latch's floating tail and is mended there (Held voltages moved by the other sampler).
+The hold delay was later removed, as the note Lock above 600 kHz on the revised core records.

@@ -123,8 +123,8 @@ module cal_ctrl_tb;
                     control_ok = 1'b0;
                 end
             end else if (step !== 8'(1 << phase) || cal_en !== 1'b1
-                || sample_r !== (phase == 7 && measuring(period + 1))
-                || sample_f !== (phase == 3 && measuring(period))
+                || sample_r !== (phase == 0 && measuring(period))
+                || sample_f !== (phase == 4 && measuring(period))
                 || strobe !== (phase == 5 && measuring(period))) begin
                 if (control_ok)
                     $display("  %s: step %b sample_r %b sample_f %b strobe %b cal_en %b after edge %0d",

@@ -1,0 +1,35 @@
+Lock above 600 kHz on the revised core
+======================================
+
+On the revised and redrawn core the sign-off run calibrated to 612.9 kHz (tt), 610.5 kHz (slow) and 607.3 kHz (fast), and its 20 samples at tt to 606.1 to 616.9 kHz. The lock error testbench (``benches/blocks/lock_error.tcl``, extracted core) put the lock point, before the SAR floor, at +2.32 % (tt), +2.29 % (slow), +2.50 % (fast), +3.46 % (slow with the passives low) and +1.19 % (fast with the passives high).
+
+Cause
+-----
+The output lags 13.5 to 19.2 deg at its own gain peak, because the loss that sets Q to 2 also carries the integrators' excess phase, and the copy path adds 1.5 to 2.1 deg. The tone enters at v0 and so misses 4.0 to 6.3 deg of lag that the signal sees at the input. Of the remaining 19 to 22 deg, the samplers' hold delay cancelled only 8.5 to 12.3 deg. That delay is res_high_po into a gate, so it follows the resistor's corner (39.2 ns with the passives low, 57.0 ns with them high), while the core's lag at 600 kHz is a fixed angle at the calibrated code: its poles are C n U_T / I_o like the filter's own, so at lock each is a fixed fraction of the tone period. The part that moves with the corner is the ratio of the parasitic capacitances to the MIM capacitors, which is largest with the passives low.
+
+Fix
+---
+The samplers hold with no delay of their own (0.6 to 0.7 ns of gate delay remains), and the tone leads the hold by the path's lag. A lead from unit ratios and clock edges is exact at every corner, like the core's lag at lock, and needs no delay circuit. Each try below is the lock point from the lock error testbench on the extracted core, with the tone, readout and other blocks as schematics, at tt, slow, fast, slow with the passives low and fast with the passives high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - try
+     - lock point (%)
+     - result
+   * - holds at the tone's crossings, tone 7, 13, 11, 2 units (11.9 deg lead), plain readout load
+     - +0.95, +0.77 (tt and slow only)
+     - lock still high; the readout's pfet sources then added about 25 fF on the load and 0.5 to 1.1 deg
+   * - holds at the crossings, tone 8, 13, 11, 2 units (13.6 deg lead), pfet sources
+     - +0.60, +0.52, +0.94, +1.17, -0.25
+     - the held differences of identical slots differed by up to 29 mV at the calibration's reltol of 1e-3 and 2 ns step, and agreed at 1e-4 and 0.2 ns
+   * - holds half a clock after the crossings, tone 3, 12, 13, 7 units (8.6 deg lag, 13.9 deg lead on the hold)
+     - +0.84, +0.54, +1.28, +1.30, +0.60
+     - slots agree within 0.01 mV and the spread over the crossings fell from 1.42 to 0.76 %, but the lock sits high
+   * - holds half a clock after the crossings, tone 3, 13, 13, 7 units (7.6 deg lag, 14.9 deg lead on the hold)
+     - +0.36, +0.11, +0.76, +0.89, +0.07
+     - kept
+
+The second try held at the tone's crossings, which are the clock's rising edges, so each hold fell on a step edge of the tone. The steps' switches inject charge into v0 at that instant, and the held level read that step: in one run the falling sampler's level jumped by about 37 mV at its hold, and how much of the step it caught depended on where the time steps fell. cal_ctrl now decodes the samples on the rising edge (ticks 23 and 27 of a slot) and retimes them on the falling edge, so each hold falls in the middle of a tone step, 22.5 deg after the crossing, and the tone's step weights set the lead on the hold.
+
+The kept tone has a fundamental of 0.526 I_o and three groups of 3, 4 and 6 units a side. Its lock points sit 0.07 to 0.89 % above 600 kHz, so that the SAR floor, which ends 0 to 1 DAC step (0.87 to 1.47 %) below them, leaves f0 at 599.3 kHz (tt), 600.1 (slow), 598.5 (fast), 601.3 (slow, passives low) and 596.1 (fast, passives high). The figures and the causes at each corner are in Corners and crossings, section Lock error.
