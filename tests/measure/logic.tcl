@@ -89,6 +89,8 @@ module model_probe;
     real        reset_f0;
     logic [5:0] code = 6'd32;
     logic [7:0] step = 8'd0;
+    logic       rise_due = 1'b0;
+    logic       fall_due = 1'b0;
     logic       sample_r = 1'b0;
     logic       sample_f = 1'b0;
     logic       strobe = 1'b0;
@@ -101,7 +103,13 @@ module model_probe;
 
     always #(Period / 2) clk = ~clk;
 
-    // the designed schedule, or the strobe on the falling sample's edge
+    // the samples are decoded on the rising edge and retimed on the falling edge, as in cal_ctrl
+    always @(negedge clk) begin
+        sample_r <= rise_due;
+        sample_f <= fall_due;
+    end
+
+    // the designed schedule, or the strobe while the falling sampler tracks
     task automatic measure(real f0, int strobe_tick);
         reset_f0 = f0;
         tick = 0;
@@ -109,8 +117,8 @@ module model_probe;
         repeat (64) begin
             @(posedge clk);
             step <= 8'd1 << (tick % 8);
-            sample_r <= tick % 8 == 7 && tick >= 40;
-            sample_f <= tick % 8 == 3 && tick >= 40;
+            rise_due <= tick % 8 == 7 && tick >= 40;
+            fall_due <= tick % 8 == 3 && tick >= 40;
             strobe <= tick == strobe_tick;
             tick++;
         end
@@ -123,7 +131,7 @@ module model_probe;
     initial begin
         measure(660e3, 53);
         measure(540e3, 54);
-        measure(660e3, 51);
+        measure(660e3, 52);
         $finish;
     end
 endmodule
@@ -135,6 +143,6 @@ check "fast filter clears" {[sieve::value $values dec_53] == 0}
 check "held difference of a slow filter" {[near [sieve::value $values held_54] [expr {-0.4 * sin([phase_at 540e3])}] 1e-3]}
 check "slow filter keeps" {[sieve::value $values dec_54] == 1}
 check "strobes after both holds pass" {[sieve::value $values violations_54] == 0}
-check "strobe on the falling sample's edge" {[sieve::value $values violations_51] == 1}
+check "strobe while the falling sampler tracks" {[sieve::value $values violations_52] == 1}
 
 summary
