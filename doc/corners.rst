@@ -441,12 +441,97 @@ The causes are each measured with one change, in degrees of the tone at 600 kHz,
    * - sampling instant
      - the instant at which the load last had the held level, against the switch gate, mean of both samplers
 
-Every figure below comes from the extracted core (``build/layout/core_merged.spice``) with the DAC, bias, tone, readout and latch as schematics, each column from ``signoff sim benches/crossings/lock_crossings.toml lock_error --corner C -j 1``, a configuration that carries this testbench alone at the sign-off's corner conditions with the res and cap corner of each column. A run takes 5.4 to 5.7 minutes on one thread, of which 2.6 to 3.0 are the calibration from power-up.
+Every figure below comes from the extracted core (``build/layout/core_merged.spice``) with the DAC, bias, tone, readout and latch as schematics, each column from ``signoff sim benches/crossings/lock_crossings.toml lock_error --corner C -j 1``, a configuration that carries this testbench alone at the sign-off's corner conditions with the res and cap corner of each column. A run takes 5.4 to 6.4 minutes on one thread, of which 2.6 to 3.0 are the calibration from power-up.
 
 The design as built: the samplers hold half a clock after the tone's crossings with no delay of their own, the tone's steps carry 3, 13, 13 and 7 units (7.6 deg behind the clock's phase, so 14.9 deg ahead of the hold), and the readout's DC comes from pfet sources of I_o:
 
 .. list-table::
    :header-rows: 1
+
+   * - cause (deg, %)
+     - tt
+     - slow
+     - fast
+     - fast_low_supply
+     - slow_passives_low
+     - fast_passives_high
+   * - tone phase
+     - -14.41, -5.93
+     - -15.03, -6.22
+     - -13.80, -5.61
+     - -14.63, -5.94
+     - -14.94, -5.65
+     - -14.12, -6.20
+   * - tone images
+     - +0.02, +0.01
+     - +0.07, +0.03
+     - +0.08, +0.03
+     - +0.07, +0.03
+     - +0.25, +0.10
+     - -0.05, -0.02
+   * - input network
+     - -4.80, -1.97
+     - -5.69, -2.36
+     - -5.11, -2.08
+     - -5.25, -2.13
+     - -6.34, -2.40
+     - -4.05, -1.78
+   * - core lag
+     - +17.48, +7.19
+     - +17.65, +7.31
+     - +18.68, +7.59
+     - +18.84, +7.66
+     - +20.75, +7.85
+     - +15.49, +6.80
+   * - large-signal core lag
+     - +1.04, +0.43
+     - +1.43, +0.59
+     - +0.78, +0.32
+     - +0.83, +0.34
+     - +1.63, +0.62
+     - +0.74, +0.32
+   * - copy and load
+     - +1.13, +0.47
+     - +1.37, +0.57
+     - +0.90, +0.36
+     - +0.91, +0.37
+     - +0.85, +0.32
+     - +1.44, +0.63
+   * - hold delay
+     - -0.15, -0.06
+     - -0.15, -0.06
+     - -0.14, -0.05
+     - -0.15, -0.06
+     - -0.15, -0.06
+     - -0.14, -0.06
+   * - sampling instant
+     - +0.63, +0.26
+     - +0.37, +0.15
+     - +0.40, +0.16
+     - +0.64, +0.26
+     - +0.54, +0.20
+     - +0.73, +0.32
+   * - sum of the causes
+     - +0.94, +0.39
+     - +0.02, +0.01
+     - +1.78, +0.73
+     - +1.26, +0.51
+     - +2.58, +0.98
+     - +0.03, +0.01
+   * - lock point, whole circuit
+     - +0.89, +0.36
+     - +0.26, +0.11
+     - +1.86, +0.76
+     - +1.30, +0.53
+     - +2.35, +0.89
+     - +0.15, +0.07
+   * - left over (deg)
+     - -0.06
+     - +0.24
+     - +0.08
+     - +0.05
+     - -0.23
+     - +0.12
 
 .. list-table::
    :header-rows: 1
@@ -455,11 +540,13 @@ The design as built: the samplers hold half a clock after the tone's crossings w
      - tt
      - slow
      - fast
+     - fast_low_supply
      - slow_passives_low
      - fast_passives_high
    * - code
      - 27
      - 51
+     - 7
      - 7
      - 29
      - 23
@@ -467,28 +554,32 @@ The design as built: the samplers hold half a clock after the tone's crossings w
      - 599.3
      - 600.1
      - 598.5
+     - 596.5
      - 601.3
      - 596.1
    * - f0 at the next code (kHz)
      - 606.1
      - 605.3
      - 607.3
+     - 605.3
      - 607.7
      - 603.3
    * - lock point (kHz)
      - 602.2
      - 600.6
      - 604.5
+     - 603.2
      - 605.3
      - 600.4
    * - DAC step (% of f0)
      - 1.13
      - 0.87
      - 1.47
+     - 1.47
      - 1.07
      - 1.20
 
-The core lag is the largest cause. It is mostly the output's own lag at its gain peak (15.7 deg at tt, 19.2 deg at slow_passives_low, 13.5 deg at fast_passives_high), which counts because the specification's f0 is the gain peak, and the copy path adds 1.6 to 2.0 deg. Both are fixed angles at the calibrated code, since the core's poles scale with I_o as the filter's do, and they move only with the ratio of parasitic to MIM capacitance, which is largest with the passives low. The tone's lead on the hold, a ratio of unit currents and a half clock, cancels them at every corner. The lock point lies at +0.07 to +0.89 % over the three corners and two passive crossings, within the +/- 1 % asked before the SAR floor, and half a DAC step above 600 kHz on average, so that the floor, which ends 0 to 1 step below it, centres the result. Every calibrated f0 lies within 596.1 to 601.3 kHz (-0.65 to +0.22 %). The left-over term, the part of the lock point that the causes do not explain, is within +/- 0.25 deg.
+The core lag is the largest cause. It is mostly the output's own lag at its gain peak (15.7 deg at tt, 19.2 deg at slow_passives_low, 13.5 deg at fast_passives_high), which counts because the specification's f0 is the gain peak, and the copy path adds 1.6 to 2.0 deg. Both are fixed angles at the calibrated code, since the core's poles scale with I_o as the filter's do, and they move only with the ratio of parasitic to MIM capacitance, which is largest with the passives low. The tone's lead on the hold, a ratio of unit currents and a half clock, cancels them at every corner. The lock point lies at +0.07 to +0.89 % over the three corners and three crossings, within +/- 1 % before the SAR floor, and half a DAC step above 600 kHz on average, so that the floor, which ends 0 to 1 step below it, centres the result. Every calibrated f0 lies within 596.1 to 601.3 kHz (-0.65 to +0.22 %). The left-over term, the part of the lock point that the causes do not explain, is within +/- 0.25 deg.
 
 The first try with the holds at the tone's crossings (13.6 deg lead, holds on the rising edge) locked at +0.60, +0.52, +0.94, +1.17 and -0.25 %, but there each hold fell on a tone step edge and identical slots held levels up to 29 mV apart (failure note Lock above 600 kHz on the revised core). With the holds in the middle of a step the spread of the lock point over the corners and crossings fell from 1.42 to 0.82 %.
 
@@ -574,7 +665,7 @@ There the hold delay followed the resistor's corner while the core's lag did not
 
 The latch offset is the one cause that the held runs cannot show, since they have no mismatch. ``signoff sim benches/crossings/crossings.toml latch --corner tt --samples 10`` (schematic, seeds 1 to 10) gave offsets of +4.59, +0.16, -2.66, -2.59, +4.47, -1.91, +0.16, +3.16, +1.97 and -0.53 mV, a mean of +0.68 mV and a sigma of 2.75 mV. The held difference moves 8.3 to 16.5 mV per degree at lock (lock error testbench, latch_mv_per_deg), so the worst of the ten, 4.59 mV, moves the lock point by 0.28 to 0.56 deg, or 0.12 to 0.21 % of f0, most with the passives low, where the swing is least. That run ended with 8 of its 10 samples marked failed, because the testbench's decision cases (differences of +/- 0.5 and +/- 2 mV that change sign between two strobes) read a decision time only when the decision changes, and with an offset larger than the case's difference it does not; the offsets come from the bisection, which every sample completed.
 
-The held runs have no code change at the start of a slot, so the lock point is that of a settled filter. The calibration decides about 4.8 us after each code change. In the held runs the first slot, which starts from the calibrated state with the tone just switched on, holds a difference 0.28 to 0.33 deg below the settled one, and the second is within 0.01 mV of the third.
+The held runs have no code change at the start of a slot, so the lock point is that of a settled filter. The calibration decides about 4.8 us after each code change. In the held runs the first slot, which starts from the calibrated state with the tone just switched on, holds a difference 0.28 to 0.33 deg below the settled one, and the second is within 0.01 mV of the third, except at fast_low_supply. There the rising sampler's level in the second slot at the final code read 14 mV above the other slots, with the drawn tone and with the ideal sine alike. The same deck at reltol 1e-4 and a 0.2 ns step instead of the calibration's 1e-3 and 2 ns holds 28.26 mV in the second slot and 28.27 mV in the third, against 28.29 mV in the third at the coarse setting, so that reading is the transient's tolerance and the lock point, taken from the third slot, stands.
 
 Latch
 -----
@@ -665,6 +756,44 @@ These figures are from the core as drawn after the change in the note on the lim
 
 Mismatch at slow and fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the calibration of section Lock error (commit d595627), ``make -j2 mismatch-corners JOBS=4`` ran the tune bench over 20 mismatch samples (seeds 1 to 20) at the slow and at the fast corner, passives included, on the extracted core with the calibration path as schematics. The tt row is the 20 samples of the clean-clone sign-off run on the same commit. Every sample locked, and every f0 lies within 600 kHz +/- 1.5 % (591 to 609 kHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - f0 before calibration (%)
+     - f0 (kHz)
+     - Q
+     - gain (dB)
+     - samples at code 0 or 63
+   * - tt (sign-off run)
+     - 23 to 30
+     - +1.6 to +10.6 (sigma 2.4)
+     - 594.5 to 603.7
+     - 1.905 to 2.187 (sigma 3.5 %)
+     - -1.10 to +0.65
+     - 0
+   * - slow
+     - 45 to 55
+     - -20.3 to -12.0 (sigma 2.2)
+     - 592.5 to 601.3
+     - 1.881 to 2.179 (sigma 3.5 %)
+     - -1.31 to +0.54
+     - 0
+   * - fast
+     - 4 to 9
+     - +31.8 to +41.7 (sigma 2.7)
+     - 595.7 to 604.1
+     - 1.916 to 2.183 (sigma 3.4 %)
+     - -1.16 to +0.50
+     - 0
+
+The calibrated f0 spans -1.25 to +0.69 % over the 60 samples. The sigma of f0 before calibration is 2.2 % at slow and 2.7 % at fast, and the DAC's step at the calibrated codes is 0.87 % of f0 at slow and 1.47 % at fast (lock error testbench), so 3 sigma is about 7.5 codes at slow and 5.5 at fast. From the nominal codes, 51 and 7, the range keeps about 4.5 codes beyond 3 sigma at slow and 1.5 at fast, short of the five aimed for at each end. C1 and C2 were not re-centred: both ends at five codes beyond 3 sigma need about 4 more codes of range than the DAC has at these spreads, so centring alone, with C1 and C2 about 1.7 % larger to move every code up by 1.5, would give about 3 codes at each end, and it was left for a redraw of the core. The spread itself is set by the bias block's vbp diode and the core's copies (failure note Spread of f0 before calibration).
+
+On the revised drawing before this calibration (commit a21d469), locking 1.2 to 2.75 % high:
 
 On the revised drawing (commit a21d469), ``make -j2 mismatch-corners JOBS=4`` ran the tune bench over 20 mismatch samples (seeds 1 to 20) at the slow and at the fast corner, passives included, on the extracted core with the calibration path as schematics. Every sample locked, and f0 and Q stayed inside their limits:
 

@@ -11,7 +11,7 @@ Features
 - 600 kHz centre frequency, Q of 2, unity current gain at f0
 - Self-calibration in 48.75 us from reset release, against a tone divided from the 4.8 MHz clock
 - 6-bit current DAC from a PTAT reference, tuning I_o from 0.65 to 1.35 times nominal
-- 17.5 uA supply current after calibration at typical, calibration path and logic clock off
+- 17.1 uA supply current after calibration at typical, calibration path and logic clock off
 - Filter core drawn in Magic from the kit's device generators, with common-centroid exponential pairs
 - Verilog-A behavioural model (OpenVAF) whose parameters are measured on the extracted core
 
@@ -110,7 +110,7 @@ The counts are fixed, so the calibration time does not move with corner. While c
 Electrical characteristics
 --------------------------
 
-Figures on the extracted core, with the DAC, bias, tone, readout and latch as schematics. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high, I_ref 0.878 of nominal) and fast (ff, 1.98 V, 70 C, res and cap low, I_ref 1.173 of nominal). Minimum and maximum are taken over the three corners. The mismatch column gives 20 fixed-seed samples at tt from the same run, and 20 at slow and at fast from ``make mismatch-corners`` on the same drawing. Every other figure comes from the whole ``signoff run signoff/sieve_lock.toml`` of a clean-clone run of ``.ci/run`` on commit a21d469.
+Figures on the extracted core, with the DAC, bias, tone, readout and latch as schematics. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high, I_ref 0.878 of nominal) and fast (ff, 1.98 V, 70 C, res and cap low, I_ref 1.173 of nominal). Minimum and maximum are taken over the three corners. The mismatch column gives 20 fixed-seed samples at tt from the same run, and 20 at slow and at fast from ``make mismatch-corners`` on the same commit. Every other figure comes from the whole ``signoff run signoff/sieve_lock.toml`` of a clean-clone run of ``.ci/run`` on commit d595627.
 
 .. list-table::
    :header-rows: 1
@@ -122,17 +122,17 @@ Figures on the extracted core, with the DAC, bias, tone, readout and latch as sc
      - specification
      - mismatch
    * - f0, calibrated
-     - 607.3 kHz
-     - 612.9 kHz
-     - 612.9 kHz
+     - 598.5 kHz
+     - 599.3 kHz
+     - 600.1 kHz
      - 576 to 624 kHz
-     - tt 606.1 to 616.9 kHz; slow 605.7 to 613.7, fast 605.7 to 612.9
+     - tt 594.5 to 603.7 kHz; slow 592.5 to 601.3, fast 595.7 to 604.1
    * - calibrated code
-     - 8 (fast)
-     - 29
-     - 53 (slow)
+     - 7 (fast)
+     - 27
+     - 51 (slow)
      - 1 to 62
-     - tt 24 to 32; slow 47 to 58, fast 5 to 11
+     - tt 23 to 30; slow 45 to 55, fast 4 to 9
    * - f0 at code 32, before calibration
      - -16.6 % (slow)
      - +5.6 %
@@ -141,32 +141,32 @@ Figures on the extracted core, with the DAC, bias, tone, readout and latch as sc
      - sigma 2.4 % at tt, 2.2 % at slow, 2.7 % at fast
    * - Q
      - 2.003
-     - 2.026
+     - 2.024
      - 2.031
      - 1.7 to 2.3
-     - tt 1.906 to 2.186 (sigma 3.5 %); slow 1.882 to 2.178, fast 1.916 to 2.183
+     - tt 1.905 to 2.187 (sigma 3.5 %); slow 1.881 to 2.179, fast 1.916 to 2.183
    * - current gain at f0
      - -0.45 dB
-     - -0.30 dB
-     - -0.30 dB
+     - -0.31 dB
+     - -0.31 dB
      - -1 to +1 dB
-     - tt -1.10 to +0.66 dB; slow -1.31 to +0.54 dB; fast -1.16 to +0.50 dB
+     - tt -1.10 to +0.65 dB; slow -1.31 to +0.54 dB; fast -1.16 to +0.50 dB
    * - THD, 0.5 uA peak at 600 kHz
-     - 1.59 %
-     - 1.68 %
-     - 1.72 %
+     - 1.82 %
+     - 1.99 %
+     - 1.99 %
      - 1 % at most (not met)
      -
    * - noise, 300 kHz to 1.2 MHz, over the gain at f0 (tt and slow)
-     - 2.66 nA rms
-     - 2.76 nA rms
-     - 2.76 nA rms
+     - 2.62 nA rms
+     - 2.71 nA rms
+     - 2.71 nA rms
      - 3 nA rms at most
      -
    * - dynamic range, 1 % THD input over the noise (tt and slow)
-     - 38.6 dB
-     - 38.6 dB
-     - 39.5 dB
+     - 37.5 dB
+     - 37.5 dB
+     - 38.4 dB
      - 46 dB at least (stretch, not met)
      -
    * - calibration time from reset release
@@ -177,24 +177,24 @@ Figures on the extracted core, with the DAC, bias, tone, readout and latch as sc
      -
    * - supply current after calibration (tt)
      -
-     - 17.51 uA
+     - 17.11 uA
      -
      - 20 uA at most
      -
    * - start-up from zero state
      - 9.4 us
-     - 10.6 us
-     - 15.2 us
+     - 10.7 us
+     - 15.1 us
      - 20 us at most
      -
    * - least phase margin of the local loops, codes 0 and 63
-     - 48.95 deg
-     - 48.95 deg
-     - 50.34 deg
+     - 48.96 deg
+     - 48.96 deg
+     - 50.35 deg
      - 45 deg at least
      -
 
-The supply current is the analog current from the calibration transient (17.43 uA) plus an estimate of 0.077 uA for the logic from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, which is not a simulation. ngspice has no periodic noise analysis, so the noise is taken from .noise with the calibration path off and the digital ports held. The full table of rows is left by ``make test`` in ``build/signoff/sieve_lock/spec/table.md``, and the rows not met are listed in ``signoff/pending``.
+The supply current is the analog current from the calibration transient (17.04 uA) plus an estimate of 0.077 uA for the logic from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, which is not a simulation. ngspice has no periodic noise analysis, so the noise is taken from .noise with the calibration path off and the digital ports held. The full table of rows is left by ``make test`` in ``build/signoff/sieve_lock/spec/table.md``, and the rows not met are listed in ``signoff/pending``.
 
 Behavioural model
 -----------------
@@ -253,14 +253,16 @@ cal_ctrl is synthesisable SystemVerilog (``rtl/cal_ctrl.sv``): a divide by eight
      - 0
      - 0
    * - worst setup slack, slow and fast
-     - 101.67 ns
+     - 59.52 ns
      - 0 ns or more
    * - worst hold slack, slow and fast
-     - 0.297 ns
+     - 0.301 ns
      - 0 ns or more
    * - routing violations after detailed route
      - 0
      - 0
+
+The sample outputs now leave falling-edge flops, half a clock after the other outputs, and their paths to the output ports set the worst setup slack (59.52 ns at slow, against an output delay of 0.2 of the clock period in flow/constraint.sdc).
 
 Typical curves
 --------------
@@ -327,10 +329,10 @@ expander ocas              107                    none
 Known limits
 ------------
 
-The THD at 0.5 uA peak is 1.59 to 1.72 % against 1 %. Its causes are of similar size and partly cancel as vectors. The largest is the lossy integrator's state term, through the swing of its cascode node and through the kit model's ln-slope, which falls 5 to 7 % per decade of current at any unit size. The expander's output node swings the same way (design review row R1).
+The THD at 0.5 uA peak is 1.82 to 1.99 % against 1 %, and it rises as the calibrated code falls (1.68 % at tt at code 29, two codes above the calibrated one). Its causes are of similar size and partly cancel as vectors. The largest is the lossy integrator's state term, through the swing of its cascode node and through the kit model's ln-slope, which falls 5 to 7 % per decade of current at any unit size. The expander's output node swings the same way (design review row R1).
 
-Each integrator term lags 2 to 4 deg at 600 kHz. The loop's lag is cancelled by a loss of 1.175 I_o, so Q sits at 2.00 to 2.03 over the corners, but the input term's lag still moves the phase at which the calibration locks.
+Each integrator term lags 2 to 4 deg at 600 kHz. The loop's lag is cancelled by a loss of 1.175 I_o, so Q sits at 2.00 to 2.03 over the corners. The output's own lag at its gain peak (13.5 to 19.2 deg) is cancelled in the calibration by the tone's lead on the holds, which is fixed; what of it moves with the ratio of parasitic to MIM capacitance leaves the lock point at +0.07 to +0.89 % over the corners and crossings (lock error testbench, extracted core).
 
-Over 20 mismatch samples at tt, Q spreads with a sigma of about 5 %, and f0 before calibration with a sigma of 2.4 %, against 4 % and 2 % aimed for. The slow corner's samples need codes up to 62.
+Over 20 mismatch samples at tt, Q spreads with a sigma of 3.5 %, and f0 before calibration with a sigma of 2.4 %, against 4 % and 2 % aimed for. With the DAC's steps at the calibrated codes (0.87 % of f0 at slow, 1.47 % at fast), 3 sigma of that spread is about 7.5 codes at slow and 5.5 at fast, so the range keeps about 4.5 codes beyond it at slow and 1.5 at fast, short of the 5 aimed for at each end. Over 20 samples at each corner the codes were 45 to 55 (slow) and 4 to 9 (fast), and no sample reached either end.
 
 At fast with I_o at 1.35 of nominal and iout held at 0.6 V, the output cascode has about -4 mV of saturation margin at the lowest output current (design review row R1), so the output compliance holds at slow and typical and not yet at fast.

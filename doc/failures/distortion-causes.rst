@@ -106,3 +106,7 @@ every loop and every unit ideal                         0.84     0.84 / 130     
 ======================================================  =======  ==============  ==============  ==================  ==================
 
 THD rose from 1.53 % to 1.68 %. The lossy state term is still the largest single cause (1.43 % at 92 deg), the compressor's input node has grown to 1.10 % at 78 deg with the larger input term, and they are again partly cancelled by the expander's output unit, vref and the lossy loop. With every unit an exponential, THD falls to 0.72 %, so the units' law, through the kit model's falling ln-slope and the swing of the cascoded drains, holds most of the rest. A regulated cascode on statec and on the expander's outd (design review row R1) and a lower-impedance compressor input are the changes this table points to, and neither is built.
+
+Calibrated code
+---------------
+Once the calibration locked on 600 kHz instead of 1.2 to 2.2 % above it, the sign-off run (CI on commit d595627, extracted core) calibrated two codes lower and read THD of 1.99 % (tt, code 27), 1.82 % (slow, code 51) and 1.91 % (fast, code 7). The tt deck of that run, with only its code sources changed to code 29, gives 1.68 %. HD2 is 1.93 % at code 27 and 1.64 % at code 29 (phases 117 and 122 deg in ngspice's fourier output), HD3 0.42 % and 0.34 %. Two codes are about 2 % of I_o, so the distortion rises much faster than the signal's share of I_o; this was not taken further here.

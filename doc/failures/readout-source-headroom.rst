@@ -1,7 +1,7 @@
 Readout current sources short of headroom
 =========================================
 
-The first sources for the readout copy's DC were four copies of the vbp diode (pfet w = 2 um, l = 4 um, gate on vbp) from vdd into icopy, with the load as a res_high_po divider at 0.6 vdd. At ff, 1.62 V and 70 C with the passives high, the copies left saturation near the top of the swing (least V_SD - V_SDSAT of -36 mV) while the copy cascode kept 38 mV at the bottom, and the swing fell to 474 mV peak (readout block testbench, schematic, that cell variant run by hand on the crossing's deck).
+The first sources for the readout copy's DC were four copies of the vbp diode (pfet w = 2 um, l = 4 um, gate on vbp) from vdd into icopy, with the load as a res_high_po divider at 0.6 vdd. At ff, 1.62 V and 70 C with the passives high, the copies left saturation near the top of the swing (least V_SD - V_SDSAT of -36 mV) while the copy cascode kept 38 mV at the bottom, and the swing fell to 474 mV peak (readout block testbench, schematic, that cell variant run alone on the crossing's deck).
 
 Cause
 -----

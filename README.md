@@ -17,29 +17,29 @@ The analog IP is `cells/sieve_lock.spice`, one hand-written SPICE subcircuit a b
 
 ## Results
 
-The filter core (compressor, both integrators and expander with C1 and C2) is drawn in `layout/core.tcl` and signed off in its own configuration, `signoff/core.toml` (SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, pex, 50,782 um2, both planted faults caught). Its row core_q, the Q of the extracted core at the code that puts its gain peak nearest 600 kHz, reads 2.001 to 2.030 over tt, slow and fast. Every whole-circuit figure below comes from the extracted core with the DAC, bias, tone, readout and latch as schematics. Note that signoff's own table labels the rows of this configuration "on the schematic", because the configuration is of kind models, while the core it simulates is the project's extraction (`build/signoff/sieve_lock/netlists/core.spice` opens with "core, extracted by the project").
+The filter core (compressor, both integrators and expander with C1 and C2) is drawn in `layout/core.tcl` and signed off in its own configuration, `signoff/core.toml` (SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, pex, 51,206 um2, both planted faults caught). Its row core_q, the Q of the extracted core at the code that puts its gain peak nearest 600 kHz, reads 2.001 to 2.030 over tt, slow and fast. Every whole-circuit figure below comes from the extracted core with the DAC, bias, tone, readout and latch as schematics. Note that signoff's own table labels the rows of this configuration "on the schematic", because the configuration is of kind models, while the core it simulates is the project's extraction (`build/signoff/sieve_lock/netlists/core.spice` opens with "core, extracted by the project").
 
-The figures come from the whole `signoff run signoff/sieve_lock.toml` in a clean-clone run of `.ci/run` on commit a21d469, except the mismatch entries at slow and fast, which come from `make mismatch-corners` on the same drawing (20 samples of tune at each corner). The one row not met, THD, is listed in `signoff/pending` with the readout crossing, so the verdict is SIGNOFF OPEN and not SIGNOFF PASS.
+The figures come from the whole `signoff run signoff/sieve_lock.toml` in a clean-clone run of `.ci/run` on commit d595627, except the mismatch entries at slow and fast, which come from `make mismatch-corners` on the same commit (20 samples of tune at each corner). The one row not met, THD, is listed in `signoff/pending`, so the verdict is SIGNOFF OPEN and not SIGNOFF PASS.
 
 | row | specification | tt | slow | fast | mismatch |
 |---|---|---|---|---|---|
-| f0, calibrated | 576 to 624 kHz | 612.9 | 610.5 | 607.3 | tt 606.1 to 616.9, slow 605.7 to 613.7, fast 605.7 to 612.9 (20 each) |
-| calibrated code | 1 to 62 | 29 | 53 | 8 | tt 24 to 32, slow 47 to 58, fast 5 to 11 |
-| Q | 1.7 to 2.3 | 2.026 | 2.003 | 2.031 | tt 1.906 to 2.186, slow 1.882 to 2.178, fast 1.916 to 2.183, all inside |
-| gain at f0 | -1 to +1 dB | -0.30 | -0.45 | -0.44 | tt -1.10 to +0.66, slow -1.31 to +0.54, fast -1.16 to +0.50 |
-| THD, 0.5 uA peak | 1 % at most | 1.68 (not met) | 1.59 (not met) | 1.72 (not met) | |
-| noise, 300 kHz to 1.2 MHz, input-referred | 3 nA rms at most | 2.76 | 2.66 | | |
-| dynamic range (stretch) | 46 dB at least | 38.6 (not met) | 39.5 (not met) | | |
+| f0, calibrated | 576 to 624 kHz | 599.3 | 600.1 | 598.5 | tt 594.5 to 603.7, slow 592.5 to 601.3, fast 595.7 to 604.1 (20 each) |
+| calibrated code | 1 to 62 | 27 | 51 | 7 | tt 23 to 30, slow 45 to 55, fast 4 to 9 |
+| Q | 1.7 to 2.3 | 2.024 | 2.003 | 2.031 | tt 1.905 to 2.187, slow 1.881 to 2.179, fast 1.916 to 2.183, all inside |
+| gain at f0 | -1 to +1 dB | -0.31 | -0.45 | -0.44 | tt -1.10 to +0.65, slow -1.31 to +0.54, fast -1.16 to +0.50 |
+| THD, 0.5 uA peak | 1 % at most | 1.99 (not met) | 1.82 (not met) | 1.91 (not met) | |
+| noise, 300 kHz to 1.2 MHz, input-referred | 3 nA rms at most | 2.71 | 2.62 | | |
+| dynamic range (stretch) | 46 dB at least | 37.5 (not met) | 38.4 (not met) | | |
 | calibration time | 80 us at most | 48.75 | 48.75 | 48.75 | |
-| supply current after calibration | 20 uA at most | 17.51 | | | |
-| least phase margin of the local loops | 45 deg at least | 48.95 | 50.34 | 49.17 | |
-| start-up from zero state | 20 us at most | 10.6 | 15.2 | 9.4 | |
+| supply current after calibration | 20 uA at most | 17.11 | | | |
+| least phase margin of the local loops | 45 deg at least | 48.96 | 50.35 | 49.18 | |
+| start-up from zero state | 20 us at most | 10.7 | 15.1 | 9.4 | |
 | model f0 against transistors, codes 0, 32, 63 | 2 % at most | 1.31 | 1.22 | 1.66 | |
 | model f0 drift over 10 C either side (reported) | | 0.07 | 0.33 | 0.41 | |
 | logic bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | |
-| setup and hold slack at slow and fast, routing violations | 0 ns or more, 0 | 101.67 ns, 0.297 ns, 0 | | | |
+| setup and hold slack at slow and fast, routing violations | 0 ns or more, 0 | 59.52 ns, 0.301 ns, 0 | | | |
 
-The supply figure is 17.43 uA of analog current from the transient plus an OpenSTA estimate of 0.077 uA for the logic with its clock gate closed. The model's agreement at code 32 is partly built in, because the lossy integrator's ratios are set from the core's response at that code (doc/records.rst). That clean-clone run of `.ci/run` took 19 minutes on 8 cores, within the aim of 30, with one or two single-threaded simulations of the block benches running beside it. An earlier run with the same calibration decks took 38.0 minutes, so the time depends on the machine (failure note Extracted core too slow to simulate).
+The calibration now locks on 600 kHz where it used to lock 1.2 to 2.2 % high, so it ends about two codes lower, and THD reads 1.99 % at tt where the run before read 1.68 %. The sign-off's THD deck of this run, held at code 29 instead of 27 (one ngspice run of that deck with its code sources changed), gives 1.68 %, so the rise comes with the lower code (about 2 % less I_o) and not from a change of circuit. The supply figure is 17.04 uA of analog current from the transient plus an OpenSTA estimate of 0.077 uA for the logic with its clock gate closed. The model's agreement at code 32 is partly built in, because the lossy integrator's ratios are set from the core's response at that code (doc/records.rst). That clean-clone run of `.ci/run` took 21 minutes on 8 cores, within the aim of 30, with nothing else simulating beside it. An earlier run with the same calibration decks took 38.0 minutes, so the time depends on the machine (failure note Extracted core too slow to simulate).
 
 ## Tools
 
