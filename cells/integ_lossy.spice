@@ -40,15 +40,16 @@ xpcd pos vbp pd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 
 xpout po pos vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=27.84 as=27.84 pd=192.58 ps=192.58
 xpco v1 vbp po vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* c1, about 11.5 pf of mim, 5 % small because extraction adds about 5 % of metal4 over each plate
-xc1a v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
-xc1b v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
-xc1c v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
-xc1d v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
-xc1e v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
-xc1f v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
-xc1g v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
-xc1h v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
+* c1, about 11.7 pf of mim; extraction adds about 5 % of metal4 over each plate, and the total
+* puts the calibrated codes at slow and fast equally far from the dac's rails beyond 3 sigma
+xc1a v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.85 l=26.85
+xc1b v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.85 l=26.85
+xc1c v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.85 l=26.85
+xc1d v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.85 l=26.85
+xc1e v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.85 l=26.85
+xc1f v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.85 l=26.85
+xc1g v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.85 l=26.85
+xc1h v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.85 l=26.85
 
 * estimated wire loads
 cw1 src vss 320f

@@ -69,8 +69,8 @@ set devices {
 # capacitors: block name w l units top, with every bottom plate on vss
 # C1 and C2 share two rows, C1 split to both ends and C2 in the middle.
 set capacitors {
-    lossy      xc1   26.6 26.6 8 v1
-    lossless   xc2   26.6 26.6 4 v2
+    lossy      xc1   26.85 26.85 8 v1
+    lossless   xc2   26.85 26.85 4 v2
     compressor xcomp 12   12   1 compressor_drn
     lossy      xcomp 3    3    1 lossy_drn
     lossless   xcomp 8    8    1 lossless_drn
