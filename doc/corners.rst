@@ -441,9 +441,9 @@ The causes are each measured with one change, in degrees of the tone at 600 kHz,
    * - sampling instant
      - the instant at which the load last had the held level, against the switch gate, mean of both samplers
 
-Every figure below comes from the extracted core (``build/layout/core_merged.spice``) with the DAC, bias, tone, readout and latch as schematics, each column from ``signoff sim benches/crossings/lock_crossings.toml lock_error --corner C -j 1``, a configuration that carries this testbench alone at the sign-off's corner conditions with the res and cap corner of each column. A run takes 5.4 to 6.4 minutes on one thread, of which 2.6 to 3.0 are the calibration from power-up.
+Every figure below comes from the extracted core (``build/layout/core_merged.spice``) with the DAC, bias, tone, readout and latch as schematics, each column from ``signoff sim benches/crossings/lock_crossings.toml lock_error --corner C -j 1``, a configuration that carries this testbench alone at the sign-off's corner conditions with the res and cap corner of each column. A run takes 4.8 to 5.7 minutes on one thread, of which 2.1 to 2.5 are the calibration from power-up.
 
-The design as built: the samplers hold half a clock after the tone's crossings with no delay of their own, the tone's steps carry 3, 13, 13 and 7 units (7.6 deg behind the clock's phase, so 14.9 deg ahead of the hold), and the readout's DC comes from pfet sources of I_o:
+The design as built (commit 00fc8d9, C1 and C2 of 26.85 um MIM units): the samplers hold half a clock after the tone's crossings with no delay of their own, the tone's steps carry 3, 13, 13 and 7 units (7.6 deg behind the clock's phase, so 14.9 deg ahead of the hold), and the readout's DC comes from pfet sources of I_o:
 
 .. list-table::
    :header-rows: 1
@@ -456,82 +456,82 @@ The design as built: the samplers hold half a clock after the tone's crossings w
      - slow_passives_low
      - fast_passives_high
    * - tone phase
-     - -14.41, -5.93
-     - -15.03, -6.22
-     - -13.80, -5.61
-     - -14.63, -5.94
-     - -14.94, -5.65
-     - -14.12, -6.20
+     - -14.42, -5.66
+     - -15.03, -6.39
+     - -13.83, -5.44
+     - -14.64, -6.04
+     - -14.95, -5.74
+     - -14.15, -6.37
    * - tone images
      - +0.02, +0.01
-     - +0.07, +0.03
-     - +0.08, +0.03
-     - +0.07, +0.03
-     - +0.25, +0.10
-     - -0.05, -0.02
+     - +0.05, +0.02
+     - +0.06, +0.02
+     - +0.05, +0.02
+     - +0.22, +0.08
+     - -0.09, -0.04
    * - input network
-     - -4.80, -1.97
-     - -5.69, -2.36
-     - -5.11, -2.08
-     - -5.25, -2.13
-     - -6.34, -2.40
-     - -4.05, -1.78
+     - -4.75, -1.86
+     - -5.66, -2.41
+     - -5.04, -1.98
+     - -5.18, -2.14
+     - -6.26, -2.41
+     - -3.96, -1.78
    * - core lag
-     - +17.48, +7.19
-     - +17.65, +7.31
-     - +18.68, +7.59
-     - +18.84, +7.66
-     - +20.75, +7.85
-     - +15.49, +6.80
+     - +17.20, +6.75
+     - +17.43, +7.41
+     - +18.38, +7.23
+     - +18.54, +7.65
+     - +20.46, +7.86
+     - +15.25, +6.87
    * - large-signal core lag
-     - +1.04, +0.43
-     - +1.43, +0.59
-     - +0.78, +0.32
-     - +0.83, +0.34
-     - +1.63, +0.62
-     - +0.74, +0.32
+     - +1.00, +0.39
+     - +1.42, +0.60
+     - +0.77, +0.30
+     - +0.81, +0.34
+     - +1.67, +0.64
+     - +0.77, +0.35
    * - copy and load
-     - +1.13, +0.47
-     - +1.37, +0.57
-     - +0.90, +0.36
+     - +1.13, +0.44
+     - +1.37, +0.58
+     - +0.90, +0.35
      - +0.91, +0.37
-     - +0.85, +0.32
-     - +1.44, +0.63
+     - +0.85, +0.33
+     - +1.44, +0.65
    * - hold delay
      - -0.15, -0.06
-     - -0.15, -0.06
+     - -0.15, -0.07
      - -0.14, -0.05
      - -0.15, -0.06
      - -0.15, -0.06
      - -0.14, -0.06
    * - sampling instant
-     - +0.63, +0.26
-     - +0.37, +0.15
-     - +0.40, +0.16
-     - +0.64, +0.26
-     - +0.54, +0.20
-     - +0.73, +0.32
+     - +0.72, +0.28
+     - +0.36, +0.15
+     - +0.44, +0.17
+     - +0.69, +0.29
+     - +0.45, +0.17
+     - +0.58, +0.26
    * - sum of the causes
-     - +0.94, +0.39
-     - +0.02, +0.01
-     - +1.78, +0.73
-     - +1.26, +0.51
-     - +2.58, +0.98
-     - +0.03, +0.01
+     - +0.75, +0.29
+     - -0.22, -0.09
+     - +1.55, +0.61
+     - +1.04, +0.43
+     - +2.27, +0.87
+     - -0.29, -0.13
    * - lock point, whole circuit
-     - +0.89, +0.36
-     - +0.26, +0.11
-     - +1.86, +0.76
-     - +1.30, +0.53
-     - +2.35, +0.89
-     - +0.15, +0.07
+     - +0.71, +0.28
+     - +0.01, +0.01
+     - +1.64, +0.65
+     - +0.93, +0.38
+     - +2.11, +0.81
+     - -0.14, -0.06
    * - left over (deg)
-     - -0.06
-     - +0.24
-     - +0.08
-     - +0.05
-     - -0.23
-     - +0.12
+     - -0.04
+     - +0.23
+     - +0.10
+     - -0.11
+     - -0.16
+     - +0.15
 
 .. list-table::
    :header-rows: 1
@@ -544,42 +544,42 @@ The design as built: the samplers hold half a clock after the tone's crossings w
      - slow_passives_low
      - fast_passives_high
    * - code
-     - 27
-     - 51
-     - 7
-     - 7
-     - 29
-     - 23
+     - 28
+     - 53
+     - 8
+     - 8
+     - 31
+     - 25
    * - f0 (kHz)
+     - 595.7
+     - 599.7
+     - 596.9
+     - 594.5
+     - 603.7
      - 599.3
-     - 600.1
-     - 598.5
-     - 596.5
-     - 601.3
-     - 596.1
    * - f0 at the next code (kHz)
-     - 606.1
+     - 602.1
+     - 604.9
      - 605.3
-     - 607.3
-     - 605.3
-     - 607.7
      - 603.3
+     - 610.1
+     - 606.5
    * - lock point (kHz)
-     - 602.2
-     - 600.6
-     - 604.5
-     - 603.2
-     - 605.3
-     - 600.4
+     - 601.7
+     - 600.0
+     - 603.9
+     - 602.3
+     - 604.9
+     - 599.6
    * - DAC step (% of f0)
-     - 1.13
+     - 1.07
      - 0.87
-     - 1.47
+     - 1.40
      - 1.47
      - 1.07
      - 1.20
 
-The core lag is the largest cause. It is mostly the output's own lag at its gain peak (15.7 deg at tt, 19.2 deg at slow_passives_low, 13.5 deg at fast_passives_high), which counts because the specification's f0 is the gain peak, and the copy path adds 1.6 to 2.0 deg. Both are fixed angles at the calibrated code, since the core's poles scale with I_o as the filter's do, and they move only with the ratio of parasitic to MIM capacitance, which is largest with the passives low. The tone's lead on the hold, a ratio of unit currents and a half clock, cancels them at every corner. The lock point lies at +0.07 to +0.89 % over the three corners and three crossings, within +/- 1 % before the SAR floor, and half a DAC step above 600 kHz on average, so that the floor, which ends 0 to 1 step below it, centres the result. Every calibrated f0 lies within 596.1 to 601.3 kHz (-0.65 to +0.22 %). The left-over term, the part of the lock point that the causes do not explain, is within +/- 0.25 deg.
+The core lag is the largest cause. It is mostly the output's own lag at its gain peak (15.5 deg at tt, 18.9 deg at slow_passives_low, 13.2 deg at fast_passives_high), which counts because the specification's f0 is the gain peak, and the copy path adds 1.6 to 2.0 deg. Both are fixed angles at the calibrated code, since the core's poles scale with I_o as the filter's do, and they move only with the ratio of parasitic to MIM capacitance, which is largest with the passives low. The tone's lead on the hold, a ratio of unit currents and a half clock, cancels them at every corner. The lock point lies at -0.06 to +0.81 % over the three corners and three crossings, within +/- 1 % before the SAR floor, and half a DAC step above 600 kHz on average, so that the floor, which ends 0 to 1 step below it, centres the result. Every calibrated f0 lies within 594.5 to 603.7 kHz (-0.91 to +0.62 %). On the drawing before, with 26.6 um MIM units (commit d595627, same testbench), the lock points were +0.36, +0.11, +0.76, +0.53, +0.89 and +0.07 % in the order of the columns, and f0 599.3, 600.1, 598.5, 596.5, 601.3 and 596.1 kHz at codes 27, 51, 7, 7, 29 and 23; the larger capacitors move every code up by one or two and the lock points by -0.08 to -0.15 %. The left-over term, the part of the lock point that the causes do not explain, is within +/- 0.25 deg.
 
 The first try with the holds at the tone's crossings (13.6 deg lead, holds on the rising edge) locked at +0.60, +0.52, +0.94, +1.17 and -0.25 %, but there each hold fell on a tone step edge and identical slots held levels up to 29 mV apart (failure note Lock above 600 kHz on the revised core). With the holds in the middle of a step the spread of the lock point over the corners and crossings fell from 1.42 to 0.82 %.
 
@@ -663,9 +663,9 @@ Before, the samplers held 46.6 to 57.0 ns after the sample edges (140 kohm of re
 
 There the hold delay followed the resistor's corner while the core's lag did not, and the lock point moved by 2.3 % between the two crossings.
 
-The latch offset is the one cause that the held runs cannot show, since they have no mismatch. ``signoff sim benches/crossings/crossings.toml latch --corner tt --samples 10`` (schematic, seeds 1 to 10) gave offsets of +4.59, +0.16, -2.66, -2.59, +4.47, -1.91, +0.16, +3.16, +1.97 and -0.53 mV, a mean of +0.68 mV and a sigma of 2.75 mV. The held difference moves 8.3 to 16.5 mV per degree at lock (lock error testbench, latch_mv_per_deg), so the worst of the ten, 4.59 mV, moves the lock point by 0.28 to 0.56 deg, or 0.12 to 0.21 % of f0, most with the passives low, where the swing is least. That run ended with 8 of its 10 samples marked failed, because the testbench's decision cases (differences of +/- 0.5 and +/- 2 mV that change sign between two strobes) read a decision time only when the decision changes, and with an offset larger than the case's difference it does not; the offsets come from the bisection, which every sample completed.
+The latch offset is the one cause that the held runs cannot show, since they have no mismatch. ``signoff sim benches/crossings/crossings.toml latch --corner tt --samples 10`` (schematic, seeds 1 to 10) gave offsets of +4.59, +0.16, -2.66, -2.59, +4.47, -1.91, +0.16, +3.16, +1.97 and -0.53 mV, a mean of +0.68 mV and a sigma of 2.75 mV. The held difference moves 8.5 to 17.0 mV per degree at lock (lock error testbench, latch_mv_per_deg), so the worst of the ten, 4.59 mV, moves the lock point by 0.27 to 0.54 deg, or 0.12 to 0.21 % of f0, most with the passives low, where the swing is least. That run ended with 8 of its 10 samples marked failed, because the testbench's decision cases (differences of +/- 0.5 and +/- 2 mV that change sign between two strobes) read a decision time only when the decision changes, and with an offset larger than the case's difference it does not; the offsets come from the bisection, which every sample completed.
 
-The held runs have no code change at the start of a slot, so the lock point is that of a settled filter. The calibration decides about 4.8 us after each code change. In the held runs the first slot, which starts from the calibrated state with the tone just switched on, holds a difference 0.28 to 0.33 deg below the settled one, and the second is within 0.01 mV of the third, except at fast_low_supply. There the rising sampler's level in the second slot at the final code read 14 mV above the other slots, with the drawn tone and with the ideal sine alike. The same deck at reltol 1e-4 and a 0.2 ns step instead of the calibration's 1e-3 and 2 ns holds 28.26 mV in the second slot and 28.27 mV in the third, against 28.29 mV in the third at the coarse setting, so that reading is the transient's tolerance and the lock point, taken from the third slot, stands.
+The held runs have no code change at the start of a slot, so the lock point is that of a settled filter. The calibration decides about 4.8 us after each code change. In the held runs the first slot, which starts from the calibrated state with the tone just switched on, holds a difference 0.24 to 0.34 deg below the settled one, and the second is within 0.01 mV of the third. On the drawing before, at fast_low_supply, the rising sampler's level in the second slot at the final code read 14 mV above the other slots, with the drawn tone and with the ideal sine alike. The same deck at reltol 1e-4 and a 0.2 ns step instead of the calibration's 1e-3 and 2 ns held 28.26 mV in the second slot and 28.27 mV in the third, against 28.29 mV in the third at the coarse setting, so that reading was the transient's tolerance, and the lock point, taken from the third slot, stood.
 
 Latch
 -----
@@ -732,32 +732,32 @@ The core testbench (``benches/core.tcl``) finds the code that puts the drawn cor
      - Q
      - gain (dB)
    * - slow
-     - 56
-     - 601.21
-     - 2.227
-     - +0.20
+     - 53
+     - 599.83
+     - 1.997
+     - -0.48
    * - fast_low_supply
-     - 10
-     - 597.76
-     - 2.237
-     - -0.07
+     - 9
+     - 603.29
+     - 2.024
+     - -0.49
    * - slow_passives_low
-     - 33
-     - 597.76
-     - 2.300
-     - +0.51
+     - 30
+     - 597.08
+     - 2.124
+     - +0.00
    * - fast_passives_high
-     - 27
-     - 602.60
-     - 2.165
-     - -0.36
+     - 25
+     - 599.83
+     - 1.927
+     - -0.87
 
-These figures are from the core as drawn after the change in the note on the limit cycle after start-up on the extracted core (lossy drain capacitor 3 x 3 um, wider sink limits), which raised Q by about 0.02 everywhere. Every crossing keeps the code inside 1 to 62, and Q stays inside 1.7 to 2.3, but slow_passives_low sits on its upper bound (2.2997). The passives move the code most, because C scales f0 directly.
+These figures are from the drawing with C1 and C2 of 26.85 um MIM units (commit 00fc8d9). Every crossing keeps the code inside 1 to 62 and Q inside 1.7 to 2.3 (1.927 to 2.124), and the gain inside -1 to +1 dB. The passives move the code most, because C scales f0 directly. On the first drawing, before the core's revision, Q was 2.165 to 2.300 at these crossings.
 
 Mismatch at slow and fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the calibration of section Lock error (commit d595627), ``make -j2 mismatch-corners JOBS=4`` ran the tune bench over 20 mismatch samples (seeds 1 to 20) at the slow and at the fast corner, passives included, on the extracted core with the calibration path as schematics. The tt row is the 20 samples of the clean-clone sign-off run on the same commit. Every sample locked, and every f0 lies within 600 kHz +/- 1.5 % (591 to 609 kHz):
+With the calibration of section Lock error and C1 and C2 re-centred (commit 00fc8d9), ``make -j2 mismatch-corners JOBS=4`` ran the tune bench over 20 mismatch samples (seeds 1 to 20) at the slow and at the fast corner, passives included, on the extracted core with the calibration path as schematics. The tt row is the 20 samples of the clean-clone sign-off run on the same commit. Every sample locked, and every f0 lies within 600 kHz +/- 1.5 % (591 to 609 kHz):
 
 .. list-table::
    :header-rows: 1
@@ -770,28 +770,30 @@ With the calibration of section Lock error (commit d595627), ``make -j2 mismatch
      - gain (dB)
      - samples at code 0 or 63
    * - tt (sign-off run)
-     - 23 to 30
-     - +1.6 to +10.6 (sigma 2.4)
-     - 594.5 to 603.7
-     - 1.905 to 2.187 (sigma 3.5 %)
-     - -1.10 to +0.65
+     - 24 to 34
+     - -2.8 to +9.2 (sigma 2.7)
+     - 593.3 to 602.1
+     - 1.903 to 2.224 (sigma 4.1 %)
+     - -1.18 to +0.51
      - 0
    * - slow
-     - 45 to 55
-     - -20.3 to -12.0 (sigma 2.2)
-     - 592.5 to 601.3
-     - 1.881 to 2.179 (sigma 3.5 %)
-     - -1.31 to +0.54
+     - 46 to 61
+     - -24.1 to -13.1 (sigma 2.5)
+     - 592.5 to 600.9
+     - 1.871 to 2.203 (sigma 4.3 %)
+     - -1.33 to +0.44
      - 0
    * - fast
-     - 4 to 9
-     - +31.8 to +41.7 (sigma 2.7)
-     - 595.7 to 604.1
-     - 1.916 to 2.183 (sigma 3.4 %)
-     - -1.16 to +0.50
+     - 5 to 13
+     - +26.7 to +40.0 (sigma 3.0)
+     - 593.7 to 604.1
+     - 1.919 to 2.225 (sigma 3.9 %)
+     - -1.35 to +0.31
      - 0
 
-The calibrated f0 spans -1.25 to +0.69 % over the 60 samples. The sigma of f0 before calibration is 2.2 % at slow and 2.7 % at fast, and the DAC's step at the calibrated codes is 0.87 % of f0 at slow and 1.47 % at fast (lock error testbench), so 3 sigma is about 7.5 codes at slow and 5.5 at fast. From the nominal codes, 51 and 7, the range keeps about 4.5 codes beyond 3 sigma at slow and 1.5 at fast, short of the five aimed for at each end. C1 and C2 were not re-centred: both ends at five codes beyond 3 sigma need about 4 more codes of range than the DAC has at these spreads, so centring alone, with C1 and C2 about 1.7 % larger to move every code up by 1.5, would give about 3 codes at each end, and it was left for a redraw of the core. The spread itself is set by the bias block's vbp diode and the core's copies (failure note Spread of f0 before calibration).
+The calibrated f0 spans -1.25 to +0.69 % over the 60 samples. The sigma of f0 before calibration is 2.5 % at slow and 3.0 % at fast over these samples, and the DAC's step at the nominal codes is 0.87 % of f0 at slow and 1.40 % at fast (lock error testbench), so 3 sigma is about 8.6 codes at slow and 6.4 at fast. From the nominal codes, 53 and 8, the range keeps about 1.4 codes beyond 3 sigma at slow and 1.6 at fast, short of the five aimed for at each end; the widest samples ended at codes 61 and 5. Both ends at five codes beyond 3 sigma would need a sigma of f0 before calibration near 1.6 %, which the bias block's vbp diode and the core's copies set (failure note Spread of f0 before calibration).
+
+The extraction of the re-centred drawing orders its devices differently, so the same seeds draw other samples: the per-sample figures do not follow the nominal's shift. On the drawing before (26.6 um units, commit d595627) the same runs gave codes 45 to 55 (slow) and 4 to 9 (fast), f0 592.5 to 601.3 and 595.7 to 604.1 kHz, and a sigma of f0 before calibration of 2.2 and 2.7 %, which left about 4.5 codes beyond 3 sigma at slow and 1.5 at fast. The capacitors were drawn 1.9 % larger to move the codes up by one or two and so balance the two ends; with the larger spreads of the later draw the two ends are balanced at about 1.5 codes each. At tt the 20 samples of the run on commit d595627 gave codes 23 to 30 and f0 594.5 to 603.7 kHz.
 
 On the revised drawing before this calibration (commit a21d469), locking 1.2 to 2.75 % high:
 

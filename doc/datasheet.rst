@@ -11,7 +11,7 @@ Features
 - 600 kHz centre frequency, Q of 2, unity current gain at f0
 - Self-calibration in 48.75 us from reset release, against a tone divided from the 4.8 MHz clock
 - 6-bit current DAC from a PTAT reference, tuning I_o from 0.65 to 1.35 times nominal
-- 17.1 uA supply current after calibration at typical, calibration path and logic clock off
+- 17.3 uA supply current after calibration at typical, calibration path and logic clock off
 - Filter core drawn in Magic from the kit's device generators, with common-centroid exponential pairs
 - Verilog-A behavioural model (OpenVAF) whose parameters are measured on the extracted core
 
@@ -110,7 +110,7 @@ The counts are fixed, so the calibration time does not move with corner. While c
 Electrical characteristics
 --------------------------
 
-Figures on the extracted core, with the DAC, bias, tone, readout and latch as schematics. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high, I_ref 0.878 of nominal) and fast (ff, 1.98 V, 70 C, res and cap low, I_ref 1.173 of nominal). Minimum and maximum are taken over the three corners. The mismatch column gives 20 fixed-seed samples at tt from the same run, and 20 at slow and at fast from ``make mismatch-corners`` on the same commit. Every other figure comes from the whole ``signoff run signoff/sieve_lock.toml`` of a clean-clone run of ``.ci/run`` on commit d595627.
+Figures on the extracted core, with the DAC, bias, tone, readout and latch as schematics. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high, I_ref 0.878 of nominal) and fast (ff, 1.98 V, 70 C, res and cap low, I_ref 1.173 of nominal). Minimum and maximum are taken over the three corners. The mismatch column gives 20 fixed-seed samples at tt from the same run, and 20 at slow and at fast from ``make mismatch-corners`` on the same commit. Every other figure comes from the whole ``signoff run signoff/sieve_lock.toml`` of a clean-clone run of ``.ci/run`` on commit 00fc8d9.
 
 .. list-table::
    :header-rows: 1
@@ -122,51 +122,51 @@ Figures on the extracted core, with the DAC, bias, tone, readout and latch as sc
      - specification
      - mismatch
    * - f0, calibrated
-     - 598.5 kHz
-     - 599.3 kHz
-     - 600.1 kHz
+     - 595.7 kHz
+     - 595.7 kHz
+     - 599.7 kHz
      - 576 to 624 kHz
-     - tt 594.5 to 603.7 kHz; slow 592.5 to 601.3, fast 595.7 to 604.1
+     - tt 593.3 to 602.1 kHz; slow 592.5 to 600.9, fast 593.7 to 604.1
    * - calibrated code
-     - 7 (fast)
-     - 27
-     - 51 (slow)
+     - 8 (fast)
+     - 28
+     - 53 (slow)
      - 1 to 62
-     - tt 23 to 30; slow 45 to 55, fast 4 to 9
+     - tt 24 to 34; slow 46 to 61, fast 5 to 13
    * - f0 at code 32, before calibration
-     - -16.6 % (slow)
-     - +5.6 %
-     - +36.1 % (fast)
+     - -18.1 % (slow)
+     - +3.7 %
+     - +33.7 % (fast)
      - reported
-     - sigma 2.4 % at tt, 2.2 % at slow, 2.7 % at fast
+     - sigma 2.7 % at tt, 2.5 % at slow, 3.0 % at fast
    * - Q
-     - 2.003
-     - 2.024
-     - 2.031
+     - 1.996
+     - 2.019
+     - 2.025
      - 1.7 to 2.3
-     - tt 1.905 to 2.187 (sigma 3.5 %); slow 1.881 to 2.179, fast 1.916 to 2.183
+     - tt 1.903 to 2.224 (sigma 4.1 %); slow 1.871 to 2.203, fast 1.919 to 2.225
    * - current gain at f0
-     - -0.45 dB
-     - -0.31 dB
-     - -0.31 dB
+     - -0.48 dB
+     - -0.34 dB
+     - -0.34 dB
      - -1 to +1 dB
-     - tt -1.10 to +0.65 dB; slow -1.31 to +0.54 dB; fast -1.16 to +0.50 dB
+     - tt -1.18 to +0.51 dB; slow -1.33 to +0.44 dB; fast -1.35 to +0.31 dB
    * - THD, 0.5 uA peak at 600 kHz
-     - 1.82 %
-     - 1.99 %
-     - 1.99 %
+     - 1.73 %
+     - 1.98 %
+     - 1.98 %
      - 1 % at most (not met)
      -
    * - noise, 300 kHz to 1.2 MHz, over the gain at f0 (tt and slow)
-     - 2.62 nA rms
-     - 2.71 nA rms
-     - 2.71 nA rms
+     - 2.66 nA rms
+     - 2.73 nA rms
+     - 2.73 nA rms
      - 3 nA rms at most
      -
    * - dynamic range, 1 % THD input over the noise (tt and slow)
-     - 37.5 dB
-     - 37.5 dB
-     - 38.4 dB
+     - 37.4 dB
+     - 37.4 dB
+     - 38.6 dB
      - 46 dB at least (stretch, not met)
      -
    * - calibration time from reset release
@@ -177,14 +177,14 @@ Figures on the extracted core, with the DAC, bias, tone, readout and latch as sc
      -
    * - supply current after calibration (tt)
      -
-     - 17.11 uA
+     - 17.31 uA
      -
      - 20 uA at most
      -
    * - start-up from zero state
-     - 9.4 us
-     - 10.7 us
-     - 15.1 us
+     - 9.5 us
+     - 10.8 us
+     - 15.4 us
      - 20 us at most
      -
    * - least phase margin of the local loops, codes 0 and 63
@@ -194,7 +194,7 @@ Figures on the extracted core, with the DAC, bias, tone, readout and latch as sc
      - 45 deg at least
      -
 
-The supply current is the analog current from the calibration transient (17.04 uA) plus an estimate of 0.077 uA for the logic from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, which is not a simulation. ngspice has no periodic noise analysis, so the noise is taken from .noise with the calibration path off and the digital ports held. The full table of rows is left by ``make test`` in ``build/signoff/sieve_lock/spec/table.md``, and the rows not met are listed in ``signoff/pending``.
+The supply current is the analog current from the calibration transient (17.23 uA) plus an estimate of 0.077 uA for the logic from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, which is not a simulation. ngspice has no periodic noise analysis, so the noise is taken from .noise with the calibration path off and the digital ports held. The full table of rows is left by ``make test`` in ``build/signoff/sieve_lock/spec/table.md``, and the rows not met are listed in ``signoff/pending``.
 
 Behavioural model
 -----------------
@@ -211,23 +211,23 @@ Behavioural model
      - specification
    * - model_f0, worst f0 error of the model at codes 0, 32 and 63
      - 1.31 %
-     - 1.22 %
-     - 1.66 %
+     - 1.09 %
+     - 1.55 %
      - 2 % at most
    * - f0 at code 0, model / transistors
-     - 410.5 / 415.9 kHz
-     - 325.2 / 329.2 kHz
-     - 528.1 / 537.1 kHz
+     - 403.5 / 408.8 kHz
+     - 319.7 / 323.2 kHz
+     - 519.1 / 527.3 kHz
      -
    * - f0 at code 63, model / transistors
-     - 847.7 / 839.5 kHz
-     - 667.4 / 662.3 kHz
-     - 1095.9 / 1081.5 kHz
+     - 833.1 / 825.2 kHz
+     - 656.0 / 650.9 kHz
+     - 1077.2 / 1063.0 kHz
      -
    * - model_drift, f0 over 10 C either side with the code held (code)
-     - 0.07 % (27)
-     - 0.33 % (50)
-     - 0.41 % (8)
+     - 0.06 % (29)
+     - 0.29 % (52)
+     - 0.34 % (9)
      - reported
    * - n at code 32
      - 1.581
@@ -303,7 +303,7 @@ Application notes
 Layout
 ------
 
-The core measures 240.7 um by 212.1 um (51,206 um2 by the sign-off's count). Each group of exponential units that share a source node is one row of 5 um by 2-finger units in a mirrored common-centroid order with a dummy at each end, every device sits in its own guard ring, and C1 and C2 are arrays of 26.6 um MIM units, C1 at both ends of two rows and C2 between. In the lossy row the input term (11 units) and the balance term (21 units) both have an odd count, so their middle units sit side by side, each half a pitch off the centre. No dummy ring surrounds the capacitor array. The picture is drawn from the built GDS by ``make layout-png`` (``layout/picture.py``).
+The core measures 242.2 um by 212.6 um (51,646 um2 by the sign-off's count). Each group of exponential units that share a source node is one row of 5 um by 2-finger units in a mirrored common-centroid order with a dummy at each end, every device sits in its own guard ring, and C1 and C2 are arrays of 26.85 um MIM units, C1 at both ends of two rows and C2 between. In the lossy row the input term (11 units) and the balance term (21 units) both have an odd count, so their middle units sit side by side, each half a pitch off the centre. No dummy ring surrounds the capacitor array. The picture is drawn from the built GDS by ``make layout-png`` (``layout/picture.py``).
 
 The wiring capacitance of the sensitive nets, summed over every coupling that the extraction reports (``tclsh layout/net_capacitance.tcl build/layout/core_merged.spice NET ...``, present drawing), against the estimated wire loads that the schematic carries:
 
@@ -329,10 +329,10 @@ expander ocas              107                    none
 Known limits
 ------------
 
-The THD at 0.5 uA peak is 1.82 to 1.99 % against 1 %, and it rises as the calibrated code falls (1.68 % at tt at code 29, two codes above the calibrated one). Its causes are of similar size and partly cancel as vectors. The largest is the lossy integrator's state term, through the swing of its cascode node and through the kit model's ln-slope, which falls 5 to 7 % per decade of current at any unit size. The expander's output node swings the same way (design review row R1).
+The THD at 0.5 uA peak is 1.73 to 1.98 % against 1 %, and it rises as the calibrated code falls (on the drawing before, 1.99 % at tt at its calibrated code 27 and 1.68 % at code 29). Its causes are of similar size and partly cancel as vectors. The largest is the lossy integrator's state term, through the swing of its cascode node and through the kit model's ln-slope, which falls 5 to 7 % per decade of current at any unit size. The expander's output node swings the same way (design review row R1).
 
-Each integrator term lags 2 to 4 deg at 600 kHz. The loop's lag is cancelled by a loss of 1.175 I_o, so Q sits at 2.00 to 2.03 over the corners. The output's own lag at its gain peak (13.5 to 19.2 deg) is cancelled in the calibration by the tone's lead on the holds, which is fixed; what of it moves with the ratio of parasitic to MIM capacitance leaves the lock point at +0.07 to +0.89 % over the corners and crossings (lock error testbench, extracted core).
+Each integrator term lags 2 to 4 deg at 600 kHz. The loop's lag is cancelled by a loss of 1.175 I_o, so Q sits at 2.00 to 2.03 over the corners. The output's own lag at its gain peak (13.5 to 19.2 deg) is cancelled in the calibration by the tone's lead on the holds, which is fixed; what of it moves with the ratio of parasitic to MIM capacitance leaves the lock point at -0.06 to +0.81 % over the corners and crossings (lock error testbench, extracted core).
 
-Over 20 mismatch samples at tt, Q spreads with a sigma of 3.5 %, and f0 before calibration with a sigma of 2.4 %, against 4 % and 2 % aimed for. With the DAC's steps at the calibrated codes (0.87 % of f0 at slow, 1.47 % at fast), 3 sigma of that spread is about 7.5 codes at slow and 5.5 at fast, so the range keeps about 4.5 codes beyond it at slow and 1.5 at fast, short of the 5 aimed for at each end. Over 20 samples at each corner the codes were 45 to 55 (slow) and 4 to 9 (fast), and no sample reached either end.
+Over 20 mismatch samples at tt, Q spreads with a sigma of 4.1 %, and f0 before calibration with a sigma of 2.7 %, against 4 % and 2 % aimed for. At slow and fast the sigma of f0 before calibration is 2.5 and 3.0 %, and with the DAC's steps at the calibrated codes (0.87 % of f0 at slow, 1.40 % at fast) 3 sigma is about 8.6 codes at slow and 6.4 at fast. C1 and C2 are sized so that both ends keep the same room, about 1.5 codes beyond 3 sigma, short of the 5 aimed for at each end. Over 20 samples at each corner the codes were 46 to 61 (slow) and 5 to 13 (fast), and no sample reached either end.
 
 At fast with I_o at 1.35 of nominal and iout held at 0.6 V, the output cascode has about -4 mV of saturation margin at the lowest output current (design review row R1), so the output compliance holds at slow and typical and not yet at fast.

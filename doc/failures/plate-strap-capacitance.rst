@@ -10,3 +10,5 @@ Each MIM unit's top plate is reached by a metal4 stub from its track, and Magic 
 Fix
 ---
 The states take the first and last place in every routing channel and among the metal3 spines, which leaves 25 fF between them. The unit of C1 and C2 is drawn at 26.6 um instead of 27.3 um, 5 % less area, so that the extracted capacitance sits where the schematic's did. The core testbench on the extracted core then finds codes 31 (tt), 55 (slow) and 10 (fast), with Q of 2.205, 2.206 and 2.213.
+
+The unit was later drawn at 26.85 um, 1.9 % more area, to centre the calibrated codes between the DAC's rails at slow and fast (Corners and crossings, section Mismatch at slow and fast).
