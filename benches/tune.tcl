@@ -8,37 +8,10 @@ set stimulus [expr {$name eq "carrier" ? "icarrier 0 iin dc 0 sin(0 0.5u 600k 0 
 set calibration [sieve::calibrate $run $stimulus]
 set code [dict get $calibration code]
 
-# small-signal response with the digital ports held, starting from the calibrated state
-proc response {run code cal_en state label} {
-    set deck [sieve::preamble $run "sieve-lock response, $label"]
-    append deck [sieve::top $run] [sieve::held $run $code $cal_en] $state
-    append deck "iac 0 iin dc 0 ac 1\n"
-    append deck [join {
-        ".control"
-        "op"
-        "ac lin 3000 250k 1.45meg"
-        "let gain = db(mag(i(vload)))"
-        "meas ac peak max gain"
-        "let edge = peak - 3.0103"
-        "meas ac low when gain=edge rise=1"
-        "meas ac high when gain=edge fall=last"
-    } \n]
-    append deck "\nprint [sieve::probe]\n.endc\n.end\n"
-    set text [sieve::ngspice $run response_$label $deck]
-    if {![regexp {(?m)^peak\s*=\s*(\S+)\s+at=\s*(\S+)} $text -> peak centre]} {
-        error "response $label: no peak in the sweep"
-    }
-    set values [sieve::values $text]
-    set low [sieve::value $values low]
-    set high [sieve::value $values high]
-    return [dict create f0_khz [expr {$centre / 1e3}] gain_db $peak q [expr {$centre / ($high - $low)}] \
-        draw [sieve::value $values [sieve::probe]]]
-}
-
 # the reset code's deck starts from the same state, only as a first guess for the solver
 set state [dict get $calibration state]
-set locked [response $run $code 0 $state locked]
-set reset [response $run 32 0 $state reset]
+set locked [sieve::response $run $code 0 $state response_locked "sieve-lock response, locked"]
+set reset [sieve::response $run 32 0 $state response_reset "sieve-lock response, reset"]
 sieve::same_draw [list [dict get $calibration draw] [dict get $locked draw] [dict get $reset draw]]
 
 set logic [exec tclsh [file join $sieve::root flow idle_power.tcl] $sieve::root]

@@ -101,29 +101,7 @@ proc sample_run {run header set seed netlist} {
 
 # small-signal response at the code with the digital ports held, as the tune bench has it
 proc response {run code state name} {
-    set deck [sieve::preamble $run "sieve-lock response before calibration, $name"]
-    append deck [sieve::top $run] [sieve::held $run $code 0] $state
-    append deck "iac 0 iin dc 0 ac 1\n"
-    append deck [join {
-        ".control"
-        "op"
-        "ac lin 3000 250k 1.45meg"
-        "let gain = db(mag(i(vload)))"
-        "meas ac peak max gain"
-        "let edge = peak - 3.0103"
-        "meas ac low when gain=edge rise=1"
-        "meas ac high when gain=edge fall=last"
-        ".endc"
-        ".end"
-    } \n]
-    set text [sieve::ngspice $run $name $deck]
-    if {![regexp {(?m)^peak\s*=\s*(\S+)\s+at=\s*(\S+)} $text -> peak centre]} {
-        error "$name: no peak in the sweep"
-    }
-    set values [sieve::values $text]
-    set low [sieve::value $values low]
-    set high [sieve::value $values high]
-    return [dict create f0 [expr {$centre / 1e3}] q [expr {$centre / ($high - $low)}] gain $peak]
+    sieve::response $run $code 0 $state $name "sieve-lock response before calibration, $name"
 }
 
 # nominal operating point, the first guess of every sample
@@ -134,11 +112,11 @@ append deck ".control\nop\nwrnodev nominal_state.txt\n.endc\n.end\n"
 sieve::ngspice $nominal nominal_op $deck
 set state [sieve::nodeset [sieve::read_file [file join $dir nominal_state.txt]]]
 set reference [response $nominal $code $state nominal]
-set f0 [dict get $reference f0]
+set f0 [dict get $reference f0_khz]
 sieve::emit code $code
-sieve::emit f0_khz [dict get $reference f0]
+sieve::emit f0_khz [dict get $reference f0_khz]
 sieve::emit q [dict get $reference q]
-sieve::emit gain_db [dict get $reference gain]
+sieve::emit gain_db [dict get $reference gain_db]
 
 # seeds 1 to samples for each set
 foreach set $sets {
@@ -148,10 +126,10 @@ foreach set $sets {
     set qs {}
     for {set seed 1} {$seed <= $samples} {incr seed} {
         set result [response [sample_run $run $header $set $seed $changed] $code $state ${label}_$seed]
-        lappend values [dict get $result f0]
+        lappend values [dict get $result f0_khz]
         lappend qs [dict get $result q]
         puts [format "%s seed %2d  f0 = %.2f kHz  q = %.3f  gain = %+.2f dB" $set $seed \
-            [dict get $result f0] [dict get $result q] [dict get $result gain]]
+            [dict get $result f0_khz] [dict get $result q] [dict get $result gain_db]]
     }
     set mean [expr {[tcl::mathop::+ {*}$values] / double($samples)}]
     set sum 0.0

@@ -577,6 +577,29 @@ proc sieve::peak {text label} {
     return [dict create f0 $centre gain_db $peak q [expr {$centre / ($high - $low)}]]
 }
 
+# small-signal response of the whole circuit at a held code with the digital ports held,
+# starting from a state: f0 in kHz, the gain at the peak in dB, q and the mismatch probe's draw
+proc sieve::response {run code cal_en state name title} {
+    set deck [preamble $run $title]
+    append deck [top $run] [held $run $code $cal_en] $state
+    append deck "iac 0 iin dc 0 ac 1\n"
+    append deck [join {
+        ".control"
+        "op"
+        "ac lin 3000 250k 1.45meg"
+        "let gain = db(mag(i(vload)))"
+        "meas ac peak max gain"
+        "let edge = peak - 3.0103"
+        "meas ac low when gain=edge rise=1"
+        "meas ac high when gain=edge fall=last"
+    } \n]
+    append deck "\nprint [probe]\n.endc\n.end\n"
+    set text [ngspice $run $name $deck]
+    set result [peak $text $name]
+    return [dict create f0_khz [expr {[dict get $result f0] / 1e3}] gain_db [dict get $result gain_db] \
+        q [dict get $result q] draw [value [values $text] [probe]]]
+}
+
 # second and third harmonics of v(out) from ngspice's fourier table, in percent of the
 # fundamental and in degrees against n times the fundamental's phase, folded into (-180, 180]
 proc sieve::harmonics {text} {
