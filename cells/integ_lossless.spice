@@ -37,10 +37,10 @@ xpout po pos vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 p
 xpco v2 vbp po vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * c2, half of c1
-xc2a v2 vss sky130_fd_pr__cap_mim_m3_1 w=26.85 l=26.85
-xc2b v2 vss sky130_fd_pr__cap_mim_m3_1 w=26.85 l=26.85
-xc2c v2 vss sky130_fd_pr__cap_mim_m3_1 w=26.85 l=26.85
-xc2d v2 vss sky130_fd_pr__cap_mim_m3_1 w=26.85 l=26.85
+xc2a v2 vss sky130_fd_pr__cap_mim_m3_1 w=26.55 l=26.55
+xc2b v2 vss sky130_fd_pr__cap_mim_m3_1 w=26.55 l=26.55
+xc2c v2 vss sky130_fd_pr__cap_mim_m3_1 w=26.55 l=26.55
+xc2d v2 vss sky130_fd_pr__cap_mim_m3_1 w=26.55 l=26.55
 
 * estimated wire loads
 cw1 src vss 180f

@@ -21,12 +21,12 @@ set devices {
     compressor xsink   nfet  5    0.5  4  1   compressor_drn   compressor_src      vss
 
     lossy      xload   pfet  2    4    1  1   vbp              lossy_drn           vdd
-    lossy      xref    unit  -    -    -  10  v1               lossy_drn           lossy_src
+    lossy      xref    unit  -    -    -  20  v1               lossy_drn           lossy_src
     lossy      xsink   nfet  5    0.5  12 1   lossy_drn        lossy_src           lossy_lim
     lossy      xlim    nfet  5    1    12 1   vbn              lossy_lim           vss
-    lossy      xin     unit  -    -    -  11  v0               lossy_posc          lossy_src
-    lossy      xbal    unit  -    -    -  21  vref             lossy_posc          lossy_src
-    lossy      xstate  unit  -    -    -  20  v2               lossy_statec        lossy_src
+    lossy      xin     unit  -    -    -  22  v0               lossy_posc          lossy_src
+    lossy      xbal    unit  -    -    -  42  vref             lossy_posc          lossy_src
+    lossy      xstate  unit  -    -    -  40  v2               lossy_statec        lossy_src
     lossy      xposc   nfet  5    0.5  6  1   vcasc            lossy_pos           lossy_posc
     lossy      xstatec nfet  5    0.5  4  1   vcasc            v1                  lossy_statec
     lossy      xloss   nfet  4.7  8    1  1   vbn              v1                  vss
@@ -69,8 +69,8 @@ set devices {
 # capacitors: block name w l units top, with every bottom plate on vss
 # C1 and C2 share two rows, C1 split to both ends and C2 in the middle.
 set capacitors {
-    lossy      xc1   26.85 26.85 8 v1
-    lossless   xc2   26.85 26.85 4 v2
+    lossy      xc1   26.55 26.55 8 v1
+    lossless   xc2   26.55 26.55 4 v2
     compressor xcomp 12   12   1 compressor_drn
     lossy      xcomp 3    3    1 lossy_drn
     lossless   xcomp 8    8    1 lossless_drn
@@ -83,8 +83,9 @@ set inner_capacitor lossless.xc2
 set ports {vdd vss iin v0 iout icopy vref vbp vbn vcasc input_off copy_on}
 set core::states {v1 v2}
 
-# row order, bottom to top, after the capacitor rows
-set rows {compressor_src lossy_src lossless_src expander_src nfet pfet}
+# row order, bottom to top, after the capacitor rows; the lossy group, whose units are twice as
+# wide as the others', is drawn as two equal rows so that the core keeps its width
+set rows {compressor_src lossy_src:1 lossy_src:2 lossless_src expander_src nfet pfet}
 
 # a stale core.mag would be loaded and drawn over
 cd [file join $root build layout]

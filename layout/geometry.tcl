@@ -303,11 +303,18 @@ proc core::draw {devices unit dummies capacitors outer inner rows ports} {
         if {$row in {nfet pfet}} {
             set entries [dict get $members $row]
         } else {
+            # a group drawn as several equal rows is named net:1, net:2 and so on, and each
+            # row holds an equal share of every device's units in its own common centroid
+            set net [lindex [split $row :] 0]
+            set share [expr {max(1, [llength [lsearch -all -glob $rows $net:*]])}]
             set counts {}
             set nets [dict create]
-            foreach member [dict get $members $row] {
+            foreach member [dict get $members $net] {
                 lassign $member name units gate drain source body
-                lappend counts $name $units
+                if {$units % $share} {
+                    error "$name: $units units do not split into $share rows"
+                }
+                lappend counts $name [expr {$units / $share}]
                 dict set nets $name [list $gate $drain $source $body]
             }
             set sequence [centroid $counts]
@@ -444,7 +451,7 @@ proc core::draw {devices unit dummies capacitors outer inner rows ports} {
             } else {
                 # units abut, so neighbouring guard rings coincide
                 lassign [dict get $shape fixed] fx1 - fx2
-                lassign [place ${row}_$index $call $x $y] ox oy
+                lassign [place [string map {: _} $row]_$index $call $x $y] ox oy
                 set x [expr {$ox + $fx2 - ($fx1 - $bx1)}]
             }
             incr index
