@@ -26,7 +26,7 @@ xlim lim vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 
 * compressor's dc offset on v0 (v0 sits about 2.6 mv below vref). The angle is a ratio of
 * capacitances at a calibrated i_o.
 * Every exponential device here is two units wide. At half the current density the kit
-* model's ln-slope falls about a third less over the state term's swing, and these devices
+* model's ln-slope falls about a fifth less over a decade of current, and these devices
 * are the largest part of the distortion (failure note Distortion of the drawn core by cause).
 xin posc v0 src vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 nf=44 ad=63.8 as=63.8 pd=440.58 ps=440.58 ; +1.1 i_o e^((v0-v1)/n ut)
 xbal posc vref src vss sky130_fd_pr__nfet_01v8 w=420 l=0.5 nf=84 ad=121.8 as=121.8 pd=840.58 ps=840.58 ; +2.1 i_o e^((vref-v1)/n ut), balances the state term and the extra loss

@@ -581,6 +581,134 @@ The design as built (commit 00fc8d9, C1 and C2 of 26.85 um MIM units): the sampl
 
 The core lag is the largest cause. It is mostly the output's own lag at its gain peak (15.5 deg at tt, 18.9 deg at slow_passives_low, 13.2 deg at fast_passives_high), which counts because the specification's f0 is the gain peak, and the copy path adds 1.6 to 2.0 deg. Both are fixed angles at the calibrated code, since the core's poles scale with I_o as the filter's do, and they move only with the ratio of parasitic to MIM capacitance, which is largest with the passives low. The tone's lead on the hold, a ratio of unit currents and a half clock, cancels them at every corner. The lock point lies at -0.06 to +0.81 % over the three corners and three crossings, within +/- 1 % before the SAR floor, and half a DAC step above 600 kHz on average, so that the floor, which ends 0 to 1 step below it, centres the result. Every calibrated f0 lies within 594.5 to 603.7 kHz (-0.91 to +0.62 %). On the drawing before, with 26.6 um MIM units (commit d595627, same testbench), the lock points were +0.36, +0.11, +0.76, +0.53, +0.89 and +0.07 % in the order of the columns, and f0 599.3, 600.1, 598.5, 596.5, 601.3 and 596.1 kHz at codes 27, 51, 7, 7, 29 and 23; the larger capacitors move every code up by one or two and the lock points by -0.08 to -0.15 %. The left-over term, the part of the lock point that the causes do not explain, is within +/- 0.25 deg.
 
+With the lossy integrator's devices two units wide and C1 and C2 of 26.55 um MIM units (commit a73d566, same testbench, ``-j 6``, 6.1 to 6.6 minutes a column), the tone unchanged:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cause (deg, %)
+     - tt
+     - slow
+     - fast
+     - fast_low_supply
+     - slow_passives_low
+     - fast_passives_high
+   * - tone phase
+     - -14.43, -6.12
+     - -15.03, -6.42
+     - -13.87, -5.70
+     - -14.65, -6.00
+     - -14.95, -5.94
+     - -14.16, -6.15
+   * - tone images
+     - +0.28, +0.12
+     - +0.35, +0.15
+     - +0.29, +0.12
+     - +0.30, +0.12
+     - +0.44, +0.18
+     - +0.22, +0.10
+   * - input network
+     - -4.77, -2.02
+     - -5.72, -2.44
+     - -4.96, -2.04
+     - -5.10, -2.09
+     - -6.33, -2.51
+     - -3.95, -1.71
+   * - core lag
+     - +21.21, +8.99
+     - +21.26, +9.09
+     - +22.56, +9.27
+     - +22.73, +9.31
+     - +25.10, +9.98
+     - +18.72, +8.14
+   * - large-signal core lag
+     - +0.57, +0.24
+     - +0.96, +0.41
+     - +0.48, +0.20
+     - +0.56, +0.23
+     - +1.00, +0.40
+     - +0.54, +0.23
+   * - copy and load
+     - +1.13, +0.48
+     - +1.37, +0.59
+     - +0.90, +0.37
+     - +0.91, +0.37
+     - +0.85, +0.34
+     - +1.43, +0.62
+   * - hold delay
+     - -0.15, -0.07
+     - -0.15, -0.07
+     - -0.14, -0.06
+     - -0.15, -0.06
+     - -0.15, -0.06
+     - -0.14, -0.06
+   * - sampling instant
+     - +0.83, +0.35
+     - +0.46, +0.20
+     - +0.49, +0.20
+     - +0.66, +0.27
+     - +0.54, +0.21
+     - +0.75, +0.33
+   * - sum of the causes
+     - +4.66, +1.98
+     - +3.49, +1.49
+     - +5.75, +2.36
+     - +5.24, +2.15
+     - +6.49, +2.58
+     - +3.43, +1.49
+   * - lock point, whole circuit
+     - +4.43, +1.88
+     - +3.53, +1.51
+     - +5.75, +2.36
+     - +5.05, +2.07
+     - +5.93, +2.36
+     - +3.49, +1.52
+   * - left over (deg)
+     - -0.23
+     - +0.03
+     - -0.01
+     - -0.19
+     - -0.56
+     - +0.06
+   * - code
+     - 29
+     - 53
+     - 10
+     - 10
+     - 32
+     - 26
+   * - f0 (kHz)
+     - 604.1
+     - 604.9
+     - 611.3
+     - 608.9
+     - 611.7
+     - 606.9
+   * - f0 at the next code (kHz)
+     - 610.9
+     - 610.1
+     - 619.7
+     - 617.3
+     - 618.1
+     - 613.7
+   * - lock point (kHz)
+     - 611.3
+     - 609.0
+     - 614.2
+     - 612.4
+     - 614.1
+     - 609.1
+   * - output lag at its gain peak (deg)
+     - 19.5
+     - 19.5
+     - 20.7
+     - 20.8
+     - 23.5
+     - 16.7
+
+
+The core lag grew by 3.4 to 4.6 deg at every column, and the output's own lag at its gain peak with it (19.5 deg at tt against 15.5, 23.5 deg at slow_passives_low against 18.9): the wider devices add their gate and junction capacitance to the lossy integrator's source node and to v1, and the loss that cancels the loop's lag keeps Q at 2 but not the peak's phase. The other causes moved by 0.7 deg or less. The lock points sit at +1.51 to +2.36 %, so every calibrated f0 lies 0.7 to 2.0 % above 600 kHz (604.1 to 611.7 kHz), inside the 2 % of the stretch row but no longer centred by the SAR floor.
+
 The first try with the holds at the tone's crossings (13.6 deg lead, holds on the rising edge) locked at +0.60, +0.52, +0.94, +1.17 and -0.25 %, but there each hold fell on a tone step edge and identical slots held levels up to 29 mV apart (failure note Lock above 600 kHz on the revised core). With the holds in the middle of a step the spread of the lock point over the corners and crossings fell from 1.42 to 0.82 %.
 
 Before, the samplers held 46.6 to 57.0 ns after the sample edges (140 kohm of res_high_po into an 8.6 x 8.6 um gate), the tone had no lead and the readout's DC flowed through its load. Those runs were made on commit f30a3d4:
@@ -732,30 +860,68 @@ The core testbench (``benches/core.tcl``) finds the code that puts the drawn cor
      - Q
      - gain (dB)
    * - slow
-     - 53
+     - 52
      - 599.83
-     - 1.997
-     - -0.48
+     - 1.965
+     - -0.33
    * - fast_low_supply
      - 9
-     - 603.29
-     - 2.024
-     - -0.49
+     - 600.52
+     - 2.003
+     - -0.36
    * - slow_passives_low
      - 30
-     - 597.08
-     - 2.124
-     - +0.00
+     - 598.45
+     - 2.101
+     - +0.20
    * - fast_passives_high
      - 25
      - 599.83
-     - 1.927
-     - -0.87
+     - 1.898
+     - -0.79
 
-These figures are from the drawing with C1 and C2 of 26.85 um MIM units (commit 00fc8d9). Every crossing keeps the code inside 1 to 62 and Q inside 1.7 to 2.3 (1.927 to 2.124), and the gain inside -1 to +1 dB. The passives move the code most, because C scales f0 directly. On the first drawing, before the core's revision, Q was 2.165 to 2.300 at these crossings.
+These figures are from the drawing with the lossy integrator's devices two units wide and C1 and C2 of 26.55 um MIM units (commit a73d566, ``-j 2``). Every crossing keeps the code inside 1 to 62 and Q inside 1.7 to 2.3 (1.898 to 2.101), and the gain inside -1 to +1 dB. The passives move the code most, because C scales f0 directly. On the drawing before (commit 00fc8d9, 26.85 um units) the same crossings gave codes 53, 9, 30 and 25, Q of 1.997, 2.024, 2.124 and 1.927 and gains of -0.48, -0.49, +0.00 and -0.87 dB. On the first drawing, before the core's revision, Q was 2.165 to 2.300 at these crossings.
 
 Mismatch at slow and fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the lossy integrator's devices two units wide (commit a73d566), ``make -j2 mismatch-corners JOBS=4`` ran the tune bench over 20 mismatch samples (seeds 1 to 20) at the slow and at the fast corner, passives included, on the extracted core with the calibration path as schematics. The tt row is the 20 samples of the clean-clone sign-off run on the same commit. Every sample locked, and every f0 and Q lies inside its limits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - f0 before calibration (%)
+     - f0 (kHz)
+     - Q
+     - gain (dB)
+     - samples at code 0 or 63
+   * - tt (sign-off run)
+     - 25 to 34
+     - -0.5 to +9.5 (sigma 2.6)
+     - 602.9 to 610.9
+     - 1.840 to 2.177 (sigma 4.2 %)
+     - -1.42 to +0.59
+     - 0
+   * - slow
+     - 47 to 59
+     - -21.6 to -12.3 (sigma 2.5)
+     - 601.7 to 609.7
+     - 1.807 to 2.165 (sigma 4.7 %)
+     - -1.67 to +0.50
+     - 0
+   * - fast
+     - 6 to 13
+     - +28.0 to +38.8 (sigma 3.0)
+     - 604.1 to 614.5
+     - 1.857 to 2.164 (sigma 4.0 %)
+     - -1.51 to +0.37
+     - 0
+
+Q's sigma is taken against the nominal's Q at each corner. The calibrated f0 spans +0.3 to +2.4 % over the 60 samples, about 1 % higher than on the drawing before, because the wider devices moved the lock point up (section Lock error). The codes' own sigma over the samples is 3.2 codes at slow and 1.8 at fast, so 3 sigma from the nominal codes, 53 and 10, reaches code 62.7 at slow and 4.5 at fast: the slow end keeps no room beyond 3 sigma and the fast end 4.5 codes, against the five aimed for at each end. The gain at f0 leaves +/- 1 dB in some samples at every corner (the specification holds it at the corners only, where it reads -0.18 to -0.33 dB), and Q's sigma stays above the 4 % aimed for at tt and slow.
+
+On the drawing before (commit 00fc8d9, C1 and C2 of 26.85 um MIM units and the lossy devices one unit wide):
 
 With the calibration of section Lock error and C1 and C2 re-centred (commit 00fc8d9), ``make -j2 mismatch-corners JOBS=4`` ran the tune bench over 20 mismatch samples (seeds 1 to 20) at the slow and at the fast corner, passives included, on the extracted core with the calibration path as schematics. The tt row is the 20 samples of the clean-clone sign-off run on the same commit. Every sample locked, and every f0 lies within 600 kHz +/- 1.5 % (591 to 609 kHz):
 

@@ -110,7 +110,7 @@ The counts are fixed, so the calibration time does not move with corner. While c
 Electrical characteristics
 --------------------------
 
-Figures on the extracted core, with the DAC, bias, tone, readout and latch as schematics. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high, I_ref 0.878 of nominal) and fast (ff, 1.98 V, 70 C, res and cap low, I_ref 1.173 of nominal). Minimum and maximum are taken over the three corners. The mismatch column gives 20 fixed-seed samples at tt from the same run, and 20 at slow and at fast from ``make mismatch-corners`` on the same commit. Every other figure comes from the whole ``signoff run signoff/sieve_lock.toml`` of a clean-clone run of ``.ci/run`` on commit 00fc8d9.
+Figures on the extracted core, with the DAC, bias, tone, readout and latch as schematics. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high, I_ref 0.878 of nominal) and fast (ff, 1.98 V, 70 C, res and cap low, I_ref 1.173 of nominal). Minimum and maximum are taken over the three corners. The mismatch column gives 20 fixed-seed samples at tt from the same run, and 20 at slow and at fast from ``make mismatch-corners`` on the same commit. Every other figure comes from the whole ``signoff run signoff/sieve_lock.toml`` of a clean-clone run of ``.ci/run`` on commit a73d566.
 
 .. list-table::
    :header-rows: 1
@@ -122,51 +122,51 @@ Figures on the extracted core, with the DAC, bias, tone, readout and latch as sc
      - specification
      - mismatch
    * - f0, calibrated
-     - 595.7 kHz
-     - 595.7 kHz
-     - 599.7 kHz
+     - 604.1 kHz
+     - 604.1 kHz
+     - 611.3 kHz
      - 576 to 624 kHz
-     - tt 593.3 to 602.1 kHz; slow 592.5 to 600.9, fast 593.7 to 604.1
+     - tt 602.9 to 610.9 kHz; slow 601.7 to 609.7 kHz; fast 604.1 to 614.5 kHz
    * - calibrated code
-     - 8 (fast)
-     - 28
+     - 10 (fast)
+     - 29
      - 53 (slow)
      - 1 to 62
-     - tt 24 to 34; slow 46 to 61, fast 5 to 13
+     - tt 25 to 34; slow 47 to 59; fast 6 to 13
    * - f0 at code 32, before calibration
-     - -18.1 % (slow)
-     - +3.7 %
-     - +33.7 % (fast)
+     - -17.4 % (slow)
+     - +4.0 %
+     - +32.9 % (fast)
      - reported
-     - sigma 2.7 % at tt, 2.5 % at slow, 3.0 % at fast
+     - sigma 2.6 % at tt, 2.5 % at slow, 3.0 % at fast
    * - Q
-     - 1.996
-     - 2.019
-     - 2.025
+     - 1.965
+     - 1.994
+     - 2.004
      - 1.7 to 2.3
-     - tt 1.903 to 2.224 (sigma 4.1 %); slow 1.871 to 2.203, fast 1.919 to 2.225
+     - tt 1.840 to 2.177 (sigma 4.2 %); slow 1.807 to 2.165 (sigma 4.7 %); fast 1.857 to 2.164 (sigma 4.0 %)
    * - current gain at f0
-     - -0.48 dB
-     - -0.34 dB
-     - -0.34 dB
+     - -0.33 dB
+     - -0.18 dB
+     - -0.18 dB
      - -1 to +1 dB
-     - tt -1.18 to +0.51 dB; slow -1.33 to +0.44 dB; fast -1.35 to +0.31 dB
+     - tt -1.42 to +0.59 dB; slow -1.67 to +0.50 dB; fast -1.51 to +0.37 dB
    * - THD, 0.5 uA peak at 600 kHz
-     - 1.73 %
-     - 1.98 %
-     - 1.98 %
+     - 1.29 %
+     - 1.52 %
+     - 1.52 %
      - 1 % at most (not met)
      -
    * - noise, 300 kHz to 1.2 MHz, over the gain at f0 (tt and slow)
-     - 2.66 nA rms
-     - 2.73 nA rms
-     - 2.73 nA rms
+     - 2.61 nA rms
+     - 2.70 nA rms
+     - 2.70 nA rms
      - 3 nA rms at most
      -
    * - dynamic range, 1 % THD input over the noise (tt and slow)
-     - 37.4 dB
-     - 37.4 dB
-     - 38.6 dB
+     - 39.7 dB
+     - 39.7 dB
+     - 40.9 dB
      - 46 dB at least (stretch, not met)
      -
    * - calibration time from reset release
@@ -177,24 +177,24 @@ Figures on the extracted core, with the DAC, bias, tone, readout and latch as sc
      -
    * - supply current after calibration (tt)
      -
-     - 17.31 uA
+     - 17.50 uA
      -
      - 20 uA at most
      -
    * - start-up from zero state
-     - 9.5 us
-     - 10.8 us
-     - 15.4 us
+     - 8.8 us
+     - 11.2 us
+     - 14.3 us
      - 20 us at most
      -
    * - least phase margin of the local loops, codes 0 and 63
-     - 48.96 deg
-     - 48.96 deg
-     - 50.35 deg
+     - 51.86 deg
+     - 51.86 deg
+     - 52.84 deg
      - 45 deg at least
      -
 
-The supply current is the analog current from the calibration transient (17.23 uA) plus an estimate of 0.077 uA for the logic from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, which is not a simulation. ngspice has no periodic noise analysis, so the noise is taken from .noise with the calibration path off and the digital ports held. The full table of rows is left by ``make test`` in ``build/signoff/sieve_lock/spec/table.md``, and the rows not met are listed in ``signoff/pending``.
+The supply current is the analog current from the calibration transient (17.42 uA) plus an estimate of 0.077 uA for the logic from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, which is not a simulation. ngspice has no periodic noise analysis, so the noise is taken from .noise with the calibration path off and the digital ports held. The full table of rows is left by ``make test`` in ``build/signoff/sieve_lock/spec/table.md``, and the rows not met are listed in ``signoff/pending``.
 
 Behavioural model
 -----------------
@@ -210,29 +210,29 @@ Behavioural model
      - fast
      - specification
    * - model_f0, worst f0 error of the model at codes 0, 32 and 63
-     - 1.31 %
-     - 1.09 %
-     - 1.55 %
+     - 1.25 %
+     - 0.95 %
+     - 1.64 %
      - 2 % at most
    * - f0 at code 0, model / transistors
-     - 403.5 / 408.8 kHz
-     - 319.7 / 323.2 kHz
-     - 519.1 / 527.3 kHz
+     - 405.1 / 410.2 kHz
+     - 322.7 / 325.9 kHz
+     - 516.8 / 525.4 kHz
      -
    * - f0 at code 63, model / transistors
-     - 833.1 / 825.2 kHz
-     - 656.0 / 650.9 kHz
-     - 1077.2 / 1063.0 kHz
+     - 834.0 / 827.1 kHz
+     - 660.5 / 656.9 kHz
+     - 1069.8 / 1054.5 kHz
      -
    * - model_drift, f0 over 10 C either side with the code held (code)
-     - 0.06 % (29)
-     - 0.29 % (52)
-     - 0.34 % (9)
+     - 0.00 % (29)
+     - 0.22 % (52)
+     - 0.64 % (9)
      - reported
    * - n at code 32
-     - 1.581
-     - 1.619
-     - 1.536
+     - 1.601
+     - 1.638
+     - 1.561
      -
 
 Calibration logic
@@ -303,25 +303,25 @@ Application notes
 Layout
 ------
 
-The core measures 242.2 um by 212.6 um (51,646 um2 by the sign-off's count). Each group of exponential units that share a source node is one row of 5 um by 2-finger units in a mirrored common-centroid order with a dummy at each end, every device sits in its own guard ring, and C1 and C2 are arrays of 26.85 um MIM units, C1 at both ends of two rows and C2 between. In the lossy row the input term (11 units) and the balance term (21 units) both have an odd count, so their middle units sit side by side, each half a pitch off the centre. No dummy ring surrounds the capacitor array. The picture is drawn from the built GDS by ``make layout-png`` (``layout/picture.py``).
+The core measures 240.4 um by 229.1 um (55,236 um2 by the sign-off's count). Each group of exponential units that share a source node is one row of 5 um by 2-finger units in a mirrored common-centroid order with a dummy at each end, except the lossy group, whose devices are twice as wide and fill two equal rows, each in its own common-centroid order, every device sits in its own guard ring, and C1 and C2 are arrays of 26.55 um MIM units, C1 at both ends of two rows and C2 between. In each lossy row the input term (11 units) and the balance term (21 units) both have an odd count, so their middle units sit side by side, each half a pitch off the centre. No dummy ring surrounds the capacitor array. The picture is drawn from the built GDS by ``make layout-png`` (``layout/picture.py``).
 
 The wiring capacitance of the sensitive nets, summed over every coupling that the extraction reports (``tclsh layout/net_capacitance.tcl build/layout/core_merged.spice NET ...``, present drawing), against the estimated wire loads that the schematic carries:
 
 =========================  =====================  ======================
 net                        extracted (fF)         schematic estimate (fF)
 =========================  =====================  ======================
-v0                         160                    none
-vref                       168                    40 (bias block)
-lossy statec               123                    120
+v0                         212                    none
+vref                       239                    40 (bias block)
+lossy statec               207                    210
 lossy pos                  94                     70
-lossy posc                 149                    140
+lossy posc                 256                    260
 lossless pos               62                     40
 lossless inc               65                     60
-compressor src             129                    none
-lossy src                  340                    320
+compressor src             132                    none
+lossy src                  628                    630
 lossless src               188                    180
 expander src               289                    none
-expander ocas              107                    none
+expander ocas              109                    none
 =========================  =====================  ======================
 
 .. image:: core_layout.png
@@ -329,10 +329,10 @@ expander ocas              107                    none
 Known limits
 ------------
 
-The THD at 0.5 uA peak is 1.73 to 1.98 % against 1 %, and it rises as the calibrated code falls (on the drawing before, 1.99 % at tt at its calibrated code 27 and 1.68 % at code 29). Its causes are of similar size and partly cancel as vectors. The largest is the lossy integrator's state term, through the swing of its cascode node and through the kit model's ln-slope, which falls 5 to 7 % per decade of current at any unit size. The expander's output node swings the same way (design review row R1).
+The THD at 0.5 uA peak is 1.29 to 1.52 % against 1 %, down from 1.73 to 1.98 % before the lossy integrator's devices were drawn twice as wide. It goes nearly with the input's share of the bias (0.81 % at 0.25 uA peak on the drawing before), and near f0 it rises by about 8 % of itself for each 1 % that the input lies above f0, so it moves with the code that the calibration picks. Its causes are of similar size and partly cancel as vectors. The largest are the lossy integrator's devices, through the kit model's ln-slope, which falls 4 to 7 % per decade of current and less at lower current density, and the swing of the expander's output drain. Scaling every current and C1 and C2 up until 0.5 uA meets 1 % would take the supply to about 26 uA and the noise to about 3.4 nA, beyond both limits, and the best that simulation-only ideal elements reach on the drawn circuit short of ideal exponentials is 1.17 % (failure note Distortion of the drawn core by cause). The row stays unmet.
 
-Each integrator term lags 2 to 4 deg at 600 kHz. The loop's lag is cancelled by a loss of 1.175 I_o, so Q sits at 2.00 to 2.03 over the corners. The output's own lag at its gain peak (13.5 to 19.2 deg) is cancelled in the calibration by the tone's lead on the holds, which is fixed; what of it moves with the ratio of parasitic to MIM capacitance leaves the lock point at -0.06 to +0.81 % over the corners and crossings (lock error testbench, extracted core).
+Each integrator term lags 2 to 4 deg at 600 kHz. The loop's lag is cancelled by a loss of 1.175 I_o, so Q sits at 1.97 to 2.00 over the corners. The output's own lag at its gain peak (13.5 to 19.2 deg) is cancelled in the calibration by the tone's lead on the holds, which is fixed; what of it moves with the ratio of parasitic to MIM capacitance left the lock point at -0.06 to +0.81 % over the corners and crossings on the drawing before the lossy devices were widened (lock error testbench, extracted core of commit 00fc8d9). On the present drawing the sign-off run on commit a73d566 calibrates f0 to 604.1, 604.9 and 611.3 kHz at tt, slow and fast, +0.7, +0.8 and +1.9 % above 600 kHz, and the lock error testbench on the same drawing (corners record, section Lock error) puts the lock point at +1.51 to +2.36 % over the corners and crossings: the core's lag at the calibrated code grew by 3.4 to 4.6 deg with the wider devices, and the tone's lead was not changed with it.
 
-Over 20 mismatch samples at tt, Q spreads with a sigma of 4.1 %, and f0 before calibration with a sigma of 2.7 %, against 4 % and 2 % aimed for. At slow and fast the sigma of f0 before calibration is 2.5 and 3.0 %, and with the DAC's steps at the calibrated codes (0.87 % of f0 at slow, 1.40 % at fast) 3 sigma is about 8.6 codes at slow and 6.4 at fast. C1 and C2 are sized so that both ends keep the same room, about 1.5 codes beyond 3 sigma, short of the 5 aimed for at each end. Over 20 samples at each corner the codes were 46 to 61 (slow) and 5 to 13 (fast), and no sample reached either end.
+Over 20 mismatch samples at tt (sign-off run on commit a73d566), Q spreads with a sigma of 4.2 % and f0 before calibration with a sigma of 2.6 %, against 4 % and 2 % aimed for; at slow and fast (``make mismatch-corners`` on the same commit) Q's sigma is 4.7 and 4.0 % and that of f0 before calibration 2.5 and 3.0 %. Every sample keeps Q inside 1.7 to 2.3 (1.807 to 2.177 over the 60). The gain at f0 over the same samples reaches -1.42 dB at tt, -1.67 dB at slow and -1.51 dB at fast, outside the +/- 1 dB aimed for over mismatch; the specification holds the gain to +/- 1 dB at the corners, where it reads -0.18 to -0.33 dB. Over 20 samples at each corner the codes were 47 to 59 (slow, nominal 53) and 6 to 13 (fast, nominal 10), and no sample reached either end. The codes' own sigma over those samples is 3.2 codes at slow and 1.8 at fast, so 3 sigma from the nominal codes reaches code 62.7 at slow, at the top of the range, and code 4.5 at fast, short of the 5 codes beyond 3 sigma aimed for at each end; the wider lossy devices moved the fast code up by two and left the slow code where it was. The calibrated f0 over the 60 samples lies within 601.7 to 614.5 kHz, above 600 kHz because the lock point moved up with the wider lossy devices.
 
 At fast with I_o at 1.35 of nominal and iout held at 0.6 V, the output cascode has about -4 mV of saturation margin at the lowest output current (design review row R1), so the output compliance holds at slow and typical and not yet at fast.

@@ -109,4 +109,70 @@ THD rose from 1.53 % to 1.68 %. The lossy state term is still the largest single
 
 Calibrated code
 ---------------
-Once the calibration locked on 600 kHz instead of 1.2 to 2.2 % above it, the sign-off run (CI on commit d595627, extracted core) calibrated two codes lower and read THD of 1.99 % (tt, code 27), 1.82 % (slow, code 51) and 1.91 % (fast, code 7). The tt deck of that run, with only its code sources changed to code 29, gives 1.68 %. HD2 is 1.93 % at code 27 and 1.64 % at code 29 (phases 117 and 122 deg in ngspice's fourier output), HD3 0.42 % and 0.34 %. Two codes are about 2 % of I_o, so the distortion rises much faster than the signal's share of I_o; this was not taken further here.
+Once the calibration locked on 600 kHz instead of 1.2 to 2.2 % above it, the sign-off run (CI on commit d595627, extracted core) calibrated two codes lower and read THD of 1.99 % (tt, code 27), 1.82 % (slow, code 51) and 1.91 % (fast, code 7). The tt deck of that run, with only its code sources changed to code 29, gives 1.68 %. HD2 is 1.93 % at code 27 and 1.64 % at code 29 (phases 117 and 122 deg in ngspice's fourier output), HD3 0.42 % and 0.34 %. Two codes are about 2 % of I_o, so the distortion rises much faster than the signal's share of I_o. The next section finds the cause: the input's detuning from f0, not I_o.
+
+Detuning
+--------
+
+The sign-off's tt THD deck of the clean-clone run on commit e5b3887 (extracted drawing of commit 00fc8d9, code 28, f0 595.7 kHz), one ngspice run a row with only the input's frequency or the code sources changed. Phases are taken against k times the fundamental's, as in the tables above.
+
+===================  ========  ==============  ==============
+input (kHz), code    THD (%)   HD2 (%, deg)    HD3 (%, deg)
+===================  ========  ==============  ==============
+450, 28              2.51      2.43 / 5        0.60 / 169
+500, 28              1.25      1.16 / 34       0.44 / 167
+550, 28              1.08      1.03 / 118      0.27 / 127
+590, 28              1.80      1.76 / 150      0.38 / 80
+600, 28              1.98      1.93 / 154      0.42 / 75
+610, 28              2.15      2.10 / 158      0.47 / 71
+650, 28              2.68      2.61 / 169      0.60 / 66
+700, 28              3.07      3.00 / 179      0.65 / 68
+800, 28              3.46      3.41 / -168     0.60 / 80
+600, 26              2.28      2.22 / 159      0.51 / 70
+600, 27              2.13      2.08 / 157      0.46 / 72
+600, 29              1.84      1.79 / 152      0.38 / 78
+600, 30              1.69      1.65 / 149      0.35 / 82
+600, 31              1.55      1.51 / 146      0.31 / 88
+===================  ========  ==============  ==============
+
+A code step moves f0 by about 1.1 %, and THD falls 7 to 8 % of itself a code; a step of the input by 1.7 % moves it by as much the other way (590 and 610 kHz at code 28 against codes 29 and 27 at 600 kHz). THD follows the input's frequency over f0, not I_o: near f0 it rises by about 8 % of itself for each 1 % that the input lies above f0. HD2 passes within 1 % of zero near 550 kHz and turns by about 170 deg between 450 and 800 kHz, so two groups of second harmonic of similar size turn against each other as the filter's phase between its input and its states changes. With v0's capacitance cancelled by a simulation-only negative capacitance the turn stays (0.9 pF: 1.29, 1.89 and 2.16 % at 550, 600 and 650 kHz; 0.5 pF: 1.08, 1.94 and 2.45 %), so v0's charge current is not the part that turns.
+
+Every one-at-a-time table above holds the code. A change that moves f0 then changes THD through the detuning as well as through itself: a wider or longer unit adds capacitance and lowers f0, so its row reads too high, and a change that raises f0 reads too low.
+
+Comparison at resonance
+-----------------------
+
+The same deck, with the extraction changed as each row says, and the input moved to the variant's own f0: the frequency at which the output's fundamental has the phase that the as-drawn circuit has at its f0 (163 deg in the deck's convention), found from the phase at 600 kHz with Q = 2. A held drain is a simulation-only B-source that drives a cascode's gate with a gain of 1000 so that its source stays at its operating point; a held reference drain is a new nfet cascode (w = 10 um, l = 0.5 um) between the reference device and the loop node, held the same way. Widening multiplies w, nf and the junction areas of every exponential device of the named groups.
+
+=====================================================================  ===========  ========  ==============  ==============
+variant of the extraction                                              input (kHz)  THD (%)   HD2 (%, deg)    HD3 (%, deg)
+=====================================================================  ===========  ========  ==============  ==============
+as drawn                                                               595.4        1.90      1.86 / 152      0.40 / 77
+every cascoded drain and every reference drain held                    626.3        1.58      1.55 / 149      0.26 / 59
+expander output drain outd held                                        599.4        1.57      1.54 / 141      0.29 / 76
+statec, posc, inc, bald and outd held                                  611.7        1.54      1.52 / 149      0.26 / 60
+every reference drain and outd held                                    613.9        1.63      1.60 / 142      0.30 / 75
+lossy devices twice as wide                                            580.1        1.40      1.35 / 139      0.35 / 95
+lossy devices four times as wide                                       546.4        1.23      1.16 / 93       0.35 / 128
+devices of every group twice as wide                                   544.4        1.73      1.67 / 139      0.41 / 102
+every drain held, lossy devices twice as wide                          611.1        1.17      1.16 / 130      0.15 / 69
+every drain held, devices of every group twice as wide                 583.3        1.48      1.47 / 134      0.16 / 76
+outd held, lossy devices twice as wide                                 583.9        1.20      1.17 / 122      0.25 / 98
+outd held, lossy devices four times as wide                            550.3        1.35      1.32 / 78       0.27 / 137
+=====================================================================  ===========  ========  ==============  ==============
+
+Holding every drain removes a sixth of THD, and most of that is the expander's output drain. Wider lossy devices remove more: at half the current density their ln-slope falls about a fifth less over a decade of current (kit model, tt, 0.25 V drain, source at 0 V, l = 0.5 um: n of 1.50, 1.54 and 1.60 at 0.3, 1 and 3 uA for w = 100 um, 1.48, 1.51 and 1.56 for w = 200 um, and 1.47, 1.49 and 1.53 for w = 400 um). Four times as wide gains little more, and wider devices in the other groups add more through their capacitance than they remove. The best combination found, every drain held with the lossy devices twice as wide, reads 1.17 %; with every unit an ideal exponential (table above) 0.72 %.
+
+Bias against noise and supply
+-----------------------------
+
+At resonance the same deck reads 0.81 % at 0.25 uA peak, 1.19 % at 0.35 uA and 1.90 % at 0.5 uA: THD goes nearly with the input's share of the bias, and the 1 % point is near 0.30 uA. The specification's 0.5 uA would meet 1 % with every current, and C1 and C2 with them, scaled up by about 1.9. The supply (17.3 uA) would then be about 33 uA against 20 uA, and the input-referred noise, which comes from shot noise in every block and scales as the root of the currents, about 3.8 nA against 3 nA (2.73 nA in the sign-off run). With the lossy devices twice as wide, below, the scale needed is about 1.5, still 26 uA and 3.4 nA. THD of 1 % therefore needs the units' law itself to be about twice as good, and the best that ideal elements on the drawn circuit reach short of ideal exponentials is 1.17 %.
+
+Lossy devices two units wide
+----------------------------
+
+Built (commit a73d566): every exponential device of the lossy integrator is two units wide (xref 20 units, xin 22, xbal 42, xstate 40), drawn as two equal rows, each in its own common-centroid order, so that the core keeps its width (240.4 um by 229.1 um, 55,236 um2 against 51,646). C1 and C2 are drawn with 26.55 um MIM units instead of 26.85 um, since the wider devices' gates add to both, and the calibrated codes stayed where they were. The schematic's estimated wire loads on the lossy src, statec and posc follow the new extraction (630, 210 and 260 fF).
+
+The clean-clone sign-off run on commit a73d566 (extracted core, calibrated codes 29, 53 and 10) read THD of 1.52 % at tt, 1.29 % at slow and 1.40 % at fast, against 1.98, 1.73 and 1.87 % on commit 00fc8d9 (codes 28, 53 and 8) in the same sign-off run. The same run read Q of 1.994, 1.965 and 2.004, calibrated f0 of 604.1, 604.9 and 611.3 kHz, input-referred noise of 2.70 nA at tt and 2.61 nA at slow, and 17.50 uA of supply at tt. Part of the fall at tt and fast is the lock point, which moved up by about 1 % with the wider devices (595.7 and 596.9 kHz before), so the input now lies a little below f0; the rest is the lossy devices' law, as the comparison at resonance above shows (1.90 to 1.40 %).
+
+THD still misses the specification's 1 % at every corner. It stays in the pending list, printed as unmet with these figures. The analysis above shows that what is left needs either the units' law to be about twice as good or about 1.5 times the currents, and that raises the supply past 20 uA and the noise past 3 nA.

@@ -17,29 +17,29 @@ The analog IP is `cells/sieve_lock.spice`, one hand-written SPICE subcircuit a b
 
 ## Results
 
-The filter core (compressor, both integrators and expander with C1 and C2) is drawn in `layout/core.tcl` and signed off in its own configuration, `signoff/core.toml` (SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, pex, 51,646 um2, both planted faults caught). Its row core_q, the Q of the extracted core at the code that puts its gain peak nearest 600 kHz, reads 1.997 to 2.025 over tt, slow and fast. Every whole-circuit figure below comes from the extracted core with the DAC, bias, tone, readout and latch as schematics. Note that signoff's own table labels the rows of this configuration "on the schematic", because the configuration is of kind models, while the core it simulates is the project's extraction (`build/signoff/sieve_lock/netlists/core.spice` opens with "core, extracted by the project").
+The filter core (compressor, both integrators and expander with C1 and C2) is drawn in `layout/core.tcl` and signed off in its own configuration, `signoff/core.toml` (SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, pex, 55,236 um2, both planted faults caught). Its row core_q, the Q of the extracted core at the code that puts its gain peak nearest 600 kHz, reads 1.965 to 2.002 over tt, slow and fast. Every whole-circuit figure below comes from the extracted core with the DAC, bias, tone, readout and latch as schematics. Note that signoff's own table labels the rows of this configuration "on the schematic", because the configuration is of kind models, while the core it simulates is the project's extraction (`build/signoff/sieve_lock/netlists/core.spice` opens with "core, extracted by the project").
 
-The figures come from the whole `signoff run signoff/sieve_lock.toml` in a clean-clone run of `.ci/run` on commit 00fc8d9, except the mismatch entries at slow and fast, which come from `make mismatch-corners` on the same commit (20 samples of tune at each corner). The one row not met, THD, is listed in `signoff/pending`, so the verdict is SIGNOFF OPEN and not SIGNOFF PASS.
+The figures come from the whole `signoff run signoff/sieve_lock.toml` in a clean-clone run of `.ci/run` on commit a73d566, except the mismatch entries at slow and fast, which come from `make mismatch-corners` on the same commit (20 samples of tune at each corner). The one row not met, THD, is listed in `signoff/pending`, so the verdict is SIGNOFF OPEN and not SIGNOFF PASS.
 
 | row | specification | tt | slow | fast | mismatch |
 |---|---|---|---|---|---|
-| f0, calibrated | 576 to 624 kHz | 595.7 | 599.7 | 596.9 | tt 593.3 to 602.1, slow 592.5 to 600.9, fast 593.7 to 604.1 (20 each) |
-| calibrated code | 1 to 62 | 28 | 53 | 8 | tt 24 to 34, slow 46 to 61, fast 5 to 13 |
-| Q | 1.7 to 2.3 | 2.019 | 1.996 | 2.025 | tt 1.903 to 2.224, slow 1.871 to 2.203, fast 1.919 to 2.225, all inside |
-| gain at f0 | -1 to +1 dB | -0.34 | -0.48 | -0.47 | tt -1.18 to +0.51, slow -1.33 to +0.44, fast -1.35 to +0.31 |
-| THD, 0.5 uA peak | 1 % at most | 1.98 (not met) | 1.73 (not met) | 1.87 (not met) | |
-| noise, 300 kHz to 1.2 MHz, input-referred | 3 nA rms at most | 2.73 | 2.66 | | |
-| dynamic range (stretch) | 46 dB at least | 37.4 (not met) | 38.6 (not met) | | |
+| f0, calibrated | 576 to 624 kHz | 604.1 | 604.9 | 611.3 | tt 602.9 to 610.9, slow 601.7 to 609.7, fast 604.1 to 614.5 (20 each) |
+| calibrated code | 1 to 62 | 29 | 53 | 10 | tt 25 to 34, slow 47 to 59, fast 6 to 13 |
+| Q | 1.7 to 2.3 | 1.994 | 1.965 | 2.004 | tt 1.840 to 2.177, slow 1.807 to 2.165, fast 1.857 to 2.164, all inside |
+| gain at f0 | -1 to +1 dB | -0.18 | -0.33 | -0.33 | tt -1.42 to +0.59, slow -1.67 to +0.50, fast -1.51 to +0.37 |
+| THD, 0.5 uA peak | 1 % at most | 1.52 (not met) | 1.29 (not met) | 1.40 (not met) | |
+| noise, 300 kHz to 1.2 MHz, input-referred | 3 nA rms at most | 2.70 | 2.61 | | |
+| dynamic range (stretch) | 46 dB at least | 39.7 (not met) | 40.9 (not met) | | |
 | calibration time | 80 us at most | 48.75 | 48.75 | 48.75 | |
-| supply current after calibration | 20 uA at most | 17.31 | | | |
-| least phase margin of the local loops | 45 deg at least | 48.96 | 50.35 | 49.18 | |
-| start-up from zero state | 20 us at most | 10.8 | 15.4 | 9.5 | |
-| model f0 against transistors, codes 0, 32, 63 | 2 % at most | 1.31 | 1.09 | 1.55 | |
-| model f0 drift over 10 C either side (reported) | | 0.06 | 0.29 | 0.34 | |
+| supply current after calibration | 20 uA at most | 17.50 | | | |
+| least phase margin of the local loops | 45 deg at least | 51.86 | 52.84 | 52.36 | |
+| start-up from zero state | 20 us at most | 11.2 | 14.3 | 8.8 | |
+| model f0 against transistors, codes 0, 32, 63 | 2 % at most | 1.25 | 0.95 | 1.64 | |
+| model f0 drift over 10 C either side (reported) | | 0.00 | 0.22 | 0.64 | |
 | logic bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | |
 | setup and hold slack at slow and fast, routing violations | 0 ns or more, 0 | 59.52 ns, 0.301 ns, 0 | | | |
 
-The calibration now locks on 600 kHz where it used to lock 1.2 to 2.2 % high, so it ends lower in code, and THD reads 1.98 % at tt where the run before the new calibration read 1.68 % at code 29. On commit d595627 the sign-off's THD deck at tt, held at code 29 instead of its calibrated 27 (one ngspice run of that deck with its code sources changed), gave 1.68 % against 1.99 %, so the rise comes with the lower code and not from a change of circuit. The supply figure is 17.23 uA of analog current from the transient plus an OpenSTA estimate of 0.077 uA for the logic with its clock gate closed. The model's agreement at code 32 is partly built in, because the lossy integrator's ratios are set from the core's response at that code (doc/records.rst). That clean-clone run of `.ci/run` took 17.6 minutes on 8 cores, within the aim of 30, with nothing else simulating beside it; the run on commit d595627 took 21 minutes. An earlier run with the same calibration decks took 38.0 minutes, so the time depends on the machine (failure note Extracted core too slow to simulate).
+The lossy integrator's exponential devices are drawn twice as wide in this commit, which lowered THD from 1.98, 1.73 and 1.87 % (commit 00fc8d9) to 1.52, 1.29 and 1.40 %; the row stays unmet. THD goes nearly with the input's share of the bias, and near f0 it rises by about 8 % of itself for each 1 % that the input lies above f0, so it also moves with the code that the calibration picks (one ngspice run each of the sign-off's tt THD deck on commit e5b3887 with the input's frequency, amplitude or code changed). Meeting 1 % by scaling every current and C1 and C2 would take the supply and the noise beyond their limits, and the best figure that simulation-only ideal elements reach on the drawn circuit short of ideal exponentials is 1.17 % (failure note Distortion of the drawn core by cause), so the row is printed as unmet with its best figure. The supply figure is 17.42 uA of analog current from the transient plus an OpenSTA estimate of 0.077 uA for the logic with its clock gate closed. The model's agreement at code 32 is partly built in, because the lossy integrator's ratios are set from the core's response at that code (doc/records.rst). That clean-clone run of `.ci/run` took 20.7 minutes on 8 cores, within the aim of 30, with nothing else simulating beside it. An earlier run with the same calibration decks took 38.0 minutes, so the time depends on the machine (failure note Extracted core too slow to simulate).
 
 ## Tools
 
