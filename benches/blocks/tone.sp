@@ -58,7 +58,7 @@ let lag_ns = lag_deg/360*period*1e9
 let io_ua = io_avg*1e6
 echo "io_ua = $&io_ua"
 let ratio = amplitude/io_avg
-* 0.5264 for the ideal staircase, which lags the clock's phase by 7.56 deg
+* 0.5230 for the ideal staircase, which lags the clock's phase by 3.80 deg
 echo "fundamental_over_io = $&ratio"
 echo "fundamental_lag_deg = $&lag_deg"
 echo "fundamental_lag_ns = $&lag_ns"
@@ -67,7 +67,7 @@ echo "fundamental_lag_ns = $&lag_ns"
 * a step that stays inside the band reads a settling time of zero; the search ends 0.5 ns before
 * the next step's edge, so that edge is not read as this step's settling.
 * steps 4 to 7 sink what steps 0 to 3 source
-compose weights values 3 13 13 7
+compose weights values 4 13 13 6
 let k = 0
 let worst_level = 0
 let worst_settle = 0
