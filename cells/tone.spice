@@ -73,7 +73,7 @@ xpg_off pg on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 
 * Steps 0 to 3 carry 4, 13, 13 and 6 units, a sine 3.8 deg behind the clock's phase. The samplers
 * hold half a clock (22.5 deg) after the clock's crossing, so the tone leads the hold by 18.7 deg.
 * That cancels the calibration path's lag at the calibrated code, a fixed angle since its poles
-* scale with I_o as the filter's do, and leaves the lock point about half a DAC step above 600 kHz,
+* scale with I_o as the filter's do, and leaves the lock point about a quarter of a DAC step above 600 kHz,
 * which the SAR's floor then centres.
 xsrc4_0 src4_m pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 units
 xsrc4_1 src4_m pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -167,7 +167,7 @@ At the crossings the DAC testbench gives the same base and step as at the corner
 Tone
 ----
 
-The tone testbench (``benches/blocks/tone.sp``) biases the block from a pfet copy of io_cal, as the bias block does, and loads its output with an nfet diode held near the compressor's input level. It runs six tone periods and judges the last: the fundamental against I_o (0.5264 for the ideal staircase of 3, 13, 13 and 7 units of I_o / 26), the fundamental's lag behind the clock's phase (7.56 deg for the ideal staircase), the worst step level against its ideal, the time each step takes to settle within 1 % of I_o, and the supply current with the enable low. The settling search ends 0.5 ns before the next step's edge; it used to run to that edge, and a step that stayed inside the band from its start then read the next edge as its settling, a full step of 208 ns. Each column comes from ``signoff sim benches/crossings/crossings.toml tone --corner C``.
+The tone testbench (``benches/blocks/tone.sp``) biases the block from a pfet copy of io_cal, as the bias block does, and loads its output with an nfet diode held near the compressor's input level. It runs six tone periods and judges the last: the fundamental against I_o (0.5230 for the ideal staircase of 4, 13, 13 and 6 units of I_o / 26), the fundamental's lag behind the clock's phase (3.80 deg for the ideal staircase), the worst step level against its ideal, the time each step takes to settle within 1 % of I_o, and the supply current with the enable low. The settling search ends 0.5 ns before the next step's edge; it used to run to that edge, and a step that stayed inside the band from its start then read the next edge as its settling, a full step of 208 ns. Each row comes from ``signoff sim benches/crossings/crossings.toml tone --corner C`` on commit 810f11f (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -181,55 +181,55 @@ The tone testbench (``benches/blocks/tone.sp``) biases the block from a pfet cop
      - off current (nA)
    * - tt
      - 0.958
-     - 0.5309
-     - 8.11
-     - 1.12
+     - 0.5269
+     - 4.40
+     - 1.05
      - 35
      - 0.10
    * - slow
      - 0.949
-     - 0.5325
-     - 7.85
-     - 1.41
-     - 164
+     - 0.5287
+     - 4.13
+     - 1.29
+     - 167
      - 0.08
    * - fast
      - 0.953
-     - 0.5283
-     - 8.81
-     - 0.90
+     - 0.5240
+     - 5.08
+     - 0.92
      - 64
      - 0.35
    * - fast_low_supply
      - 0.948
-     - 0.5310
-     - 8.10
-     - 0.96
+     - 0.5270
+     - 4.38
+     - 0.90
      - 32
      - 0.28
    * - slow_passives_low
      - 0.737
-     - 0.5330
-     - 7.89
-     - 1.49
+     - 0.5292
+     - 4.17
+     - 1.41
      - 206
      - 0.08
    * - fast_passives_high
      - 1.227
-     - 0.5288
-     - 8.56
-     - 0.84
+     - 0.5246
+     - 4.83
+     - 0.86
      - 49
      - 0.35
    * - fast_passives_high_low_supply
      - 1.221
-     - 0.5309
-     - 8.01
-     - 0.91
-     - 34
+     - 0.5270
+     - 4.29
+     - 0.85
+     - 33
      - 0.28
 
-The tone works at every corner and crossing. Its own delay adds 0.3 to 1.3 deg of lag to the ideal staircase's 7.56 deg, most at ff and 70 C; the lock error testbench measures the tone's phase in the running circuit and counts it there. At ss and -10 C a step still carries a slow tail and reaches 1 % of I_o only 164 to 206 ns into its 208 ns, as recorded in the note Tone steps drifting within a step. The samplers hold in the middle of a step, about 104 ns in, where that tail is still moving, and the lock error testbench's tone images row (under 0.3 deg) counts what it does to the held difference.
+The tone works at every corner and crossing. Its own delay adds 0.3 to 1.3 deg of lag to the ideal staircase's 3.80 deg, most at ff and 70 C; the lock error testbench measures the tone's phase in the running circuit and counts it there. At ss and -10 C a step still carries a slow tail and reaches 1 % of I_o only 167 to 206 ns into its 208 ns, as recorded in the note Tone steps drifting within a step. The samplers hold in the middle of a step, about 104 ns in, where that tail is still moving, and the lock error testbench's tone images row (0.19 to 0.42 deg) counts what it does to the held difference.
 
 Readout
 -------
@@ -443,7 +443,135 @@ The causes are each measured with one change, in degrees of the tone at 600 kHz,
 
 Every figure below comes from the extracted core (``build/layout/core_merged.spice``) with the DAC, bias, tone, readout and latch as schematics, each column from ``signoff sim benches/crossings/lock_crossings.toml lock_error --corner C -j 1``, a configuration that carries this testbench alone at the sign-off's corner conditions with the res and cap corner of each column. A run takes 4.8 to 5.7 minutes on one thread, of which 2.1 to 2.5 are the calibration from power-up.
 
-The design as built (commit 00fc8d9, C1 and C2 of 26.85 um MIM units): the samplers hold half a clock after the tone's crossings with no delay of their own, the tone's steps carry 3, 13, 13 and 7 units (7.6 deg behind the clock's phase, so 14.9 deg ahead of the hold), and the readout's DC comes from pfet sources of I_o:
+The design as built (commit 810f11f: the lossy integrator's devices two units wide, C1 and C2 of 26.55 um MIM units): the samplers hold half a clock after the tone's crossings with no delay of their own, the tone's steps carry 4, 13, 13 and 6 units (3.8 deg behind the clock's phase, so 18.7 deg ahead of the hold), and the readout's DC comes from pfet sources of I_o. These columns ran six at once (``-j 6``), 6.0 to 6.6 minutes each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cause (deg, %)
+     - tt
+     - slow
+     - fast
+     - fast_low_supply
+     - slow_passives_low
+     - fast_passives_high
+   * - tone phase
+     - -18.15, -7.58
+     - -18.74, -7.93
+     - -17.58, -7.39
+     - -18.36, -7.37
+     - -18.63, -7.15
+     - -17.87, -7.98
+   * - tone images
+     - +0.24, +0.10
+     - +0.31, +0.13
+     - +0.26, +0.11
+     - +0.26, +0.10
+     - +0.42, +0.16
+     - +0.19, +0.09
+   * - input network
+     - -4.82, -2.01
+     - -5.73, -2.42
+     - -5.04, -2.12
+     - -5.18, -2.08
+     - -6.40, -2.46
+     - -4.04, -1.81
+   * - core lag
+     - +21.21, +8.86
+     - +21.23, +8.98
+     - +22.56, +9.49
+     - +22.73, +9.12
+     - +25.05, +9.62
+     - +18.73, +8.37
+   * - large-signal core lag
+     - +0.46, +0.19
+     - +0.86, +0.36
+     - +0.35, +0.15
+     - +0.43, +0.17
+     - +0.70, +0.27
+     - +0.41, +0.18
+   * - copy and load
+     - +1.13, +0.47
+     - +1.37, +0.58
+     - +0.90, +0.38
+     - +0.91, +0.36
+     - +0.85, +0.33
+     - +1.43, +0.64
+   * - hold delay
+     - -0.15, -0.06
+     - -0.15, -0.07
+     - -0.14, -0.06
+     - -0.15, -0.06
+     - -0.15, -0.06
+     - -0.14, -0.06
+   * - sampling instant
+     - +0.73, +0.31
+     - +0.36, +0.15
+     - +0.40, +0.17
+     - +0.58, +0.23
+     - +0.63, +0.24
+     - +0.86, +0.39
+   * - sum of the causes
+     - +0.66, +0.28
+     - -0.49, -0.21
+     - +1.73, +0.73
+     - +1.22, +0.49
+     - +2.46, +0.94
+     - -0.42, -0.19
+   * - lock point, whole circuit
+     - +0.48, +0.20
+     - -0.37, -0.16
+     - +1.68, +0.71
+     - +1.16, +0.47
+     - +2.12, +0.81
+     - -0.40, -0.18
+   * - left over (deg)
+     - -0.18
+     - +0.13
+     - -0.05
+     - -0.06
+     - -0.34
+     - +0.02
+   * - code
+     - 28
+     - 52
+     - 9
+     - 9
+     - 30
+     - 24
+   * - f0 (kHz)
+     - 597.3
+     - 599.7
+     - 602.5
+     - 600.5
+     - 598.9
+     - 592.9
+   * - f0 at the next code (kHz)
+     - 604.1
+     - 604.9
+     - 611.3
+     - 608.9
+     - 605.3
+     - 600.1
+   * - lock point (kHz)
+     - 601.2
+     - 599.1
+     - 604.2
+     - 602.8
+     - 604.9
+     - 598.9
+   * - output lag at its gain peak (deg)
+     - 19.5
+     - 19.5
+     - 20.7
+     - 20.8
+     - 23.4
+     - 16.7
+
+
+The core lag is the largest cause, 18.7 to 25.1 deg, most of it the output's own lag at its gain peak (19.5 deg at tt, 23.4 deg at slow_passives_low, 16.7 deg at fast_passives_high). It is 3.4 to 4.6 deg larger than with the lossy devices one unit wide (below), and the tone's steps of 4, 13, 13 and 6 units lead the holds by 3.8 deg more than the 3, 13, 13 and 7 before, which cancels it. The lock points lie at -0.18 to +0.81 % over the three corners and three crossings, +0.31 % on average, about a quarter of a DAC step (0.87 to 1.47 %) above 600 kHz, so that the SAR floor, which ends 0 to 1 step below them, leaves f0 within about a step around 600 kHz. Every calibrated f0 lies within 592.9 to 602.5 kHz (-1.18 to +0.42 %). The left-over term is within +/- 0.34 deg.
+
+With the lossy devices one unit wide (commit 00fc8d9, C1 and C2 of 26.85 um MIM units) and the tone's steps of 3, 13, 13 and 7 units (7.6 deg behind the clock's phase, so 14.9 deg ahead of the hold):
 
 .. list-table::
    :header-rows: 1
@@ -581,7 +709,7 @@ The design as built (commit 00fc8d9, C1 and C2 of 26.85 um MIM units): the sampl
 
 The core lag is the largest cause. It is mostly the output's own lag at its gain peak (15.5 deg at tt, 18.9 deg at slow_passives_low, 13.2 deg at fast_passives_high), which counts because the specification's f0 is the gain peak, and the copy path adds 1.6 to 2.0 deg. Both are fixed angles at the calibrated code, since the core's poles scale with I_o as the filter's do, and they move only with the ratio of parasitic to MIM capacitance, which is largest with the passives low. The tone's lead on the hold, a ratio of unit currents and a half clock, cancels them at every corner. The lock point lies at -0.06 to +0.81 % over the three corners and three crossings, within +/- 1 % before the SAR floor, and half a DAC step above 600 kHz on average, so that the floor, which ends 0 to 1 step below it, centres the result. Every calibrated f0 lies within 594.5 to 603.7 kHz (-0.91 to +0.62 %). On the drawing before, with 26.6 um MIM units (commit d595627, same testbench), the lock points were +0.36, +0.11, +0.76, +0.53, +0.89 and +0.07 % in the order of the columns, and f0 599.3, 600.1, 598.5, 596.5, 601.3 and 596.1 kHz at codes 27, 51, 7, 7, 29 and 23; the larger capacitors move every code up by one or two and the lock points by -0.08 to -0.15 %. The left-over term, the part of the lock point that the causes do not explain, is within +/- 0.25 deg.
 
-With the lossy integrator's devices two units wide and C1 and C2 of 26.55 um MIM units (commit a73d566, same testbench, ``-j 6``, 6.1 to 6.6 minutes a column), the tone unchanged:
+With the lossy integrator's devices two units wide and C1 and C2 of 26.55 um MIM units (commit a73d566, same testbench, ``-j 6``, 6.1 to 6.6 minutes a column), and the tone still of 3, 13, 13 and 7 units:
 
 .. list-table::
    :header-rows: 1
@@ -707,7 +835,7 @@ With the lossy integrator's devices two units wide and C1 and C2 of 26.55 um MIM
      - 16.7
 
 
-The core lag grew by 3.4 to 4.6 deg at every column, and the output's own lag at its gain peak with it (19.5 deg at tt against 15.5, 23.5 deg at slow_passives_low against 18.9): the wider devices add their gate and junction capacitance to the lossy integrator's source node and to v1, and the loss that cancels the loop's lag keeps Q at 2 but not the peak's phase. The other causes moved by 0.7 deg or less. The lock points sit at +1.51 to +2.36 %, so every calibrated f0 lies 0.7 to 2.0 % above 600 kHz (604.1 to 611.7 kHz), inside the 2 % of the stretch row but no longer centred by the SAR floor.
+The core lag grew by 3.4 to 4.6 deg at every column, and the output's own lag at its gain peak with it (19.5 deg at tt against 15.5, 23.5 deg at slow_passives_low against 18.9): the wider devices add their gate and junction capacitance to the lossy integrator's source node and to v1, and the loss that cancels the loop's lag keeps Q at 2 but not the peak's phase. The other causes moved by 0.7 deg or less. The lock points sit at +1.51 to +2.36 %, so every calibrated f0 lies 0.7 to 2.0 % above 600 kHz (604.1 to 611.7 kHz), inside the 2 % of the stretch row but no longer centred by the SAR floor. The tone's steps were therefore changed to 4, 13, 13 and 6 units, the first table of this section.
 
 The first try with the holds at the tone's crossings (13.6 deg lead, holds on the rising edge) locked at +0.60, +0.52, +0.94, +1.17 and -0.25 %, but there each hold fell on a tone step edge and identical slots held levels up to 29 mV apart (failure note Lock above 600 kHz on the revised core). With the holds in the middle of a step the spread of the lock point over the corners and crossings fell from 1.42 to 0.82 %.
 
@@ -885,7 +1013,43 @@ These figures are from the drawing with the lossy integrator's devices two units
 Mismatch at slow and fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the lossy integrator's devices two units wide (commit a73d566), ``make -j2 mismatch-corners JOBS=4`` ran the tune bench over 20 mismatch samples (seeds 1 to 20) at the slow and at the fast corner, passives included, on the extracted core with the calibration path as schematics. The tt row is the 20 samples of the clean-clone sign-off run on the same commit. Every sample locked, and every f0 and Q lies inside its limits:
+With the tone's steps of 4, 13, 13 and 6 units and the lossy integrator's devices two units wide (commit 810f11f, the design as built), ``make -j2 mismatch-corners JOBS=4`` ran the tune bench over 20 mismatch samples (seeds 1 to 20) at the slow and at the fast corner, passives included, on the extracted core with the calibration path as schematics. The tt row is the 20 samples of the clean-clone sign-off run on the same commit. Every sample locked, and every f0 and Q lies inside its limits. Each sigma is the standard deviation over the 20 samples (n - 1), and Q's is divided by the nominal's Q at that corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - f0 before calibration (%)
+     - f0 (kHz)
+     - Q
+     - gain (dB)
+     - samples at code 0 or 63
+   * - tt (sign-off run)
+     - 23 to 32
+     - -0.5 to +9.5 (sigma 2.7)
+     - 592.9 to 602.1
+     - 1.839 to 2.178 (sigma 4.4 %)
+     - -1.43 to +0.59
+     - 0
+   * - slow
+     - 45 to 57
+     - -21.6 to -12.3 (sigma 2.5)
+     - 590.9 to 599.7
+     - 1.807 to 2.165 (sigma 4.7 %)
+     - -1.67 to +0.50
+     - 0
+   * - fast
+     - 5 to 12
+     - +28.0 to +38.8 (sigma 3.0)
+     - 595.3 to 603.7
+     - 1.855 to 2.165 (sigma 4.0 %)
+     - -1.51 to +0.37
+     - 0
+
+The calibrated f0 spans -1.51 to +0.62 % over the 60 samples, centred on 600 kHz again after the tone's lead was re-set (section Lock error). The codes' own sigma is 2.4 codes at tt, 3.3 at slow and 1.8 at fast, so 3 sigma from the nominal codes, 52 and 9, reaches code 61.9 at slow and 3.7 at fast: 0.1 codes of room remain below 62 at slow and 2.7 above code 1 at fast, against the five aimed for at each end. Q's sigma stays above the 4 % aimed for at tt and slow and meets it at fast, and the gain at f0 leaves +/- 1 dB in some samples at every corner (the specification holds it at the corners only, where it reads -0.18 to -0.33 dB). The f0 before calibration does not depend on the tone, and its ranges are those of the drawing before.
+
+With the lossy integrator's devices two units wide and the tone still of 3, 13, 13 and 7 units (commit a73d566), ``make -j2 mismatch-corners JOBS=4`` ran the tune bench over 20 mismatch samples (seeds 1 to 20) at the slow and at the fast corner, passives included, on the extracted core with the calibration path as schematics. The tt row is the 20 samples of the clean-clone sign-off run on the same commit. Every sample locked, and every f0 and Q lies inside its limits:
 
 .. list-table::
    :header-rows: 1
@@ -899,9 +1063,9 @@ With the lossy integrator's devices two units wide (commit a73d566), ``make -j2 
      - samples at code 0 or 63
    * - tt (sign-off run)
      - 25 to 34
-     - -0.5 to +9.5 (sigma 2.6)
+     - -0.5 to +9.5 (sigma 2.7)
      - 602.9 to 610.9
-     - 1.840 to 2.177 (sigma 4.2 %)
+     - 1.840 to 2.177 (sigma 4.4 %)
      - -1.42 to +0.59
      - 0
    * - slow
@@ -919,7 +1083,7 @@ With the lossy integrator's devices two units wide (commit a73d566), ``make -j2 
      - -1.51 to +0.37
      - 0
 
-Q's sigma is taken against the nominal's Q at each corner. The calibrated f0 spans +0.3 to +2.4 % over the 60 samples, about 1 % higher than on the drawing before, because the wider devices moved the lock point up (section Lock error). The codes' own sigma over the samples is 3.2 codes at slow and 1.8 at fast, so 3 sigma from the nominal codes, 53 and 10, reaches code 62.7 at slow and 4.5 at fast: the slow end keeps no room beyond 3 sigma and the fast end 4.5 codes, against the five aimed for at each end. The gain at f0 leaves +/- 1 dB in some samples at every corner (the specification holds it at the corners only, where it reads -0.18 to -0.33 dB), and Q's sigma stays above the 4 % aimed for at tt and slow.
+Each sigma is the standard deviation over the 20 samples (n - 1), and Q's is divided by the nominal's Q. The calibrated f0 spans +0.3 to +2.4 % over the 60 samples, about 1 % higher than on the drawing before, because the wider devices moved the lock point up (section Lock error). The codes' own sigma over the samples is 3.2 codes at slow and 1.8 at fast, so 3 sigma from the nominal codes, 53 and 10, reaches code 62.7 at slow and 4.5 at fast: the slow end keeps no room beyond 3 sigma and the fast end 4.5 codes, against the five aimed for at each end. The gain at f0 leaves +/- 1 dB in some samples at every corner (the specification holds it at the corners only, where it reads -0.18 to -0.33 dB), and Q's sigma stays above the 4 % aimed for at tt and slow.
 
 On the drawing before (commit 00fc8d9, C1 and C2 of 26.85 um MIM units and the lossy devices one unit wide):
 

@@ -75,7 +75,7 @@ The centre frequency is f0 = I_o / (2 pi n U_T) sqrt(Q / (C1 C2)). Both I_ref an
 Calibration
 -----------
 
-At the rising edge of rst_n, cal_ctrl turns the calibration path on and starts an eight-step tone at v0, whose fundamental is 0.53 I_o peak, with the DAC at code 32. A successive-approximation search then tries each bit from bit 5 down. In the last tone period of each bit, two samplers hold the readout load half a clock after the clock's rising and falling crossings of the tone, in the middle of a tone step, and the StrongARM latch compares them. Their difference is 2A sin(phi), where phi is the output's phase at 600 kHz against the holds, so the load's level and every even harmonic cancel. The tone's steps carry 3, 13, 13 and 7 unit currents, which put its fundamental 7.6 deg behind the clock's phase and so 14.9 deg ahead of the holds. That lead cancels the calibration path's lag at the calibrated code, a fixed angle because the path's poles scale with I_o as the filter's do, and puts the lock point about half a DAC step above 600 kHz, so that the search's floor centres f0. The load inverts the copy current, so a negative difference means the filter is too fast and the trial bit is cleared. The search keeps the largest code that is not too fast.
+At the rising edge of rst_n, cal_ctrl turns the calibration path on and starts an eight-step tone at v0, whose fundamental is 0.52 I_o peak, with the DAC at code 32. A successive-approximation search then tries each bit from bit 5 down. In the last tone period of each bit, two samplers hold the readout load half a clock after the clock's rising and falling crossings of the tone, in the middle of a tone step, and the StrongARM latch compares them. Their difference is 2A sin(phi), where phi is the output's phase at 600 kHz against the holds, so the load's level and every even harmonic cancel. The tone's steps carry 4, 13, 13 and 6 unit currents, which put its fundamental 3.8 deg behind the clock's phase and so 18.7 deg ahead of the holds. That lead cancels the calibration path's lag at the calibrated code, a fixed angle because the path's poles scale with I_o as the filter's do, and puts the lock point about a quarter of a DAC step above 600 kHz on average, so that the search's floor, which ends 0 to 1 step below it, leaves f0 within about a step around 600 kHz. The load inverts the copy current, so a negative difference means the filter is too fast and the trial bit is cleared. The search keeps the largest code that is not too fast.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ The counts are fixed, so the calibration time does not move with corner. While c
 Electrical characteristics
 --------------------------
 
-Figures on the extracted core, with the DAC, bias, tone, readout and latch as schematics. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high, I_ref 0.878 of nominal) and fast (ff, 1.98 V, 70 C, res and cap low, I_ref 1.173 of nominal). Minimum and maximum are taken over the three corners. The mismatch column gives 20 fixed-seed samples at tt from the same run, and 20 at slow and at fast from ``make mismatch-corners`` on the same commit. Every other figure comes from the whole ``signoff run signoff/sieve_lock.toml`` of a clean-clone run of ``.ci/run`` on commit a73d566.
+Figures on the extracted core, with the DAC, bias, tone, readout and latch as schematics. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high, I_ref 0.878 of nominal) and fast (ff, 1.98 V, 70 C, res and cap low, I_ref 1.173 of nominal). Minimum and maximum are taken over the three corners. The mismatch column gives 20 fixed-seed samples at tt from the same run, and 20 at slow and at fast from ``make mismatch-corners`` on the same commit. Every other figure comes from the whole ``signoff run signoff/sieve_lock.toml`` of a clean-clone run of ``.ci/run`` on commit 810f11f.
 
 .. list-table::
    :header-rows: 1
@@ -122,51 +122,51 @@ Figures on the extracted core, with the DAC, bias, tone, readout and latch as sc
      - specification
      - mismatch
    * - f0, calibrated
-     - 604.1 kHz
-     - 604.1 kHz
-     - 611.3 kHz
+     - 597.3 kHz
+     - 597.3 kHz
+     - 602.5 kHz
      - 576 to 624 kHz
-     - tt 602.9 to 610.9 kHz; slow 601.7 to 609.7 kHz; fast 604.1 to 614.5 kHz
+     - tt 592.9 to 602.1 kHz; slow 590.9 to 599.7 kHz; fast 595.3 to 603.7 kHz
    * - calibrated code
-     - 10 (fast)
-     - 29
-     - 53 (slow)
+     - 9 (fast)
+     - 28
+     - 52 (slow)
      - 1 to 62
-     - tt 25 to 34; slow 47 to 59; fast 6 to 13
+     - tt 23 to 32; slow 45 to 57; fast 5 to 12
    * - f0 at code 32, before calibration
      - -17.4 % (slow)
      - +4.0 %
      - +32.9 % (fast)
      - reported
-     - sigma 2.6 % at tt, 2.5 % at slow, 3.0 % at fast
+     - sigma 2.7 % at tt, 2.5 % at slow, 3.0 % at fast
    * - Q
      - 1.965
-     - 1.994
-     - 2.004
+     - 1.993
+     - 2.003
      - 1.7 to 2.3
-     - tt 1.840 to 2.177 (sigma 4.2 %); slow 1.807 to 2.165 (sigma 4.7 %); fast 1.857 to 2.164 (sigma 4.0 %)
+     - tt 1.839 to 2.178 (sigma 4.4 %); slow 1.807 to 2.165 (sigma 4.7 %); fast 1.855 to 2.165 (sigma 4.0 %)
    * - current gain at f0
      - -0.33 dB
      - -0.18 dB
      - -0.18 dB
      - -1 to +1 dB
-     - tt -1.42 to +0.59 dB; slow -1.67 to +0.50 dB; fast -1.51 to +0.37 dB
+     - tt -1.43 to +0.59 dB; slow -1.67 to +0.50 dB; fast -1.51 to +0.37 dB
    * - THD, 0.5 uA peak at 600 kHz
-     - 1.29 %
-     - 1.52 %
-     - 1.52 %
+     - 1.44 %
+     - 1.70 %
+     - 1.70 %
      - 1 % at most (not met)
      -
    * - noise, 300 kHz to 1.2 MHz, over the gain at f0 (tt and slow)
-     - 2.61 nA rms
-     - 2.70 nA rms
-     - 2.70 nA rms
+     - 2.59 nA rms
+     - 2.68 nA rms
+     - 2.68 nA rms
      - 3 nA rms at most
      -
    * - dynamic range, 1 % THD input over the noise (tt and slow)
-     - 39.7 dB
-     - 39.7 dB
-     - 40.9 dB
+     - 38.8 dB
+     - 38.8 dB
+     - 40.4 dB
      - 46 dB at least (stretch, not met)
      -
    * - calibration time from reset release
@@ -177,7 +177,7 @@ Figures on the extracted core, with the DAC, bias, tone, readout and latch as sc
      -
    * - supply current after calibration (tt)
      -
-     - 17.50 uA
+     - 17.30 uA
      -
      - 20 uA at most
      -
@@ -194,7 +194,7 @@ Figures on the extracted core, with the DAC, bias, tone, readout and latch as sc
      - 45 deg at least
      -
 
-The supply current is the analog current from the calibration transient (17.42 uA) plus an estimate of 0.077 uA for the logic from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, which is not a simulation. ngspice has no periodic noise analysis, so the noise is taken from .noise with the calibration path off and the digital ports held. The full table of rows is left by ``make test`` in ``build/signoff/sieve_lock/spec/table.md``, and the rows not met are listed in ``signoff/pending``.
+The supply current is the analog current from the calibration transient (17.22 uA) plus an estimate of 0.077 uA for the logic from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, which is not a simulation. ngspice has no periodic noise analysis, so the noise is taken from .noise with the calibration path off and the digital ports held. The full table of rows is left by ``make test`` in ``build/signoff/sieve_lock/spec/table.md``, and the rows not met are listed in ``signoff/pending``.
 
 Behavioural model
 -----------------
@@ -329,10 +329,10 @@ expander ocas              109                    none
 Known limits
 ------------
 
-The THD at 0.5 uA peak is 1.29 to 1.52 % against 1 %, down from 1.73 to 1.98 % before the lossy integrator's devices were drawn twice as wide. It goes nearly with the input's share of the bias (0.81 % at 0.25 uA peak on the drawing before), and near f0 it rises by about 8 % of itself for each 1 % that the input lies above f0, so it moves with the code that the calibration picks. Its causes are of similar size and partly cancel as vectors. The largest are the lossy integrator's devices, through the kit model's ln-slope, which falls 4 to 7 % per decade of current and less at lower current density, and the swing of the expander's output drain. Scaling every current and C1 and C2 up until 0.5 uA meets 1 % would take the supply to about 26 uA and the noise to about 3.4 nA, beyond both limits, and the best that simulation-only ideal elements reach on the drawn circuit short of ideal exponentials is 1.17 % (failure note Distortion of the drawn core by cause). The row stays unmet.
+The THD at 0.5 uA peak is 1.44 to 1.70 % against 1 %, down from 1.73 to 1.98 % at nearly the same lock points before the lossy integrator's devices were drawn twice as wide. It goes nearly with the input's share of the bias (0.81 % at 0.25 uA peak on the drawing before), and near f0 it rises by about 8 % of itself for each 1 % that the input lies above f0, so it moves with the code that the calibration picks. Its causes are of similar size and partly cancel as vectors. The largest are the lossy integrator's devices, through the kit model's ln-slope, which falls 4 to 7 % per decade of current and less at lower current density, and the swing of the expander's output drain. Scaling every current and C1 and C2 up until 0.5 uA meets 1 % would take the supply to about 28 uA and the noise to about 3.4 nA, beyond both limits, and the best that simulation-only ideal elements reach on the drawn circuit short of ideal exponentials is 1.17 % (failure note Distortion of the drawn core by cause). The row stays unmet.
 
-Each integrator term lags 2 to 4 deg at 600 kHz. The loop's lag is cancelled by a loss of 1.175 I_o, so Q sits at 1.97 to 2.00 over the corners. The output's own lag at its gain peak (13.5 to 19.2 deg) is cancelled in the calibration by the tone's lead on the holds, which is fixed; what of it moves with the ratio of parasitic to MIM capacitance left the lock point at -0.06 to +0.81 % over the corners and crossings on the drawing before the lossy devices were widened (lock error testbench, extracted core of commit 00fc8d9). On the present drawing the sign-off run on commit a73d566 calibrates f0 to 604.1, 604.9 and 611.3 kHz at tt, slow and fast, +0.7, +0.8 and +1.9 % above 600 kHz, and the lock error testbench on the same drawing (corners record, section Lock error) puts the lock point at +1.51 to +2.36 % over the corners and crossings: the core's lag at the calibrated code grew by 3.4 to 4.6 deg with the wider devices, and the tone's lead was not changed with it.
+Each integrator term lags 2 to 4 deg at 600 kHz. The loop's lag is cancelled by a loss of 1.175 I_o, so Q sits at 1.97 to 2.00 over the corners. The output's own lag at its gain peak (16.7 to 23.4 deg) is cancelled in the calibration by the tone's lead on the holds, which is fixed; what of it moves with the ratio of parasitic to MIM capacitance leaves the lock point at -0.18 to +0.81 % over the corners and crossings (lock error testbench, extracted core of commit 810f11f). The lossy integrator's wider devices had added 3.4 to 4.6 deg to that lag and moved the lock point 1.6 % up, and the tone's steps were re-set to lead by 3.8 deg more (corners record, section Lock error).
 
-Over 20 mismatch samples at tt (sign-off run on commit a73d566), Q spreads with a sigma of 4.2 % and f0 before calibration with a sigma of 2.6 %, against 4 % and 2 % aimed for; at slow and fast (``make mismatch-corners`` on the same commit) Q's sigma is 4.7 and 4.0 % and that of f0 before calibration 2.5 and 3.0 %. Every sample keeps Q inside 1.7 to 2.3 (1.807 to 2.177 over the 60). The gain at f0 over the same samples reaches -1.42 dB at tt, -1.67 dB at slow and -1.51 dB at fast, outside the +/- 1 dB aimed for over mismatch; the specification holds the gain to +/- 1 dB at the corners, where it reads -0.18 to -0.33 dB. Over 20 samples at each corner the codes were 47 to 59 (slow, nominal 53) and 6 to 13 (fast, nominal 10), and no sample reached either end. The codes' own sigma over those samples is 3.2 codes at slow and 1.8 at fast, so 3 sigma from the nominal codes reaches code 62.7 at slow, at the top of the range, and code 4.5 at fast, short of the 5 codes beyond 3 sigma aimed for at each end; the wider lossy devices moved the fast code up by two and left the slow code where it was. The calibrated f0 over the 60 samples lies within 601.7 to 614.5 kHz, above 600 kHz because the lock point moved up with the wider lossy devices.
+Over 20 mismatch samples at tt (sign-off run on commit 810f11f), Q spreads with a sigma of 4.4 % and f0 before calibration with a sigma of 2.7 %, against 4 % and 2 % aimed for; at slow and fast (``make mismatch-corners`` on the same commit) Q's sigma is 4.7 and 4.0 % and that of f0 before calibration 2.5 and 3.0 % (each the standard deviation over the 20 samples, Q's over the nominal's Q). Every sample keeps Q inside 1.7 to 2.3 (1.807 to 2.178 over the 60). The gain at f0 over the same samples reaches -1.43 dB at tt, -1.67 dB at slow and -1.51 dB at fast, outside the +/- 1 dB aimed for over mismatch; the specification holds the gain to +/- 1 dB at the corners, where it reads -0.18 to -0.33 dB. Over 20 samples at each corner the codes were 45 to 57 (slow, nominal 52) and 5 to 12 (fast, nominal 9), and no sample reached either end. The codes' own sigma over those samples is 3.3 codes at slow and 1.8 at fast, so 3 sigma from the nominal codes reaches code 61.9 at slow, 0.1 codes from the top of the range, and code 3.7 at fast, short of the 5 codes beyond 3 sigma aimed for at each end. The calibrated f0 over the 60 samples lies within 590.9 to 603.7 kHz (-1.51 to +0.62 %).
 
 At fast with I_o at 1.35 of nominal and iout held at 0.6 V, the output cascode has about -4 mV of saturation margin at the lowest output current (design review row R1), so the output compliance holds at slow and typical and not yet at fast.

@@ -125,7 +125,7 @@ The drawn core was then read as netlists and its extraction re-run one change at
      - THD of 1.53 % (tt), 1.26 % (slow) and 1.33 % (fast), with no single dominant cause.
      - high
      - Decomposed as vectors with simulation-only ideal elements (``benches/blocks/thd_causes.tcl``, failure note Distortion of the drawn core by cause). The largest single cause is the lossy state term, half through its cascode node's swing and half through the unit's own law, whose ln-slope falls 5 to 7 % per decade of current in the kit model at any width or length tried, about a fifth less at twice the width. The lossy integrator's devices are now two units wide. The output cascode now has its own bias and the output no longer depends on the next stage. A compressor with a regulated input was built in six forms and none kept 45 deg of margin with better THD (failure note Distortion at the compressor and the output), so the log diode stays. Not met.
-     - ``thd_vector`` block bench (schematic, tt, code 27): THD 1.298 to 1.301 % with iout held from 0.6 to 0.9 V. Linearity bench (CI, extracted): 1.68 % (tt, code 29), 1.59 % (slow, code 53), 1.72 % (fast, code 8), against 1.53, 1.26 and 1.33 % on the previous drawing, so the revision of rows 19 to 21 raised it. After row 22 (CI on commit d595627) the calibration ends about two codes lower and THD reads 1.99, 1.82 and 1.91 % at codes 27, 51 and 7; that run's THD deck at tt held at code 29 gives 1.68 % again. With C1 and C2 re-centred (CI on commit 00fc8d9): 1.98, 1.73 and 1.87 % at codes 28, 53 and 8. THD rises by about 8 % of itself for each 1 % that the input lies above f0, so the code's effect and the held-code comparisons before were partly detuning; compared with the input at each variant's own f0, the lossy devices twice as wide remove a quarter of THD (1.90 to 1.40 %), and the best combination of ideal elements reaches 1.17 %. Meeting 1 % by scaling every current and C1 and C2 would need about 1.5 times the bias, about 26 uA of supply and 3.4 nA of noise (failure note Distortion of the drawn core by cause, sections Detuning to Bias against noise and supply). With the lossy devices two units wide (CI on commit a73d566): 1.52, 1.29 and 1.40 % at codes 29, 53 and 10. Not met; listed in the pending list with these figures.
+     - ``thd_vector`` block bench (schematic, tt, code 27): THD 1.298 to 1.301 % with iout held from 0.6 to 0.9 V. Linearity bench (CI, extracted): 1.68 % (tt, code 29), 1.59 % (slow, code 53), 1.72 % (fast, code 8), against 1.53, 1.26 and 1.33 % on the previous drawing, so the revision of rows 19 to 21 raised it. After row 22 (CI on commit d595627) the calibration ends about two codes lower and THD reads 1.99, 1.82 and 1.91 % at codes 27, 51 and 7; that run's THD deck at tt held at code 29 gives 1.68 % again. With C1 and C2 re-centred (CI on commit 00fc8d9): 1.98, 1.73 and 1.87 % at codes 28, 53 and 8. THD rises by about 8 % of itself for each 1 % that the input lies above f0, so the code's effect and the held-code comparisons before were partly detuning; compared with the input at each variant's own f0, the lossy devices twice as wide remove a quarter of THD (1.90 to 1.40 %), and the best combination of ideal elements reaches 1.17 %. Meeting 1 % by scaling every current and C1 and C2 would need about 1.6 times the bias, about 28 uA of supply and 3.4 nA of noise (failure note Distortion of the drawn core by cause, sections Detuning to Bias against noise and supply). With the lossy devices two units wide (CI on commit a73d566): 1.52, 1.29 and 1.40 % at codes 29, 53 and 10, with the lock point 1.6 % high; with the tone re-set so that the lock sits where it did (CI on commit 810f11f): 1.70, 1.44 and 1.58 % at codes 28, 52 and 9, so the wider devices remove 14 to 17 % at the same lock. Not met; listed in the pending list with these figures.
    * - 19
      - Q of 2.23 at every corner from 2.7 deg of excess phase in the loop.
      - high
@@ -135,7 +135,7 @@ The drawn core was then read as netlists and its extraction re-run one change at
      - Q over 20 samples at tt from 1.99 to 2.47 (6 above 2.3) and sigma of f0 before calibration 3.9 %, mostly from the lossless positive-term mirror.
      - high
      - Both positive-term mirrors deeper in weak inversion and wide (w = 96 um and 64 um at l = 0.5 um), and Q centred at 2. An lvt mirror in moderate or strong inversion lagged 8.6 to 14.3 deg or started in the high-v2 state, and the lossless integrator at 2 I_o with C2 doubled was set aside on the supply (failure note Q spread over mismatch).
-     - One-at-a-time threshold table (``benches/blocks/core_mismatch.tcl``, schematic, tt): sigma of Q 3.6 %, of f0 before calibration 2.14 % (2 % asked, not met). Tune bench over 20 samples at tt (CI, extracted): Q 1.906 to 2.186, sigma 3.5 %, all 20 inside 1.7 to 2.3; gain -1.10 to +0.66 dB (one sample outside the +/- 1 dB aimed for). The precalibration error over those samples has a sigma of 2.38 %, since the DAC and the bias copies vary too (not met). With the lossy devices two units wide (CI on commit a73d566 at tt, ``make mismatch-corners`` on the same commit at slow and fast): Q 1.840 to 2.177 (sigma 4.2 %) at tt, 1.807 to 2.165 (4.7 %) at slow and 1.857 to 2.164 (4.0 %) at fast, all 60 inside 1.7 to 2.3; gain -1.42 to +0.59, -1.67 to +0.50 and -1.51 to +0.37 dB; sigma of the precalibration error 2.6, 2.5 and 3.0 %. Sigma of Q of 4 % is not met at tt and slow.
+     - One-at-a-time threshold table (``benches/blocks/core_mismatch.tcl``, schematic, tt): sigma of Q 3.6 %, of f0 before calibration 2.14 % (2 % asked, not met). Tune bench over 20 samples at tt (CI, extracted): Q 1.906 to 2.186, sigma 3.5 %, all 20 inside 1.7 to 2.3; gain -1.10 to +0.66 dB (one sample outside the +/- 1 dB aimed for). The precalibration error over those samples has a sigma of 2.38 %, since the DAC and the bias copies vary too (not met). With the lossy devices two units wide (CI on commit a73d566 at tt, ``make mismatch-corners`` on the same commit at slow and fast): Q 1.840 to 2.177 (sigma 4.4 %) at tt, 1.807 to 2.165 (4.7 %) at slow and 1.857 to 2.164 (4.0 %) at fast, all 60 inside 1.7 to 2.3; gain -1.42 to +0.59, -1.67 to +0.50 and -1.51 to +0.37 dB; sigma of the precalibration error 2.7, 2.5 and 3.0 %. With the tone re-set (commit 810f11f, same runs): Q 1.839 to 2.178 (4.4 %), 1.807 to 2.165 (4.7 %) and 1.855 to 2.165 (4.0 %); gain -1.43 to +0.59, -1.67 to +0.50 and -1.51 to +0.37 dB. Sigma of Q of 4 % is not met at tt and slow, and the gain over mismatch leaves +/- 1 dB.
    * - 21
      - Saturation margins at slow, code 63, of 0.3 to 26 mV in four cascodes.
      - high
@@ -145,17 +145,17 @@ The drawn core was then read as netlists and its extraction re-run one change at
      - The lock is high because the calibration path's lag is cancelled by a delay that tracks none of it: the copy lags 7.4 deg at 600 kHz at tt, the samplers' RC hold delay of about 36 ns (7.8 deg) follows the resistor's corner and the nand's threshold, not the core's poles, and the tone at v0 misses the input network's lag that the signal sees (1.2 deg against 5.7 deg). Every corner and sample locked 1.2 to 2.75 % high.
      - high
      - The RC hold delay is removed. cal_ctrl retimes the samples on the falling clock edge, so each hold falls half a clock (22.5 deg) after the tone's crossing, in the middle of a tone step, and the tone's steps carry 3, 13, 13 and 7 units, 7.6 deg behind the clock, so that the tone leads the holds by 14.9 deg. A lead made of unit ratios and clock edges is a fixed angle, like the core's lag at lock, whose poles scale with I_o as the filter's do. The lock point is set about half a DAC step above 600 kHz, so that the SAR's floor centres f0. The input network's difference is a fixed angle too and is cancelled by the same lead. Settling of 2 tone periods a bit was not tried, since CI already takes 21 minutes (failure notes Lock above 600 kHz on the revised core and Hold delay that moved with corner).
-     - Lock error testbench by cause (``signoff sim benches/crossings/lock_crossings.toml lock_error``, extracted core, corners record section Lock error): lock point +0.28 % (tt), +0.01 % (slow), +0.65 % (fast), +0.38 % (fast, low supply), +0.81 % (slow, passives low), -0.06 % (fast, passives high), on the drawing with C1 and C2 re-centred, against +2.32 to +3.46 % before; the latch offset over 10 samples moves it by at most 0.21 %. Tune bench (CI on commit 00fc8d9, extracted): f0 595.7 kHz (tt, code 28), 599.7 (slow, code 53), 596.9 (fast, code 8); 20 samples at tt 593.3 to 602.1 kHz. Mismatch at slow and fast (``make mismatch-corners``, same commit): f0 592.5 to 600.9 kHz (slow) and 593.7 to 604.1 kHz (fast), 20 samples each, all locked. With the lossy devices two units wide (CI on commit a73d566): f0 604.1 kHz (tt, code 29), 604.9 (slow, code 53), 611.3 (fast, code 10), so the lock point moved up by about 1 %; over mismatch 602.9 to 610.9 (tt), 601.7 to 609.7 (slow) and 604.1 to 614.5 kHz (fast), all locked.
+     - Lock error testbench by cause (``signoff sim benches/crossings/lock_crossings.toml lock_error``, extracted core, corners record section Lock error): lock point +0.28 % (tt), +0.01 % (slow), +0.65 % (fast), +0.38 % (fast, low supply), +0.81 % (slow, passives low), -0.06 % (fast, passives high), on the drawing with C1 and C2 re-centred, against +2.32 to +3.46 % before; the latch offset over 10 samples moves it by at most 0.21 %. Tune bench (CI on commit 00fc8d9, extracted): f0 595.7 kHz (tt, code 28), 599.7 (slow, code 53), 596.9 (fast, code 8); 20 samples at tt 593.3 to 602.1 kHz. Mismatch at slow and fast (``make mismatch-corners``, same commit): f0 592.5 to 600.9 kHz (slow) and 593.7 to 604.1 kHz (fast), 20 samples each, all locked. With the lossy devices two units wide (CI on commit a73d566): f0 604.1 kHz (tt, code 29), 604.9 (slow, code 53), 611.3 (fast, code 10); the lock error testbench put the lock points at +1.51 to +2.36 %, the core lag having grown by 3.4 to 4.6 deg. The tone's steps were then changed to 4, 13, 13 and 6 units (18.7 deg lead on the hold, commit 810f11f), and the same testbench puts the lock points at +0.20, -0.16, +0.71, +0.47, +0.81 and -0.18 % in the order above (failure note Lock above 600 kHz on the revised core, section Lossy devices two units wide). Tune bench (CI on commit 810f11f, extracted): f0 597.3 kHz (tt, code 28), 599.7 (slow, code 52), 602.5 (fast, code 9); over mismatch 592.9 to 602.1 (tt), 590.9 to 599.7 (slow) and 595.3 to 603.7 kHz (fast), all locked.
    * - 24
      - The readout's DC, 4 I_o, flows through a plain resistor, and I_o R moves by 2.46 times over the crossings; at ff, 1.62 V, 70 C with the passives high the load falls to 0.09 V. The DAC's range is short at slow: the corners need codes 12 to 58 before mismatch, and a 3.9 % sigma of f0 before calibration takes slow samples past 63.
      - high
      - The copy's DC comes from four pfet sources of I_o fed from vbp, and a res_high_po divider at 0.608 vdd carries only the signal; en switches both off (failure note Readout current sources short of headroom). The sigma of f0 before calibration fell to 2.2 to 2.5 % with the core's revision (row 20), and the lock moved to 600 kHz, so the corners now need codes 7 (fast) to 51 (slow). C1 and C2 are drawn 1.9 % larger (26.85 um MIM units), which moves the codes up by one or two and leaves both ends the same room. 5 codes to the rail beyond 3 sigma at both ends would need a sigma near 1.6 %, and the sigma is set by the bias block's vbp diode and the core's copies (failure note Spread of f0 before calibration). Not met.
-     - Readout testbench at every corner and crossing (``signoff sim benches/crossings/crossings.toml readout``, schematic, corners record section Readout): swing 212 mV peak or more, every device saturated, the least margins 56 mV (sources) and 40 mV (copy cascode) at ff, 1.62 V, 70 C with the passives high. Codes over mismatch (CI on commit 00fc8d9 at tt, ``make mismatch-corners`` at slow and fast): 24 to 34 (tt), 46 to 61 (slow), 5 to 13 (fast); sigma of f0 before calibration 2.7, 2.5 and 3.0 %, so about 1.4 codes remain beyond 3 sigma at slow and 1.6 at fast. Core signoff (CI, same commit): core_q 2.017, 1.997 and 2.025, area 51,646 um2. With the lossy devices two units wide (CI on commit a73d566 at tt, ``make mismatch-corners`` on the same commit): codes 25 to 34, 47 to 59 and 6 to 13, with a sigma of 3.2 codes at slow and 1.8 at fast, so 3 sigma from the nominal codes reaches code 62.7 at slow and 4.5 at fast; core_q 1.965 to 2.002, area 55,236 um2.
+     - Readout testbench at every corner and crossing (``signoff sim benches/crossings/crossings.toml readout``, schematic, corners record section Readout): swing 212 mV peak or more, every device saturated, the least margins 56 mV (sources) and 40 mV (copy cascode) at ff, 1.62 V, 70 C with the passives high. Codes over mismatch (CI on commit 00fc8d9 at tt, ``make mismatch-corners`` at slow and fast): 24 to 34 (tt), 46 to 61 (slow), 5 to 13 (fast); sigma of f0 before calibration 2.7, 2.5 and 3.0 %, so about 1.4 codes remain beyond 3 sigma at slow and 1.6 at fast. Core signoff (CI, same commit): core_q 2.017, 1.997 and 2.025, area 51,646 um2. With the lossy devices two units wide (CI on commit a73d566 at tt, ``make mismatch-corners`` on the same commit): codes 25 to 34, 47 to 59 and 6 to 13, with a sigma of 3.2 codes at slow and 1.8 at fast, so 3 sigma from the nominal codes reaches code 62.7 at slow and 4.5 at fast; core_q 1.965 to 2.002, area 55,236 um2. With the tone re-set so that the lock sits within a step of 600 kHz again (commit 810f11f): codes 23 to 32, 45 to 57 and 5 to 12, sigma 3.3 codes at slow and 1.8 at fast, so 3 sigma from the nominal codes 52 and 9 reaches 61.9 and 3.7. Not met.
    * - 23
      - Noise of 2.86 nA (tt) and 2.80 nA (slow) left 5 % to the 3 nA limit.
      - medium
      - Not mended beyond the revision above. The budget's fallback (the lossless state at 2 I_o with C2 doubled) would take the supply past its margin with the present bias.
-     - Noise bench (CI, extracted): 2.76 nA rms (tt) and 2.66 nA rms (slow); of the output noise power the core gives 77.6 %, the bias block 17.7 % and the DAC 4.7 % at tt (the extracted core is flat, so the shares within it are not printed) against the 2.6 nA aimed for. With the lossy devices two units wide (CI on commit a73d566): 2.70 nA rms (tt) and 2.61 nA rms (slow), so 2.6 nA is not reached at tt.
+     - Noise bench (CI, extracted): 2.76 nA rms (tt) and 2.66 nA rms (slow); of the output noise power the core gives 77.6 %, the bias block 17.7 % and the DAC 4.7 % at tt (the extracted core is flat, so the shares within it are not printed) against the 2.6 nA aimed for. With the lossy devices two units wide (CI on commit a73d566): 2.70 nA rms (tt) and 2.61 nA rms (slow); with the tone re-set (CI on commit 810f11f), 2.68 and 2.59 nA rms, so 2.6 nA is not reached at tt.
    * - R1
      - Review of the expander with its output cascode bias: alone, driven by an exactly logarithmic v1, it gives THD of 1.16 % (tt, iout at 0.6 V) because outd swings n U_T ln x through xout's drain sensitivity and about 80 fF; held at drn, 0.52 %. xoutc has -4 mV of margin at fast with I_o at 1.35 of nominal, iout at 0.6 V and the lowest output, since outd sits 0.29 to 0.33 V above src where 0.17 V was meant, and 43 mV at slow in the worst of 30 mismatch samples. The gain ratio varies from -3.5 % (slow) to +0.5 % (fast).
      - high (THD), medium (margin), low (gain)

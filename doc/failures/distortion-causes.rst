@@ -166,13 +166,15 @@ Holding every drain removes a sixth of THD, and most of that is the expander's o
 Bias against noise and supply
 -----------------------------
 
-At resonance the same deck reads 0.81 % at 0.25 uA peak, 1.19 % at 0.35 uA and 1.90 % at 0.5 uA: THD goes nearly with the input's share of the bias, and the 1 % point is near 0.30 uA. The specification's 0.5 uA would meet 1 % with every current, and C1 and C2 with them, scaled up by about 1.9. The supply (17.3 uA) would then be about 33 uA against 20 uA, and the input-referred noise, which comes from shot noise in every block and scales as the root of the currents, about 3.8 nA against 3 nA (2.73 nA in the sign-off run). With the lossy devices twice as wide, below, the scale needed is about 1.5, still 26 uA and 3.4 nA. THD of 1 % therefore needs the units' law itself to be about twice as good, and the best that ideal elements on the drawn circuit reach short of ideal exponentials is 1.17 %.
+At resonance the same deck reads 0.81 % at 0.25 uA peak, 1.19 % at 0.35 uA and 1.90 % at 0.5 uA: THD goes nearly with the input's share of the bias, and the 1 % point is near 0.30 uA. The specification's 0.5 uA would meet 1 % with every current, and C1 and C2 with them, scaled up by about 1.9. The supply (17.3 uA) would then be about 33 uA against 20 uA, and the input-referred noise, which comes from shot noise in every block and scales as the root of the currents, about 3.8 nA against 3 nA (2.73 nA in the sign-off run). With the lossy devices two units wide as built (below, about 1.64 % at resonance) the scale needed is about 1.6, still about 28 uA and 3.4 nA. THD of 1 % therefore needs the units' law itself to be about twice as good, and the best that ideal elements on the drawn circuit reach short of ideal exponentials is 1.17 %.
 
 Lossy devices two units wide
 ----------------------------
 
 Built (commit a73d566): every exponential device of the lossy integrator is two units wide (xref 20 units, xin 22, xbal 42, xstate 40), drawn as two equal rows, each in its own common-centroid order, so that the core keeps its width (240.4 um by 229.1 um, 55,236 um2 against 51,646). C1 and C2 are drawn with 26.55 um MIM units instead of 26.85 um, since the wider devices' gates add to both, and the calibrated codes stayed where they were. The schematic's estimated wire loads on the lossy src, statec and posc follow the new extraction (630, 210 and 260 fF).
 
-The clean-clone sign-off run on commit a73d566 (extracted core, calibrated codes 29, 53 and 10) read THD of 1.52 % at tt, 1.29 % at slow and 1.40 % at fast, against 1.98, 1.73 and 1.87 % on commit 00fc8d9 (codes 28, 53 and 8) in the same sign-off run. The same run read Q of 1.994, 1.965 and 2.004, calibrated f0 of 604.1, 604.9 and 611.3 kHz, input-referred noise of 2.70 nA at tt and 2.61 nA at slow, and 17.50 uA of supply at tt. Part of the fall at tt and fast is the lock point, which moved up by about 1 % with the wider devices (595.7 and 596.9 kHz before), so the input now lies a little below f0; the rest is the lossy devices' law, as the comparison at resonance above shows (1.90 to 1.40 %).
+The clean-clone sign-off run on commit a73d566 (extracted core, calibrated codes 29, 53 and 10) read THD of 1.52 % at tt, 1.29 % at slow and 1.40 % at fast, against 1.98, 1.73 and 1.87 % on commit 00fc8d9 (codes 28, 53 and 8) in the same sign-off run. The same run read Q of 1.994, 1.965 and 2.004, calibrated f0 of 604.1, 604.9 and 611.3 kHz, input-referred noise of 2.70 nA at tt and 2.61 nA at slow, and 17.50 uA of supply at tt. Part of the fall is the lock point, which moved up by about 1.6 % with the wider devices' capacitance (595.7 and 596.9 kHz at tt and fast before), so the input lay below f0 (failure note Lock above 600 kHz on the revised core, section Lossy devices two units wide).
 
-THD still misses the specification's 1 % at every corner. It stays in the pending list, printed as unmet with these figures. The analysis above shows that what is left needs either the units' law to be about twice as good or about 1.5 times the currents, and that raises the supply past 20 uA and the noise past 3 nA.
+The tone's steps were then changed so that the lock point sits where it sat before (commit 810f11f). The clean-clone sign-off run on that commit calibrated to codes 28, 52 and 9 (597.3, 599.7 and 602.5 kHz) and read THD of 1.70 % at tt, 1.44 % at slow and 1.58 % at fast, with Q of 1.993, 1.965 and 2.003, noise of 2.68 and 2.59 nA and 17.30 uA of supply. Against commit 00fc8d9, whose lock points were nearly the same, the wider lossy devices lower THD by 14 to 17 %, not the quarter that the comparison at resonance above showed: there C1 and C2 kept their size and f0 fell to 580 kHz, while the built core has smaller capacitors that bring f0 back to 600 kHz at the same code, so the devices' capacitance is a larger share of C1 and C2. Taken to resonance with the detuning slope above, the built core reads about 1.64 % at tt.
+
+THD still misses the specification's 1 % at every corner. It stays in the pending list, printed as unmet with these figures. What is left needs either the units' law to be about twice as good or about 1.6 times the currents, and that raises the supply to about 28 uA against 20 uA and the noise to about 3.4 nA against 3 nA.
