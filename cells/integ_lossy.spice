@@ -44,7 +44,8 @@ xpout po pos vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=27.84 as=27.84 
 xpco v1 vbp po vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * c1, about 11.4 pf of mim; extraction adds about 5 % of metal4 over each plate, and the total
-* puts the calibrated codes at slow and fast equally far from the dac's rails beyond 3 sigma
+* puts the calibrated codes near 28, 52 and 9 at tt, slow and fast, inside the dac's range by
+* 3 sigma of mismatch at both ends (corners record, section Mismatch at slow and fast)
 xc1a v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.55 l=26.55
 xc1b v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.55 l=26.55
 xc1c v1 vss sky130_fd_pr__cap_mim_m3_1 w=26.55 l=26.55
