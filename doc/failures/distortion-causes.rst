@@ -175,6 +175,6 @@ Built (commit a73d566): every exponential device of the lossy integrator is two 
 
 The clean-clone sign-off run on commit a73d566 (extracted core, calibrated codes 29, 53 and 10) read THD of 1.52 % at tt, 1.29 % at slow and 1.40 % at fast, against 1.98, 1.73 and 1.87 % on commit 00fc8d9 (codes 28, 53 and 8) in the same sign-off run. The same run read Q of 1.994, 1.965 and 2.004, calibrated f0 of 604.1, 604.9 and 611.3 kHz, input-referred noise of 2.70 nA at tt and 2.61 nA at slow, and 17.50 uA of supply at tt. Part of the fall is the lock point, which moved up by about 1.6 % with the wider devices' capacitance (595.7 and 596.9 kHz at tt and fast before), so the input lay below f0 (failure note Lock above 600 kHz on the revised core, section Lossy devices two units wide).
 
-The tone's steps were then changed so that the lock point sits where it sat before (commit 810f11f). The clean-clone sign-off run on that commit calibrated to codes 28, 52 and 9 (597.3, 599.7 and 602.5 kHz) and read THD of 1.70 % at tt, 1.44 % at slow and 1.58 % at fast, with Q of 1.993, 1.965 and 2.003, noise of 2.68 and 2.59 nA and 17.30 uA of supply. Against commit 00fc8d9, whose lock points were nearly the same, the wider lossy devices lower THD by 14 to 17 %, not the quarter that the comparison at resonance above showed: there C1 and C2 kept their size and f0 fell to 580 kHz, while the built core has smaller capacitors that bring f0 back to 600 kHz at the same code, so the devices' capacitance is a larger share of C1 and C2. Taken to resonance with the detuning slope above, the built core reads about 1.64 % at tt.
+The tone's steps were then changed so that the lock point sits where it sat before (commit 810f11f). The clean-clone sign-off run on that commit calibrated to codes 28, 52 and 9 (597.3, 599.7 and 602.5 kHz) and read THD of 1.70 % at tt, 1.44 % at slow and 1.58 % at fast, with Q of 1.993, 1.965 and 2.003, noise of 2.68 and 2.59 nA and 17.30 uA of supply. Against commit 00fc8d9, whose lock points were nearly the same, the wider lossy devices lower THD by 14 to 17 %, not the quarter that the comparison at resonance above showed. That comparison widened the devices in the extraction of the drawing before, kept C1 and C2 at their size and moved the input to the variant's f0 of 580 kHz, while the built core has MIM units 2.2 % smaller in area, its own drawn wiring and the calibration's own code; which of these makes the difference was not separated by a run. Taken to resonance with the detuning slope above, the built core reads about 1.64 % at tt.
 
 THD still misses the specification's 1 % at every corner. It stays in the pending list, printed as unmet with these figures. What is left needs either the units' law to be about twice as good or about 1.6 times the currents, and that raises the supply to about 28 uA against 20 uA and the noise to about 3.4 nA against 3 nA.
