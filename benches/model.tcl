@@ -5,7 +5,10 @@ set run [sieve::setup model]
 set dir [dict get $run dir]
 set temp [dict get $run temp]
 set span 10
-set codes {0 32 63}
+
+# parameters are fitted at codes 0, 32 and 63, and the model is compared at six others
+set fitted {0 32 63}
+set compared {8 16 24 40 48 56}
 
 # The model is compiled into the run folder, so that a run never picks up a stale or a
 # concurrent build.
@@ -165,9 +168,9 @@ proc tuning_current {run dac code} {
     return [expr {[sieve::iref [dict get $run temp] [dict get $run iref_scale]] * ([dict get $dac base] + $code * [dict get $dac step])}]
 }
 
-# transistors at the three codes
+# transistors at the fitted and the compared codes
 set transistors [dict create]
-foreach code $codes {
+foreach code [concat $fitted $compared] {
     dict set transistors $code [core_response $run $code]
 }
 set dac_centre [dac_currents $run centre]
@@ -228,12 +231,12 @@ sieve::write_file [file join $dir sieve_lock.params] $text
 
 # model against transistors
 set model [dict create]
-foreach code $codes {
+foreach code $compared {
     dict set model $code [model_response $run $parameters $code]
 }
 set model_f0 {}
 set transistor_f0 {}
-foreach code $codes {
+foreach code $compared {
     lappend model_f0 [dict get $model $code f0]
     lappend transistor_f0 [dict get $transistors $code f0]
 }
@@ -257,7 +260,7 @@ foreach offset [list -$span $span] {
 sieve::emit f0_error_pct [extract::worst_error $model_f0 $transistor_f0]
 sieve::emit drift_pct [extract::drift [lindex $drifts 0] [dict get $nearest f0] [lindex $drifts 1]]
 sieve::emit drift_code $code
-foreach code $codes {
+foreach code $compared {
     foreach {source results} [list model $model transistors $transistors] {
         sieve::emit code${code}_f0_khz_$source [expr {[dict get $results $code f0] / 1e3}]
         sieve::emit code${code}_q_$source [dict get $results $code q]

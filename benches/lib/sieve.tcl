@@ -439,16 +439,24 @@ proc sieve::with_probe_flat {text name net} {
 }
 
 # double injection: loop gain and phase margin, as ngspice control lines
-# (tv ti - 1) / (tv + ti + 2) with tv = -ret / (ret - 1) and ti = -(1 - fwd) / fwd, cleared of fractions
-# so that a forward side drawing no current does not divide by zero
+# source is the probe's voltage source, from the driving side (net) to the gate side, and side
+# says where the test current enters: at net (driving) or at the probe's far node (gate).
+# With fwd the current into the gate side's network in the current run,
+# (tv ti - 1) / (tv + ti + 2) with tv = -ret / (ret - 1) and ti = (1 - fwd) / fwd, cleared of
+# fractions so that a gate side drawing no current does not divide by zero.
 # the phase is taken continuous from the sweep's start, so a lag past -180 deg reads as a negative margin
-proc sieve::tian {net source label} {
+proc sieve::tian {net source label {side driving}} {
+    switch -- $side {
+        driving { set fwd "ac2.i($source)" }
+        gate { set fwd "1 + ac2.i($source)" }
+        default { error "no side $side for the test current" }
+    }
     return [join [list \
         "alterparam vtian=1" "alterparam itian=0" "reset" "ac dec 40 1k 1g" \
         "alterparam vtian=0" "alterparam itian=1" "reset" "ac dec 40 1k 1g" \
         "let ret = ac1.v($net)" \
-        "let fwd = ac2.i($source)" \
-        "let loop = (ret + fwd - 2 * ret * fwd) / (1 - ret - 3 * fwd + 2 * ret * fwd)" \
+        "let fwd = $fwd" \
+        "let loop = (fwd - ret) / (ret - 1 - fwd)" \
         "let loop_db = db(loop)" \
         "let loop_phase = 180 / pi * cph(loop)" \
         "meas ac ${label}_crossing when loop_db=0 fall=1" \

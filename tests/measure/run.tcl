@@ -154,9 +154,11 @@ fails "garbled parameter" {merge_fingers ".subckt c\nX0 d g s b sky130_fd_pr__nf
 fails "no width" {merge_fingers ".subckt c\nX0 d g s b sky130_fd_pr__nfet_01v8 l=0.5\n.ends"}
 fails "devices after ends" {merge_fingers ".subckt c\n.ends\nX0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.5"}
 
-# tian on a two-pole loop with a known phase margin
+# tian on a two-pole loop with a known phase margin, its gate side loading the loop node
+# as much as the node's own capacitance, so that the current ratio weighs as much as the
+# voltage ratio; the test current enters on either side of the probe
 set tau1 [expr {1.0 / (2 * acos(-1) * 1e3)}]
-set tau2 [expr {1.0 / (2 * acos(-1) * 1e6)}]
+set tau2 [expr {1.0 / (2 * acos(-1) * 2e5)}]
 set low 1e3
 set high 1e8
 for {set i 0} {$i < 100} {incr i} {
@@ -168,13 +170,27 @@ set expected [expr {180 - (atan($omega * $tau1) + atan($omega * $tau2)) * 180 / 
 set dir [file join $sieve::root build tests measure]
 file mkdir $dir
 file copy -force [file join $sieve::root .spiceinit] $dir
-set deck "two-pole loop\n.param vtian=0 itian=0\ng1 a 0 b 0 1m\nr1 a 0 100k\nc1 a 0 [expr {$tau1 / 1e5}]\n"
-append deck "e2 c 0 a 0 1\nr2 c d 1k\nc2 d 0 [expr {$tau2 / 1e3}]\n"
-append deck "vtian d b dc 0 ac \{vtian\}\nitian 0 d dc 0 ac \{itian\}\n.control\nop\n"
-append deck [sieve::tian d vtian pm] "\n.endc\n.end\n"
 set run [dict create dir $dir]
-set margin [sieve::value [sieve::values [sieve::ngspice $run tian $deck]] pm_margin]
-check "tian phase margin $margin against $expected" {abs($margin - $expected) < 0.5}
+proc two_pole {run tau1 tau2 injected side} {
+    set node [expr {$injected eq "driving" ? "d" : "b"}]
+    set deck "two-pole loop, current into the $injected side\n.param vtian=0 itian=0\n"
+    append deck "g1 a 0 b 0 1m\nr1 a 0 100k\nc1 a 0 [expr {$tau1 / 1e5}]\n"
+    append deck "e2 c 0 a 0 1\nr2 c d 1k\nc2 d 0 [expr {$tau2 / 2e3}]\ncgate b 0 [expr {$tau2 / 2e3}]\n"
+    append deck "vtian d b dc 0 ac \{vtian\}\nitian 0 $node dc 0 ac \{itian\}\n.control\nop\n"
+    append deck [sieve::tian d vtian pm $side] "\n.endc\n.end\n"
+    return [sieve::value [sieve::values [sieve::ngspice $run tian_${injected}_$side $deck]] pm_margin]
+}
+foreach side {driving gate} {
+    set margin [two_pole $run $tau1 $tau2 $side $side]
+    check "tian phase margin $margin against $expected, current on the $side side" {abs($margin - $expected) < 0.5}
+}
+foreach {injected side} {driving gate gate driving} {
+    if {[catch {two_pole $run $tau1 $tau2 $injected $side} margin]} {
+        set margin "no crossing"
+    }
+    check "current on the $injected side read as on the $side side misses, $margin against $expected" {![string is double -strict $margin] || abs($margin - $expected) > 5}
+}
+fails "no such side" {sieve::tian d vtian pm load}
 
 # a three-pole loop whose lag passes -180 deg before the crossing: negative margin, not a wrapped one
 set tau3 [expr {1.0 / (2 * acos(-1) * 2e5)}]
