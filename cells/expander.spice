@@ -8,6 +8,13 @@ xref drn vref src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=2
 xsink src drn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; weak inversion, carries the output and copy currents with a small gate swing
 xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; dominant pole of the loop
 
+* loop capacitor added while the copy is off
+* The copy's capacitance stays on src when its current stops, and the loop then needs more
+* capacitance on drn. Added while calibrating, it would lag the copy and move the lock point,
+* so it is switched in with enb. The switch's resistance puts a zero near the src pole.
+xswitch drn enb extra vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xextra extra vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; its current, c n ut d/dt ln(i_o + iout), draws a second harmonic from xref that cancels most of the core's
+
 * output
 xout outd v1 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200.58 ps=200.58 ; iout = i_o e^((v1-vref)/n ut)
 xoutc iout ocas outd vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; small drain capacitance, since the iout swing across it is not linear in the current

@@ -19,6 +19,7 @@ set devices {
     compressor xcasc   nfet  2    0.5  1  1   vcasc            compressor_drn      compressor_refd
     compressor xload   pfet  2    4    1  1   vbp              compressor_drn      vdd
     compressor xsink   nfet  5    0.5  4  1   compressor_drn   compressor_src      vss
+    compressor xnull   nfet  0.42 2    1  1   vdd              compressor_drn      compressor_comp
 
     lossy      xload   pfet  2    4    1  1   vbp              lossy_drn           vdd
     lossy      xref    unit  -    -    -  20  v1               lossy_drn           lossy_src
@@ -64,6 +65,7 @@ set devices {
     expander   xpassn  nfet  1    0.15 1  1   copy_on          expander_cgate      vcasc
     expander   xpassp  pfet  1    0.15 1  1   expander_enb     expander_cgate      vcasc
     expander   xoff    nfet  1    0.15 1  1   expander_enb     expander_cgate      vss
+    expander   xswitch nfet  0.42 2    1  1   expander_enb     expander_drn        expander_extra
 }
 
 # capacitors: block name w l units top, with every bottom plate on vss
@@ -71,11 +73,12 @@ set devices {
 set capacitors {
     lossy      xc1   26.55 26.55 8 v1
     lossless   xc2   26.55 26.55 4 v2
-    compressor xcomp 12   12   1 compressor_drn
+    compressor xcomp 12   12   1 compressor_comp
     lossy      xcomp 3    3    1 lossy_drn
     lossless   xcomp 8    8    1 lossless_drn
     expander   xcomp 6    6    1 expander_drn
     expander   xocbyp 16  16   1 expander_ocas
+    expander   xextra 28  28   1 expander_extra
 }
 set outer_capacitor lossy.xc1
 set inner_capacitor lossless.xc2
