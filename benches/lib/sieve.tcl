@@ -439,11 +439,11 @@ proc sieve::with_probe_flat {text name net} {
 }
 
 # double injection: loop gain and phase margin, as ngspice control lines
-# source is the probe's voltage source, from the driving side (net) to the gate side, and side
-# says where the test current enters: at net (driving) or at the probe's far node (gate).
-# With fwd the current into the gate side's network in the current run,
-# (tv ti - 1) / (tv + ti + 2) with tv = -ret / (ret - 1) and ti = (1 - fwd) / fwd, cleared of
-# fractions so that a gate side drawing no current does not divide by zero.
+# source is the probe's voltage source from net, the driving side, to the gate side, and the
+# test current enters on the side named. fwd is the current that then flows into the gate
+# side's network, and the loop gain (tv ti - 1) / (tv + ti + 2), with tv = -ret / (ret - 1) and
+# ti = (1 - fwd) / fwd, is cleared of fractions so that a gate side drawing no current does not
+# divide by zero.
 # the phase is taken continuous from the sweep's start, so a lag past -180 deg reads as a negative margin
 proc sieve::tian {net source label {side driving}} {
     switch -- $side {
