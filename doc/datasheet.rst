@@ -68,7 +68,7 @@ The analog top (``cells/sieve_lock.spice``) also brings out the ports between th
 Operation
 ---------
 
-Each state is a current I_o e^((v - vref)/n U_T) carried on a gate voltage. The compressor turns the input current I_o + x into v0, the lossy integrator on C1 forms v1 from v0 and v2, the lossless integrator on C2 forms v2 from v1, and the expander turns v1 back into the output current. Every term of each integrator is an exponential nfet pair sharing a source node, held by a local loop so that the device whose gate is the integrator's own state carries exactly I_o. The balancing terms are driven from vref, the gate voltage of a diode of two units carrying 2 I_o on a raised source of about 0.25 V.
+Each state is a current I_o e^((v - vref)/n U_T) carried on a gate voltage. The compressor turns the input current I_o + x into v0, the lossy integrator on C1 forms v1 from v0 and v2, the lossless integrator on C2 forms v2 from v1, and the expander turns v1 back into the output current. Every term of each integrator is an exponential nfet pair sharing a source node, held by a local loop so that the device whose gate is the integrator's own state carries exactly I_o. Each loop's capacitor sits on its sink's gate. The compressor's is behind a triode nfet, which adds a zero, and the expander's gets a 28 x 28 um capacitor switched in while the calibration path is off, when the readout copy's current no longer holds the source node. The current of that capacitor also cancels most of the core's second harmonic (failure note Source-node loops under 45 deg). The balancing terms are driven from vref, the gate voltage of a diode of two units carrying 2 I_o on a raised source of about 0.25 V.
 
 The centre frequency is f0 = I_o / (2 pi n U_T) sqrt(Q / (C1 C2)). Both I_ref and U_T are proportional to absolute temperature, so the uncalibrated f0 moves with C, n and the reference resistor. The DAC sets I_o = I_ref (0.65 + code / 90), so one step is 1/(58.5 + code) of the current in use, 1.7 % at code 0 and 0.8 % at code 63.
 
@@ -110,7 +110,7 @@ The counts are fixed, so the calibration time does not move with corner. While c
 Electrical characteristics
 --------------------------
 
-Figures on the extracted core, with the DAC, bias, tone, readout and latch as schematics. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high, I_ref 0.878 of nominal) and fast (ff, 1.98 V, 70 C, res and cap low, I_ref 1.173 of nominal). Minimum and maximum are taken over the three corners. The mismatch column gives 20 fixed-seed samples at tt from the same run, and 20 at slow and at fast from ``make mismatch-corners`` on the same commit. Every other figure comes from the whole ``signoff run signoff/sieve_lock.toml`` of a clean-clone run of ``.ci/run`` on commit 810f11f.
+Figures on the extracted core, with the DAC, bias, tone, readout and latch as schematics. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high, I_ref 0.878 of nominal) and fast (ff, 1.98 V, 70 C, res and cap low, I_ref 1.173 of nominal). Minimum and maximum are taken over the three corners. The mismatch column gives 20 fixed-seed samples at tt from the same run, and 20 at slow and at fast from ``make mismatch-corners`` on the same commit. Every other figure comes from the whole ``signoff run signoff/sieve_lock.toml`` of a clean-clone run of ``.ci/run`` on commit 7a96a02.
 
 .. list-table::
    :header-rows: 1
@@ -122,40 +122,40 @@ Figures on the extracted core, with the DAC, bias, tone, readout and latch as sc
      - specification
      - mismatch
    * - f0, calibrated
-     - 597.3 kHz
-     - 597.3 kHz
-     - 602.5 kHz
+     - 595.3 kHz
+     - 595.3 kHz
+     - 600.5 kHz
      - 576 to 624 kHz
-     - tt 592.9 to 602.1 kHz; slow 590.9 to 599.7 kHz; fast 595.3 to 603.7 kHz
+     - tt 593.3 to 598.9 kHz; slow 591.3 to 597.3 kHz; fast 593.3 to 605.7 kHz
    * - calibrated code
      - 9 (fast)
      - 28
      - 52 (slow)
      - 1 to 62
-     - tt 23 to 32; slow 45 to 57; fast 5 to 12
+     - tt 23 to 35; slow 45 to 62; fast 5 to 14
    * - f0 at code 32, before calibration
-     - -17.4 % (slow)
-     - +4.0 %
-     - +32.9 % (fast)
+     - -17.7 % (slow)
+     - +3.6 %
+     - +32.5 % (fast)
      - reported
-     - sigma 2.7 % at tt, 2.5 % at slow, 3.0 % at fast
+     - sigma 3.1 % at tt, 2.9 % at slow, 3.5 % at fast
    * - Q
-     - 1.965
-     - 1.993
-     - 2.003
+     - 1.955
+     - 1.983
+     - 1.988
      - 1.7 to 2.3
-     - tt 1.839 to 2.178 (sigma 4.4 %); slow 1.807 to 2.165 (sigma 4.7 %); fast 1.855 to 2.165 (sigma 4.0 %)
+     - tt 1.868 to 2.134 (sigma 3.5 %); slow 1.839 to 2.119 (sigma 3.9 %); fast 1.875 to 2.123 (sigma 3.3 %)
    * - current gain at f0
-     - -0.33 dB
-     - -0.18 dB
-     - -0.18 dB
+     - -0.83 dB
+     - -0.60 dB
+     - -0.60 dB
      - -1 to +1 dB
-     - tt -1.43 to +0.59 dB; slow -1.67 to +0.50 dB; fast -1.51 to +0.37 dB
+     - tt -1.69 to +0.42 dB; slow -2.00 to +0.31 dB; fast -1.68 to +0.17 dB
    * - THD, 0.5 uA peak at 600 kHz
-     - 1.44 %
-     - 1.70 %
-     - 1.70 %
-     - 1 % at most (not met)
+     - 0.55 %
+     - 0.55 %
+     - 0.79 %
+     - 1 % at most
      -
    * - noise, 300 kHz to 1.2 MHz, over the gain at f0 (tt and slow)
      - 2.59 nA rms
@@ -164,9 +164,9 @@ Figures on the extracted core, with the DAC, bias, tone, readout and latch as sc
      - 3 nA rms at most
      -
    * - dynamic range, 1 % THD input over the noise (tt and slow)
-     - 38.8 dB
-     - 38.8 dB
-     - 40.4 dB
+     - 44.1 dB
+     - 44.1 dB
+     - 45.1 dB
      - 46 dB at least (stretch, not met)
      -
    * - calibration time from reset release
@@ -184,13 +184,13 @@ Figures on the extracted core, with the DAC, bias, tone, readout and latch as sc
    * - start-up from zero state
      - 8.8 us
      - 11.2 us
-     - 14.3 us
+     - 15.5 us
      - 20 us at most
      -
    * - least phase margin of the local loops, codes 0 and 63
-     - 51.86 deg
-     - 51.86 deg
-     - 52.84 deg
+     - 50.34 deg
+     - 59.48 deg
+     - 59.48 deg
      - 45 deg at least
      -
 
@@ -199,7 +199,7 @@ The supply current is the analog current from the calibration transient (17.22 u
 Behavioural model
 -----------------
 
-``model/sieve_lock.va`` is a current-in, current-out Verilog-A model of the filter, compiled by OpenVAF. It holds the two ELIN states of the linear prototype, with I_o following the DAC code through a measured base and step, time constants C n U_T / I_o, and input, loss, state and feed ratios measured in the running core. Three shot-noise sources on C1, C2 and the output are scaled to the core's .noise. The model bench measures the parameters at each corner and at 10 C either side of it, then compares the model's f0 with the transistors' at codes 0, 32 and 63. The lossy integrator's ratios are set from the core's response at code 32, so that code agrees by construction and codes 0 and 63 test the tuning law. The records made with the model (calibration over 300 parameter draws, f0 from -10 C to 70 C, a long output spectrum) are in ``doc/records.rst``.
+``model/sieve_lock.va`` is a current-in, current-out Verilog-A model of the filter, compiled by OpenVAF. It holds the two ELIN states of the linear prototype, with I_o following the DAC code through a measured base and step, time constants C n U_T / I_o, and input, loss, state and feed ratios measured in the running core. Three shot-noise sources on C1, C2 and the output are scaled to the core's .noise. The model bench measures the parameters at each corner and at 10 C either side of it, then compares the model's f0 with the transistors' at codes 8, 16, 24, 40, 48 and 56. The parameters are set at codes 0, 32 and 63 (the DAC's base and step, the inversion term of the slope factor, and the lossy integrator's ratios from the core's response at code 32), so the comparison uses none of those codes. The records made with the model (calibration over 300 parameter draws, f0 from -10 C to 70 C, a long output spectrum) are in ``doc/records.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -209,30 +209,30 @@ Behavioural model
      - slow
      - fast
      - specification
-   * - model_f0, worst f0 error of the model at codes 0, 32 and 63
-     - 1.25 %
-     - 0.95 %
-     - 1.64 %
+   * - model_f0, worst f0 error of the model at codes 8, 16, 24, 40, 48 and 56
+     - 0.41 %
+     - 0.14 %
+     - 0.77 %
      - 2 % at most
-   * - f0 at code 0, model / transistors
-     - 405.1 / 410.2 kHz
-     - 322.7 / 325.9 kHz
-     - 516.8 / 525.4 kHz
+   * - f0 at code 8, model / transistors
+     - 460.5 / 462.4 kHz
+     - 366.8 / 367.3 kHz
+     - 587.7 / 592.3 kHz
      -
-   * - f0 at code 63, model / transistors
-     - 834.0 / 827.1 kHz
-     - 660.5 / 656.9 kHz
-     - 1069.8 / 1054.5 kHz
+   * - f0 at code 56, model / transistors
+     - 780.3 / 779.0 kHz
+     - 618.2 / 618.8 kHz
+     - 1000.8 / 994.3 kHz
      -
    * - model_drift, f0 over 10 C either side with the code held (code)
-     - 0.00 % (29)
-     - 0.22 % (52)
-     - 0.64 % (9)
+     - 0.01 % (29)
+     - 0.21 % (52)
+     - 0.63 % (9)
      - reported
    * - n at code 32
-     - 1.601
-     - 1.638
-     - 1.561
+     - 1.653
+     - 1.701
+     - 1.607
      -
 
 Calibration logic
@@ -292,7 +292,7 @@ Output noise current density at typical and slow (the band of the noise row is m
 Application notes
 -----------------
 
-**Recalibration.** rst_n resets cal_ctrl asynchronously from any state, including after cal_done, and reopens its clock gate. When rst_n rises again the calibration restarts from code 32. The code is lost while rst_n is low, so the output is on frequency again 48.75 us after the release. The supply must have settled and the core reached its operating point before the release: from a supply ramp the core settles within 15.4 us at every corner (start-up bench), and the testbenches release reset 20 us after the ramp starts.
+**Recalibration.** rst_n resets cal_ctrl asynchronously from any state, including after cal_done, and reopens its clock gate. When rst_n rises again the calibration restarts from code 32. The code is lost while rst_n is low, so the output is on frequency again 48.75 us after the release. The supply must have settled and the core reached its operating point before the release: from a supply ramp the core settles within 15.5 us at every corner (start-up bench), and the testbenches release reset 20 us after the ramp starts.
 
 **Input during calibration.** The compressor cuts iin off through a transmission gate while cal_en is high, and the tone drives v0 directly, so a carrier at the input during calibration does not move the code (a carrier of 0.5 uA at 600 kHz is held at iin in the carrier bench). The output carries the tone's response while cal_en is high, and the next stage should ignore it until cal_done.
 
@@ -303,25 +303,25 @@ Application notes
 Layout
 ------
 
-The core measures 240.4 um by 229.1 um (55,236 um2 by the sign-off's count). Each group of exponential units that share a source node is one row of 5 um by 2-finger units in a mirrored common-centroid order with a dummy at each end, except the lossy group, whose devices are twice as wide and fill two equal rows, each in its own common-centroid order, every device sits in its own guard ring, and C1 and C2 are arrays of 26.55 um MIM units, C1 at both ends of two rows and C2 between. In each lossy row the input term (11 units) and the balance term (21 units) both have an odd count, so their middle units sit side by side, each half a pitch off the centre. No dummy ring surrounds the capacitor array. The picture is drawn from the built GDS by ``make layout-png`` (``layout/picture.py``).
+The core measures 269.0 um by 235.0 um (63,370 um2 by the sign-off's count). Each group of exponential units that share a source node is one row of 5 um by 2-finger units in a mirrored common-centroid order with a dummy at each end, except the lossy group, whose devices are twice as wide and fill two equal rows, each in its own common-centroid order, every device sits in its own guard ring, and C1 and C2 are arrays of 26.55 um MIM units, C1 at both ends of two rows and C2 between. In each lossy row the input term (11 units) and the balance term (21 units) both have an odd count, so their middle units sit side by side, each half a pitch off the centre. No dummy ring surrounds the capacitor array. The picture is drawn from the built GDS by ``make layout-png`` (``layout/picture.py``).
 
 The wiring capacitance of the sensitive nets, summed over every coupling that the extraction reports (``tclsh layout/net_capacitance.tcl build/layout/core_merged.spice NET ...``, present drawing), against the estimated wire loads that the schematic carries:
 
 =========================  =====================  ======================
 net                        extracted (fF)         schematic estimate (fF)
 =========================  =====================  ======================
-v0                         212                    none
+v0                         214                    none
 vref                       239                    40 (bias block)
-lossy statec               207                    210
-lossy pos                  94                     70
-lossy posc                 256                    260
-lossless pos               62                     40
-lossless inc               65                     60
-compressor src             132                    none
-lossy src                  628                    630
-lossless src               188                    180
-expander src               289                    none
-expander ocas              109                    none
+lossy statec               209                    210
+lossy pos                  95                     70
+lossy posc                 258                    260
+lossless pos               63                     40
+lossless inc               67                     60
+compressor src             134                    none
+lossy src                  630                    630
+lossless src               190                    180
+expander src               291                    none
+expander ocas              118                    none
 =========================  =====================  ======================
 
 .. image:: core_layout.png
@@ -329,10 +329,10 @@ expander ocas              109                    none
 Known limits
 ------------
 
-The THD at 0.5 uA peak is 1.44 to 1.70 % against 1 %, down from 1.73 to 1.98 % at nearly the same lock points before the lossy integrator's devices were drawn twice as wide. It goes nearly with the input's share of the bias (0.81 % at 0.25 uA peak on the drawing before), and near f0 it rises by about 8 % of itself for each 1 % that the input lies above f0, so it moves with the code that the calibration picks. Its causes are of similar size and partly cancel as vectors. The largest are the lossy integrator's devices, through the kit model's ln-slope, which falls 4 to 7 % per decade of current and less at lower current density, and the swing of the expander's output drain. Scaling every current and C1 and C2 up until 0.5 uA meets 1 % would take the supply to about 28 uA and the noise to about 3.4 nA, beyond both limits, and the best that simulation-only ideal elements reach on the drawn circuit short of ideal exponentials is 1.17 % (failure note Distortion of the drawn core by cause). The row stays unmet.
+THD at 0.5 uA peak (0.55 to 0.79 % over the corners) rests on a cancellation. The expander's added loop capacitor, switched in after calibration, draws from the expander's reference device a second harmonic that lies nearly opposite the core's own, and a share of the core's own comes from the source's capacitance at iin through v0, so the figures hold for the testbenches' 0.5 pF source. The same capacitor lowers the gain at f0 by about 0.4 dB. THD over mismatch is not simulated.
 
-Each integrator term lags 2 to 4 deg at 600 kHz. The loop's lag is cancelled by a loss of 1.175 I_o, so Q sits at 1.97 to 2.00 over the corners. The output's own lag at its gain peak (16.7 to 23.4 deg) is cancelled in the calibration by the tone's lead on the holds, which is fixed; what of it moves with the ratio of parasitic to MIM capacitance leaves the lock point at -0.18 to +0.81 % over the corners and crossings (lock error testbench, extracted core of commit 810f11f). The lossy integrator's wider devices had added 3.4 to 4.6 deg to that lag and moved the lock point 1.6 % up, and the tone's steps were re-set to lead by 3.8 deg more (corners record, section Lock error).
+Each integrator term lags 2 to 4 deg at 600 kHz. The loop's lag is cancelled by a loss of 1.175 I_o, so Q sits at 1.96 to 1.99 over the corners (sign-off run on commit 7a96a02). The output's own lag at its gain peak (16.7 to 23.4 deg) is cancelled in the calibration by the tone's lead on the holds, which is fixed; what of it moves with the ratio of parasitic to MIM capacitance leaves the lock point at -0.18 to +0.81 % over the corners and crossings (lock error testbench, extracted core of commit 810f11f). The lossy integrator's wider devices had added 3.4 to 4.6 deg to that lag and moved the lock point 1.6 % up, and the tone's steps were re-set to lead by 3.8 deg more (corners record, section Lock error).
 
-Over 20 mismatch samples at tt (sign-off run on commit 810f11f), Q spreads with a sigma of 4.4 % and f0 before calibration with a sigma of 2.7 %, against 4 % and 2 % aimed for; at slow and fast (``make mismatch-corners`` on the same commit) Q's sigma is 4.7 and 4.0 % and that of f0 before calibration 2.5 and 3.0 % (each the standard deviation over the 20 samples, Q's over the nominal's Q). Every sample keeps Q inside 1.7 to 2.3 (1.807 to 2.178 over the 60). The gain at f0 over the same samples reaches -1.43 dB at tt, -1.67 dB at slow and -1.51 dB at fast, outside the +/- 1 dB aimed for over mismatch; the specification holds the gain to +/- 1 dB at the corners, where it reads -0.18 to -0.33 dB. Over 20 samples at each corner the codes were 45 to 57 (slow, nominal 52) and 5 to 12 (fast, nominal 9), and no sample reached either end. The codes' own sigma over those samples is 3.3 codes at slow and 1.8 at fast, so 3 sigma from the nominal codes reaches code 61.9 at slow, 0.1 codes from the top of the range, and code 3.7 at fast, short of the 5 codes beyond 3 sigma aimed for at each end. The calibrated f0 over the 60 samples lies within 590.9 to 603.7 kHz (-1.51 to +0.62 %).
+Over 20 mismatch samples at tt (sign-off run on commit 7a96a02), Q spreads with a sigma of 3.5 % and f0 before calibration with a sigma of 3.1 %, against 4 % and 2 % aimed for; at slow and fast (``make mismatch-corners`` on the same commit) Q's sigma is 3.9 and 3.3 % and that of f0 before calibration 2.9 and 3.5 % (each the sample standard deviation over the 20 samples, Q's over the nominal's Q). Every sample keeps Q inside 1.7 to 2.3 (1.839 to 2.134 over the 60). The gain at f0 over the same samples reaches -1.69 dB at tt, -2.00 dB at slow and -1.68 dB at fast, outside the +/- 1 dB aimed for over mismatch; the specification holds the gain to +/- 1 dB at the corners, where it reads -0.60 to -0.83 dB. Over 20 samples at each corner the codes were 45 to 62 (slow, nominal 52) and 5 to 14 (fast, nominal 9), every sample locked, and none reached either end. The codes' own sigma over those samples is 3.9 codes at slow and 2.1 at fast, so 3 sigma from the nominal codes reaches code 63.8 at slow, past the top of the range, and code 2.6 at fast, short of the 5 codes beyond 3 sigma aimed for at each end. The calibrated f0 over the 60 samples lies within 591.3 to 605.7 kHz (-1.45 to +0.95 %).
 
 At fast with I_o at 1.35 of nominal and iout held at 0.6 V, the output cascode has about -4 mV of saturation margin at the lowest output current (design review row R1), so the output compliance holds at slow and typical and not yet at fast.

@@ -110,7 +110,7 @@ The first cut was then read against its own runs at the three corners, and seven
      - Every figure in the README and the datasheet names its run. The figures of the whole circuit come from ``signoff run``, which sets the specification's corners, passives included.
      - The README's table, read against the sign-off run's values.
 
-The drawn core was then read as netlists and its extraction re-run one change at a time, and rows 18 to 24 keep what it found. Rows 22 and 24 concern the calibration path and were taken up with it afterwards; their figures name their own runs. Row R1 is the review of the one cell whose circuit changed here, the expander's output cascode bias, by a reviewer who was given only the specification and the cell with its equations. Figures marked CI come from the clean-clone run of ``.ci/run`` on commit a21d469.
+The drawn core was then read as netlists and its extraction re-run one change at a time, and rows 18 to 24 keep what it found. Rows 22 and 24 concern the calibration path and were taken up with it afterwards; their figures name their own runs. Row R1 is the review of the one cell whose circuit changed here, the expander's output cascode bias, by a reviewer who was given only the specification and the cell with its equations. Figures marked CI come from the clean-clone run of ``.ci/run`` on commit a21d469. Row L1 was found afterwards, in the loop testbench's measurement.
 
 .. list-table::
    :header-rows: 1
@@ -124,8 +124,8 @@ The drawn core was then read as netlists and its extraction re-run one change at
    * - 18
      - THD of 1.53 % (tt), 1.26 % (slow) and 1.33 % (fast), with no single dominant cause.
      - high
-     - Decomposed as vectors with simulation-only ideal elements (``benches/blocks/thd_causes.tcl``, failure note Distortion of the drawn core by cause). The largest single cause is the lossy state term, half through its cascode node's swing and half through the unit's own law, whose ln-slope falls 5 to 7 % per decade of current in the kit model at any width or length tried, about a fifth less at twice the width. The lossy integrator's devices are now two units wide. The output cascode now has its own bias and the output no longer depends on the next stage. A compressor with a regulated input was built in six forms and none kept 45 deg of margin with better THD (failure note Distortion at the compressor and the output), so the log diode stays. Not met.
-     - ``thd_vector`` block bench (schematic, tt, code 27): THD 1.298 to 1.301 % with iout held from 0.6 to 0.9 V. Linearity bench (CI, extracted): 1.68 % (tt, code 29), 1.59 % (slow, code 53), 1.72 % (fast, code 8), against 1.53, 1.26 and 1.33 % on the previous drawing, so the revision of rows 19 to 21 raised it. After row 22 (CI on commit d595627) the calibration ends about two codes lower and THD reads 1.99, 1.82 and 1.91 % at codes 27, 51 and 7; that run's THD deck at tt held at code 29 gives 1.68 % again. With C1 and C2 re-centred (CI on commit 00fc8d9): 1.98, 1.73 and 1.87 % at codes 28, 53 and 8. THD rises by about 8 % of itself for each 1 % that the input lies above f0, so the code's effect and the held-code comparisons before were partly detuning; compared with the input at each variant's own f0, the lossy devices twice as wide remove a quarter of THD (1.90 to 1.40 %), and the best combination of ideal elements reaches 1.17 %. Meeting 1 % by scaling every current and C1 and C2 would need about 1.6 times the bias, about 28 uA of supply and 3.4 nA of noise (failure note Distortion of the drawn core by cause, sections Detuning to Bias against noise and supply). With the lossy devices two units wide (CI on commit a73d566): 1.52, 1.29 and 1.40 % at codes 29, 53 and 10, with the lock point 1.6 % high; with the tone re-set so that the lock sits where it did (CI on commit 810f11f): 1.70, 1.44 and 1.58 % at codes 28, 52 and 9, so the wider devices remove 14 to 17 % at the same lock. Not met; listed in the pending list with these figures.
+     - Decomposed as vectors with simulation-only ideal elements (``benches/blocks/thd_causes.tcl``, failure note Distortion of the drawn core by cause). The largest single cause is the lossy state term, half through its cascode node's swing and half through the unit's own law, whose ln-slope falls 5 to 7 % per decade of current in the kit model at any width or length tried, about a fifth less at twice the width. The lossy integrator's devices are now two units wide. The output cascode now has its own bias and the output no longer depends on the next stage. A compressor with a regulated input was built in six forms and none kept 45 deg of margin with better THD (failure note Distortion at the compressor and the output), so the log diode stays. Met since row L1, whose expander capacitor cancels most of the second harmonic.
+     - ``thd_vector`` block bench (schematic, tt, code 27): THD 1.298 to 1.301 % with iout held from 0.6 to 0.9 V. Linearity bench (CI, extracted): 1.68 % (tt, code 29), 1.59 % (slow, code 53), 1.72 % (fast, code 8), against 1.53, 1.26 and 1.33 % on the previous drawing, so the revision of rows 19 to 21 raised it. After row 22 (CI on commit d595627) the calibration ends about two codes lower and THD reads 1.99, 1.82 and 1.91 % at codes 27, 51 and 7; that run's THD deck at tt held at code 29 gives 1.68 % again. With C1 and C2 re-centred (CI on commit 00fc8d9): 1.98, 1.73 and 1.87 % at codes 28, 53 and 8. THD rises by about 8 % of itself for each 1 % that the input lies above f0, so the code's effect and the held-code comparisons before were partly detuning; compared with the input at each variant's own f0, the lossy devices twice as wide remove a quarter of THD (1.90 to 1.40 %), and the best combination of ideal elements reaches 1.17 %. Meeting 1 % by scaling every current and C1 and C2 would need about 1.6 times the bias, about 28 uA of supply and 3.4 nA of noise (failure note Distortion of the drawn core by cause, sections Detuning to Bias against noise and supply). With the lossy devices two units wide (CI on commit a73d566): 1.52, 1.29 and 1.40 % at codes 29, 53 and 10, with the lock point 1.6 % high; with the tone re-set so that the lock sits where it did (CI on commit 810f11f): 1.70, 1.44 and 1.58 % at codes 28, 52 and 9, so the wider devices remove 14 to 17 % at the same lock. With row L1's capacitor (CI on commit 7a96a02): 0.55, 0.69 and 0.79 % at codes 28, 52 and 9, met.
    * - 19
      - Q of 2.23 at every corner from 2.7 deg of excess phase in the loop.
      - high
@@ -161,3 +161,8 @@ The drawn core was then read as netlists and its extraction re-run one change at
      - high (THD), medium (margin), low (gain)
      - Not mended here. The cure the review names for all three is an outd that tracks the reference's drain (a regulated cascode, or ocas taken from a replica of drn), the same cure that the state term's cascode node needs.
      - The reviewer's own decks (ideal log drive, corners tt, ss and ff at both temperatures, 30 mismatch samples). Start-up of the bias branch, settling of ocas (1 mV ripple), the l = 16 um device and mismatch of the small devices were found sound.
+   * - L1
+     - Loop bench's current ratio had its sign flipped; the expander's loop had 36 deg, the compressor's 40.
+     - high
+     - Compressor capacitor behind a triode nfet; expander gets 28 x 28 um switched in with the copy off.
+     - Loop bench, CI on 7a96a02: 50.34 deg.

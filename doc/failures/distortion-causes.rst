@@ -177,4 +177,7 @@ The clean-clone sign-off run on commit a73d566 (extracted core, calibrated codes
 
 The tone's steps were then changed so that the lock point sits where it sat before (commit 810f11f). The clean-clone sign-off run on that commit calibrated to codes 28, 52 and 9 (597.3, 599.7 and 602.5 kHz) and read THD of 1.70 % at tt, 1.44 % at slow and 1.58 % at fast, with Q of 1.993, 1.965 and 2.003, noise of 2.68 and 2.59 nA and 17.30 uA of supply. Against commit 00fc8d9, whose lock points were nearly the same, the wider lossy devices lower THD by 14 to 17 %, not the quarter that the comparison at resonance above showed. That comparison widened the devices in the extraction of the drawing before, kept C1 and C2 at their size and moved the input to the variant's f0 of 580 kHz, while the built core has MIM units 2.2 % smaller in area, its own drawn wiring and the calibration's own code; which of these makes the difference was not separated by a run. Taken to resonance with the detuning slope above, the built core reads about 1.64 % at tt.
 
-THD still misses the specification's 1 % at every corner. It stays in the pending list, printed as unmet with these figures. What is left needs either the units' law to be about twice as good or about 1.6 times the currents, and that raises the supply to about 28 uA against 20 uA and the noise to about 3.4 nA against 3 nA.
+Cancelled at the expander
+-------------------------
+
+The units' law was not improved. The expander's loop capacitor, enlarged and switched in while the calibration path is off to give its loop 45 deg of margin, draws from xref a current C n U_T d/dt ln(I_o + iout) whose second harmonic lies nearly opposite the core's. At 28 x 28 um it adds 1.59 % of HD2 at -15 deg against the core's 1.66 % at 152 deg (tt, code 28 held), and THD at 0.5 uA peak is met at every corner, at the price of about 0.4 dB of gain. The table by capacitor size and the runs are in the failure note Source-node loops under 45 deg.

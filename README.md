@@ -17,29 +17,29 @@ The analog IP is `cells/sieve_lock.spice`, one hand-written SPICE subcircuit a b
 
 ## Results
 
-The filter core (compressor, both integrators and expander with C1 and C2) is drawn in `layout/core.tcl` and signed off in its own configuration, `signoff/core.toml` (SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, pex, 55,236 um2, both planted faults caught). Its row core_q, the Q of the extracted core at the code that puts its gain peak nearest 600 kHz, reads 1.965 to 2.002 over tt, slow and fast. Every whole-circuit figure below comes from the extracted core with the DAC, bias, tone, readout and latch as schematics. Note that signoff's own table labels the rows of this configuration "on the schematic", because the configuration is of kind models, while the core it simulates is the project's extraction (`build/signoff/sieve_lock/netlists/core.spice` opens with "core, extracted by the project").
+The filter core (compressor, both integrators and expander with C1 and C2) is drawn in `layout/core.tcl` and signed off in its own configuration, `signoff/core.toml` (SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, pex, 63,370 um2, both planted faults caught). Its row core_q, the Q of the extracted core at the code that puts its gain peak nearest 600 kHz, reads 1.955 to 1.987 over tt, slow and fast. Every whole-circuit figure below comes from the extracted core with the DAC, bias, tone, readout and latch as schematics. Note that signoff's own table labels the rows of this configuration "on the schematic", because the configuration is of kind models, while the core it simulates is the project's extraction (`build/signoff/sieve_lock/netlists/core.spice` opens with "core, extracted by the project").
 
-The figures come from the whole `signoff run signoff/sieve_lock.toml` in a clean-clone run of `.ci/run` on commit 810f11f, except the mismatch entries at slow and fast, which come from `make mismatch-corners` on the same commit (20 samples of tune at each corner). The one row not met, THD, is listed in `signoff/pending`, so the verdict is SIGNOFF OPEN and not SIGNOFF PASS.
+The figures come from the whole `signoff run` of both configurations in a clean-clone run of `.ci/run` on commit 7a96a02, except the mismatch entries at slow and fast, which come from `make mismatch-corners` on the same commit (20 samples of tune at each corner). Every row is met and both verdicts are SIGNOFF PASS. The dynamic range is a stretch row, printed and not met. `signoff/pending` lists the parts not built yet: the DAC's and the latch's own drawn configurations, and the balanced core's splitter and fold.
 
 | row | specification | tt | slow | fast | mismatch |
 |---|---|---|---|---|---|
-| f0, calibrated | 576 to 624 kHz | 597.3 | 599.7 | 602.5 | tt 592.9 to 602.1, slow 590.9 to 599.7, fast 595.3 to 603.7 (20 each) |
-| calibrated code | 1 to 62 | 28 | 52 | 9 | tt 23 to 32, slow 45 to 57, fast 5 to 12 |
-| Q | 1.7 to 2.3 | 1.993 | 1.965 | 2.003 | tt 1.839 to 2.178, slow 1.807 to 2.165, fast 1.855 to 2.165, all inside |
-| gain at f0 | -1 to +1 dB | -0.18 | -0.33 | -0.33 | tt -1.43 to +0.59, slow -1.67 to +0.50, fast -1.51 to +0.37 |
-| THD, 0.5 uA peak | 1 % at most | 1.70 (not met) | 1.44 (not met) | 1.58 (not met) | |
+| f0, calibrated | 576 to 624 kHz | 595.3 | 597.7 | 600.5 | tt 593.3 to 598.9, slow 591.3 to 597.3, fast 593.3 to 605.7 (20 each) |
+| calibrated code | 1 to 62 | 28 | 52 | 9 | tt 23 to 35, slow 45 to 62, fast 5 to 14 |
+| Q | 1.7 to 2.3 | 1.983 | 1.955 | 1.988 | tt 1.868 to 2.134, slow 1.839 to 2.119, fast 1.875 to 2.123, all inside |
+| gain at f0 | -1 to +1 dB | -0.60 | -0.83 | -0.70 | tt -1.69 to +0.42, slow -2.00 to +0.31, fast -1.68 to +0.17 |
+| THD, 0.5 uA peak | 1 % at most | 0.55 | 0.69 | 0.79 | |
 | noise, 300 kHz to 1.2 MHz, input-referred | 3 nA rms at most | 2.68 | 2.59 | | |
-| dynamic range (stretch) | 46 dB at least | 38.8 (not met) | 40.4 (not met) | | |
+| dynamic range (stretch) | 46 dB at least | 44.1 (not met) | 45.1 (not met) | | |
 | calibration time | 80 us at most | 48.75 | 48.75 | 48.75 | |
 | supply current after calibration | 20 uA at most | 17.30 | | | |
-| least phase margin of the local loops | 45 deg at least | 51.86 | 52.84 | 52.36 | |
-| start-up from zero state | 20 us at most | 11.2 | 14.3 | 8.8 | |
-| model f0 against transistors, codes 0, 32, 63 | 2 % at most | 1.25 | 0.95 | 1.64 | |
-| model f0 drift over 10 C either side (reported) | | 0.00 | 0.22 | 0.64 | |
+| least phase margin of the local loops | 45 deg at least | 59.48 | 50.34 | 57.17 | |
+| start-up from zero state, 5 us supply ramp | 20 us at most | 11.2 | 15.5 | 8.8 | |
+| model f0 against transistors, codes 8 to 56 | 2 % at most | 0.41 | 0.14 | 0.77 | |
+| model f0 drift over 10 C either side (reported) | | 0.01 | 0.21 | 0.63 | |
 | logic bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | |
 | setup and hold slack at slow and fast, routing violations | 0 ns or more, 0 | 59.52 ns, 0.301 ns, 0 | | | |
 
-The lossy integrator's exponential devices are drawn twice as wide (commit a73d566), which lowered THD from 1.98, 1.73 and 1.87 % (commit 00fc8d9) to 1.52, 1.29 and 1.40 %, part of it because their capacitance moved the calibration's lock point about 1.6 % up. The tone's steps were then changed so that the lock point sits within a DAC step of 600 kHz again (commit 810f11f), and THD reads 1.70, 1.44 and 1.58 % at the codes that calibration picks; the row stays unmet. THD goes nearly with the input's share of the bias, and near f0 it rises by about 8 % of itself for each 1 % that the input lies above f0, so it also moves with the code that the calibration picks (one ngspice run each of the sign-off's tt THD deck on commit e5b3887 with the input's frequency, amplitude or code changed). Meeting 1 % by scaling every current and C1 and C2 would take the supply and the noise beyond their limits, and the best figure that simulation-only ideal elements reach on the drawn circuit short of ideal exponentials is 1.17 % (failure note Distortion of the drawn core by cause), so the row is printed as unmet with its best figure. The supply figure is 17.22 uA of analog current from the transient plus an OpenSTA estimate of 0.077 uA for the logic with its clock gate closed. The model's agreement at code 32 is partly built in, because the lossy integrator's ratios are set from the core's response at that code (doc/records.rst). That clean-clone run of `.ci/run` took 23.2 minutes on 8 cores, within the aim of 30, with nothing else simulating beside it. An earlier run with the same calibration decks took 38.0 minutes, so the time depends on the machine (failure note Extracted core too slow to simulate).
+THD is met through the expander's loop capacitor. The capacitor was enlarged to 28 x 28 um and is switched in while the calibration path is off, to give the expander's source-node loop its margin, and its current draws from the reference device a second harmonic nearly opposite the core's own (failure note Source-node loops under 45 deg). It costs about 0.4 dB of gain at f0, and the cancellation holds for the testbenches' 0.5 pF source at iin. The supply figure is 17.22 uA of analog current from the transient plus an OpenSTA estimate of 0.077 uA for the logic with its clock gate closed. The model is compared with the transistors at six codes at which none of its parameters is set. That clean-clone run of `.ci/run` took 18.6 minutes on 8 cores, within the aim of 30, with nothing else simulating beside it. An earlier run with the same calibration decks took 38.0 minutes, so the time depends on the machine (failure note Extracted core too slow to simulate).
 
 ## Tools
 
