@@ -43,7 +43,7 @@ Pins
      - 1.62 to 1.98 V
    * - iin
      - input
-     - signal current, AC only. The filter adds its own class-A bias I_o. The source must have no more than 0.5 pF to vss, because the input node is about 39 kohm.
+     - signal current, AC only. The filter adds its own class-A bias I_o. The peak signal must stay below I_o. The source must have no more than 0.5 pF to vss, because the input node is about 39 kohm.
    * - iout
      - output
      - I_o plus the filtered signal, sunk from the next stage's pfet diode. The testbenches load it with a pfet diode of w = 40 um, l = 1 um on its own supply, which holds iout about one V_SG below that supply.
@@ -181,7 +181,7 @@ Figures on the extracted core, with the DAC, bias, tone, readout and latch as sc
      -
      - 20 uA at most
      -
-   * - start-up from zero state
+   * - start-up from zero state, from the start of a 5 us supply ramp to iout within 1 %
      - 8.8 us
      - 11.2 us
      - 15.5 us
@@ -292,7 +292,7 @@ Output noise current density at typical and slow (the band of the noise row is m
 Application notes
 -----------------
 
-**Recalibration.** rst_n resets cal_ctrl asynchronously from any state, including after cal_done, and reopens its clock gate. When rst_n rises again the calibration restarts from code 32. The code is lost while rst_n is low, so the output is on frequency again 48.75 us after the release. The supply must have settled and the core reached its operating point before the release: from a supply ramp the core settles within 15.5 us at every corner (start-up bench), and the testbenches release reset 20 us after the ramp starts.
+**Recalibration.** rst_n resets cal_ctrl asynchronously from any state, including after cal_done, and reopens its clock gate. When rst_n rises again the calibration restarts from code 32. The code is lost while rst_n is low, so the output is on frequency again 48.75 us after the release. The supply must have settled and the core reached its operating point before the release: the core settles within 15.5 us of the start of a 5 us supply ramp (start-up row), a slower ramp delays it, and the testbenches release reset 20 us after the ramp starts. rst_n must also be asserted after a supply dip below 1.62 V.
 
 **Input during calibration.** The compressor cuts iin off through a transmission gate while cal_en is high, and the tone drives v0 directly, so a carrier at the input during calibration does not move the code (a carrier of 0.5 uA at 600 kHz is held at iin in the carrier bench). The output carries the tone's response while cal_en is high, and the next stage should ignore it until cal_done.
 
@@ -330,6 +330,8 @@ Known limits
 ------------
 
 THD at 0.5 uA peak (0.55 to 0.79 % over the corners) rests on a cancellation. The expander's added loop capacitor, switched in after calibration, draws from the expander's reference device a second harmonic that lies nearly opposite the core's own, and a share of the core's own comes from the source's capacitance at iin through v0, so the figures hold for the testbenches' 0.5 pF source. The same capacitor lowers the gain at f0 by about 0.4 dB. THD over mismatch is not simulated.
+
+An input well beyond I_o, or a supply dip below 1.62 V, can leave the filter in a sustained oscillation near f0 with no input. Asserting rst_n ends it, because the calibration restarts.
 
 Each integrator term lags 2 to 4 deg at 600 kHz. The loop's lag is cancelled by a loss of 1.175 I_o, so Q sits at 1.96 to 1.99 over the corners (sign-off run on commit 7a96a02). The output's own lag at its gain peak (16.7 to 23.4 deg) is cancelled in the calibration by the tone's lead on the holds, which is fixed; what of it moves with the ratio of parasitic to MIM capacitance leaves the lock point at -0.18 to +0.81 % over the corners and crossings (lock error testbench, extracted core of commit 810f11f). The lossy integrator's wider devices had added 3.4 to 4.6 deg to that lag and moved the lock point 1.6 % up, and the tone's steps were re-set to lead by 3.8 deg more (corners record, section Lock error).
 

@@ -110,7 +110,7 @@ The first cut was then read against its own runs at the three corners, and seven
      - Every figure in the README and the datasheet names its run. The figures of the whole circuit come from ``signoff run``, which sets the specification's corners, passives included.
      - The README's table, read against the sign-off run's values.
 
-The drawn core was then read as netlists and its extraction re-run one change at a time, and rows 18 to 24 keep what it found. Rows 22 and 24 concern the calibration path and were taken up with it afterwards; their figures name their own runs. Row R1 is the review of the one cell whose circuit changed here, the expander's output cascode bias, by a reviewer who was given only the specification and the cell with its equations. Figures marked CI come from the clean-clone run of ``.ci/run`` on commit a21d469. Row L1 was found afterwards, in the loop testbench's measurement.
+The drawn core was then read as netlists and its extraction re-run one change at a time, and rows 18 to 24 keep what it found. Rows 22 and 24 concern the calibration path and were taken up with it afterwards; their figures name their own runs. Row R1 is the review of the one cell whose circuit changed here, the expander's output cascode bias, by a reviewer who was given only the specification and the cell with its equations. Figures marked CI come from the clean-clone run of ``.ci/run`` on commit a21d469. Rows L1 and L2 were found afterwards, in the loop testbench's measurement and in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -166,3 +166,8 @@ The drawn core was then read as netlists and its extraction re-run one change at
      - high
      - Compressor capacitor behind a triode nfet; expander gets 28 x 28 um switched in with the copy off.
      - Loop bench, CI on 7a96a02: 50.34 deg.
+   * - L2
+     - The datasheet gave no input range, no overload behaviour and no ramp for its start-up figure.
+     - medium
+     - Peak input below I_o; rst_n after an overload or a supply dip; start-up from a 5 us ramp.
+     - Datasheet, read against the start-up row.
