@@ -194,7 +194,7 @@ Figures on the extracted core, with the DAC, bias, tone, readout and latch as sc
      - 45 deg at least
      -
 
-The supply current is the analog current from the calibration transient (17.22 uA) plus an estimate of 0.077 uA for the logic from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, which is not a simulation. ngspice has no periodic noise analysis, so the noise is taken from .noise with the calibration path off and the digital ports held. The full table of rows is left by ``make test`` in ``build/signoff/sieve_lock/spec/table.md``, and the rows not met are listed in ``signoff/pending``.
+The supply current is the analog current from the calibration transient (17.22 uA) plus an estimate of 0.077 uA for the logic from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, which is not a simulation. ngspice has no periodic noise analysis, so the noise is taken from .noise with the calibration path off and the digital ports held. The full table of rows is left by ``make test`` in ``build/signoff/sieve_lock/spec/table.md``. Every row of the specification is met there, the stretch row of dynamic range is printed as not met, and ``signoff/pending`` lists the parts not built yet.
 
 Behavioural model
 -----------------
