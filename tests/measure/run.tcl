@@ -186,6 +186,9 @@ foreach side {driving gate} {
 }
 foreach {injected side} {driving gate gate driving} {
     if {[catch {two_pole $run $tau1 $tau2 $injected $side} margin]} {
+        if {![string match "*pm_crossing*out of interval*" $margin]} {
+            error $margin
+        }
         set margin "no crossing"
     }
     check "current on the $injected side read as on the $side side misses, $margin against $expected" {![string is double -strict $margin] || abs($margin - $expected) > 5}
