@@ -20,6 +20,6 @@ xload drn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 * source-node loop
 xsink src drn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; weak inversion, so drn moves little and xcomp draws little from xref
 xcomp comp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; dominant pole; the second is at v0, so this loop needs more than the others
-xnull drn vdd comp vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 30 to 45 kohm in triode over the corners, a zero near the v0 pole at 1.7 times bias
+xnull drn vdd comp vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 28 to 44 kohm in triode over the corners, a zero near the v0 pole at 1.7 times bias
 
 .ends compressor
