@@ -7,7 +7,7 @@ CONFIG := signoff/sieve_lock.toml
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE_CELLS := core compressor integ_lossy integ_lossless expander
 
-.PHONY: all models model rtl layout layout-png flow plots records tune test test-own test-rtl test-measure signoff review sweeps mismatch-corners mismatch-slow mismatch-fast clean
+.PHONY: all models model rtl layout layout-png flow plots records tune crossings test test-own test-rtl test-measure signoff review sweeps mismatch-corners mismatch-slow mismatch-fast clean
 
 all: models rtl model
 
@@ -96,6 +96,13 @@ signoff: all layout
 
 review: all
 	tclsh benches/blocks/review.tcl
+
+# outside ci: the whole circuit at the sign-off's corners and the crossings of the supply,
+# temperature and passive ranges, judged by the rows of its own configuration
+crossings: all layout
+	@mkdir -p build
+	signoff run benches/crossings/filter_crossings.toml -j $(JOBS) > build/crossings.txt 2>&1; \
+	status=$$?; cat build/crossings.txt; exit $$status
 
 # outside ci: mismatch at the slow and fast corners, each in its own run folder
 # (make -j2 mismatch-corners JOBS=4 runs both corners at once on 8 cores)

@@ -465,18 +465,18 @@ proc sieve::tian {net source label {side driving}} {
         "print ${label}_margin"] \n]
 }
 
-# thd of the output for a sine input at 600 kHz, digital ports held at the code, from a calibrated state
-proc sieve::thd {run code state amplitude label {extra ""} {top ""}} {
+# thd of the output for a sine input, digital ports held at the code, from a calibrated state;
+# ngspice's fourier reads the last of 15 periods
+proc sieve::thd {run code state amplitude label {extra ""} {top ""} {frequency 600e3}} {
     set deck [preamble $run "sieve-lock distortion, $label"]
     append deck [expr {$top eq "" ? [top $run] : $top}] [held $run $code 0] $state $extra
     append deck ".option klu\n"
-    append deck "isine 0 iin dc 0 sin(0 $amplitude 600k)\n"
+    append deck "isine 0 iin dc 0 sin(0 $amplitude $frequency)\n"
     append deck "hsense out 0 vload 1\n"
-    append deck [join {
-        ".control"
-        "tran 2n 25u 0 5n"
-        "fourier 600k v(out)"
-    } \n]
+    append deck [join [list \
+        ".control" \
+        "tran 2n [expr {15.0 / $frequency}] 0 5n" \
+        "fourier $frequency v(out)"] \n]
     append deck "\nprint [probe]\n.endc\n.end\n"
     set text [ngspice $run thd_$label $deck]
     return [dict merge [harmonics $text] [dict create thd_pct [thd_percent $text] draw [value [values $text] [probe]]]]
