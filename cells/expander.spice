@@ -13,10 +13,13 @@ xcomp drn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; dominant pole of the loop
 * capacitance on drn. Added while calibrating, it would lag the copy and move the lock point,
 * so it is switched in with enb. The switch's resistance puts a zero near the src pole.
 xswitch drn enb extra vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xextra extra vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; its current, c n ut d/dt ln(i_o + iout), draws a second harmonic from xref that cancels most of the core's
+xextra extra vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; its current, c n ut d/dt ln(i_o + iout), draws a second harmonic from xref that cancels most of the core's
 
 * output
-xout outd v1 src vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=200.58 ps=200.58 ; iout = i_o e^((v1-vref)/n ut)
+* The switched capacitor's current also comes out of xref partly in phase with the signal,
+* which takes 0.4 to 0.5 db off the output, most at the hot crossings. xout is therefore
+* eleven units against xref's ten, which centres the gain over the corners and crossings.
+xout outd v1 src vss sky130_fd_pr__nfet_01v8 w=110 l=0.5 nf=22 ad=31.9 as=31.9 pd=220.58 ps=220.58 ; iout = 1.1 i_o e^((v1-vref)/n ut)
 xoutc iout ocas outd vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; small drain capacitance, since the iout swing across it is not linear in the current
 
 * output cascode bias

@@ -53,7 +53,7 @@ set devices {
     expander   xload   pfet  2    4    1  1   vbp              expander_drn        vdd
     expander   xref    unit  -    -    -  10  vref             expander_drn        expander_src
     expander   xsink   nfet  5    0.5  6  1   expander_drn     expander_src        vss
-    expander   xout    unit  -    -    -  10  v1               expander_outd       expander_src
+    expander   xout    unit  -    -    -  11  v1               expander_outd       expander_src
     expander   xoutc   nfet  5    0.5  2  1   expander_ocas    iout                expander_outd
     expander   xocp    pfet  0.5  8    1  1   vbp              expander_ocas       vdd
     expander   xocr    nfet  1    0.5  1  1   expander_ocas    expander_ocas       expander_omid
@@ -78,7 +78,7 @@ set capacitors {
     lossless   xcomp 8    8    1 lossless_drn
     expander   xcomp 6    6    1 expander_drn
     expander   xocbyp 16  16   1 expander_ocas
-    expander   xextra 28  28   1 expander_extra
+    expander   xextra 27  27   1 expander_extra
 }
 set outer_capacitor lossy.xc1
 set inner_capacitor lossless.xc2
