@@ -10,6 +10,9 @@ set span 10
 set fitted {0 32 63}
 set compared {8 16 24 40 48 56}
 
+# the expander's output device is 11 units against its reference's 10
+set output_ratio 1.1
+
 # The model is compiled into the run folder, so that a run never picks up a stale or a
 # concurrent build.
 set osdi [file join $dir sieve_lock.osdi]
@@ -81,7 +84,7 @@ proc core_response {run code} {
             dict lappend run v1 $v1
         }
     }
-    dict set result expander_gm [extract::transconductance $run v1 out]
+    dict set result expander_gm [expr {[extract::transconductance $run v1 out] / $::output_ratio}]
     return $result
 }
 
@@ -195,7 +198,7 @@ foreach {label offset} [list below -$span centre 0 above $span] {
     set dac [expr {$label eq "centre" ? $dac_centre : [dac_currents $local $label]}]
     set core [core_parameters $local 32 $low $high $label [expr {$label eq "centre"}]]
     set io [tuning_current $local $dac 32]
-    set fitted [extract::core [dict get $core runs] $io [dict get $local temp] [dict get $core response] $inversion]
+    set fitted [extract::core [dict get $core runs] $io [dict get $local temp] [dict get $core response] $inversion $output_ratio]
     dict set measured $label [dict merge $dac $fitted]
     if {$label eq "centre"} {
         set transistor_noise [dict get $core noise]

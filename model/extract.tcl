@@ -279,8 +279,10 @@ proc extract::loop {tau1 tau2 feed leak f0 q gain_db} {
 }
 
 # the model's parameters at one temperature, from the three runs of the core at code 32 with
-# I_o the DAC's current there, the core's response there and the inversion coefficient
-proc extract::core {runs io temp_c response inversion} {
+# I_o the DAC's current there, the core's response there and the inversion coefficient; the
+# expander's output device is output_ratio units against the state's one, so its
+# transconductance is that many times the state's
+proc extract::core {runs io temp_c response inversion {output_ratio 1}} {
     set excited {}
     foreach run $runs {
         if {[dict get $run input] != 0} {
@@ -290,7 +292,10 @@ proc extract::core {runs io temp_c response inversion} {
     if {$excited eq ""} {
         error "no run excited at the input"
     }
-    set gm [transconductance $excited v1 out]
+    if {![string is double -strict $output_ratio] || !($output_ratio > 0)} {
+        error "output ratio is not a positive number: $output_ratio"
+    }
+    set gm [expr {[transconductance $excited v1 out] / $output_ratio}]
     set lossy [lossy $runs]
     set lossless [lossless $runs]
     set slope [expr {$io / ([thermal_voltage $temp_c] * $gm)}]

@@ -125,6 +125,10 @@ check "tau1" {[near [dict get $params tau1] [expr {12e-12 / 2.5e-5}] 1e-6]}
 check "feed ratio" {[near [dict get $params feed_ratio] [expr {2.6 / 2.5}] 1e-6]}
 set inverted [extract::core $runs $io 27 [dict create f0 [expr {$omega / (2 * $pi)}] q $q gain_db $gain_db] 0.04]
 check "weak-inversion slope under moderate inversion" {[near [dict get $inverted n] [expr {$slope / [extract::inversion_factor 0.04]}] 1e-9]}
+set scaled [extract::core $runs $io 27 [dict create f0 [expr {$omega / (2 * $pi)}] q $q gain_db $gain_db] 0 1.25]
+check "slope factor from an output of 1.25 units" {[near [dict get $scaled n] [expr {1.25 * $slope}] 1e-9]}
+check "tau1 from an output of 1.25 units" {[near [dict get $scaled tau1] [expr {1.25 * 12e-12 / 2.5e-5}] 1e-6]}
+fails "output ratio not a number" {extract::core $runs $io 27 {f0 6e5 q 2 gain_db 0} 0 x}
 fails "no input run" {extract::core [lrange $runs 1 2] $io 27 {f0 6e5 q 2 gain_db 0} 0}
 
 # dac law
