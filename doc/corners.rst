@@ -443,6 +443,8 @@ The causes are each measured with one change, in degrees of the tone at 600 kHz,
 
 Every figure below comes from the extracted core (``build/layout/core_merged.spice``) with the DAC, bias, tone, readout and latch as schematics, each column from ``signoff sim benches/crossings/lock_crossings.toml lock_error --corner C -j 1``, a configuration that carries this testbench alone at the sign-off's corner conditions with the res and cap corner of each column. A run takes 4.8 to 5.7 minutes on one thread, of which 2.1 to 2.5 are the calibration from power-up.
 
+On the present drawing (commit ca89374: the expander's output device at 11 units, and its switched capacitor at 27 um, which is out of circuit while calibrating), the same six columns (``-j 6``, 7.3 to 8.3 minutes each) calibrated to codes 28, 52, 9, 9, 31 and 24 in the order of the columns below, with f0 at 594.9, 597.3, 600.1, 597.7, 602.9 and 590.1 kHz. The lock points lie at -0.07, -0.37, +0.47, +0.21, +0.58 and -0.46 %, the core lag at 17.9 to 24.5 deg and the left-over term within +/- 0.42 deg. The table of causes below is that of commit 810f11f.
+
 The design as built (commit 810f11f: the lossy integrator's devices two units wide, C1 and C2 of 26.55 um MIM units): the samplers hold half a clock after the tone's crossings with no delay of their own, the tone's steps carry 4, 13, 13 and 6 units (3.8 deg behind the clock's phase, so 18.7 deg ahead of the hold), and the readout's DC comes from pfet sources of I_o. These columns ran six at once (``-j 6``), 6.0 to 6.6 minutes each:
 
 .. list-table::
@@ -1010,8 +1012,68 @@ The core testbench (``benches/core.tcl``) finds the code that puts the drawn cor
 
 These figures are from the drawing with the lossy integrator's devices two units wide and C1 and C2 of 26.55 um MIM units (commit a73d566, ``-j 2``). Every crossing keeps the code inside 1 to 62 and Q inside 1.7 to 2.3 (1.898 to 2.101), and the gain inside -1 to +1 dB. The passives move the code most, because C scales f0 directly. On the drawing before (commit 00fc8d9, 26.85 um units) the same crossings gave codes 53, 9, 30 and 25, Q of 1.997, 2.024, 2.124 and 1.927 and gains of -0.48, -0.49, +0.00 and -0.87 dB. On the first drawing, before the core's revision, Q was 2.165 to 2.300 at these crossings.
 
+Whole circuit at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The crossing testbench (``benches/crossing.tcl``) calibrates the whole circuit from power-up around the extracted core, as the tune bench does, then holds the code and measures the gain peak, Q and the gain there, and THD for 0.5 uA peak at the peak frequency, once with the testbenches' 0.5 pF source at iin and once with no source capacitance, the two ends of the range that the pins allow. The loop testbench runs beside it. Both are declared in ``benches/crossings/filter_crossings.toml`` with rows of their own for gain, THD, Q, f0 and the loops' margin, at the sign-off's three corners and at seven crossings, each crossing with the passives and reference scale of its transistors' corner except where the passives are set against them. fast_cold and fast_cold_low_supply are ff at -10 C with the passives low, slow_passives_low is ss at 1.62 V and -10 C with the passives low, the two slow_hot columns are ss at 70 C with the passives high, fast_passives_high is ff at 1.98 V and 70 C with the passives high, and typical_hot_low_supply is tt at 1.62 V and 70 C.
+
+``make crossings`` on commit 517e6a3 (``signoff run benches/crossings/filter_crossings.toml -j 5``, extracted core, 24.5 minutes), with the margin the least over the loop testbench's cases:
+
+========================  ====  ========  =====  =========  =======  =======  =======  ==============  ============
+corner                    code  f0 (kHz)  Q      gain (dB)  THD (%)  HD2 (%)  HD3 (%)  THD, no source  margin (deg)
+========================  ====  ========  =====  =========  =======  =======  =======  ==============  ============
+tt                        28    594.9     1.985  +0.22      0.627    0.506    0.349    0.556           59.47
+slow                      52    597.3     1.958  -0.01      0.642    0.442    0.436    0.898           50.34
+fast                      9     600.1     1.990  +0.12      0.830    0.787    0.252    0.421           57.16
+fast_cold                 9     604.5     2.085  +0.48      1.294    0.817    0.910    1.506           53.75
+fast_cold_low_supply      9     602.1     2.089  +0.41      1.224    0.699    0.906    1.531           58.64
+slow_passives_low         31    602.9     2.088  +0.55      1.319    0.563    1.070    1.840           48.85
+slow_hot_low_supply       51    592.1     1.894  -0.26      0.394    0.366    0.140    0.410           52.05
+slow_hot                  51    594.1     1.896  -0.17      0.572    0.557    0.124    0.401           58.60
+fast_passives_high        24    590.1     1.894  -0.35      0.639    0.632    0.095    0.359           59.81
+typical_hot_low_supply    29    595.3     1.939  -0.10      0.536    0.502    0.181    0.340           55.40
+========================  ====  ========  =====  =========  =======  =======  =======  ==============  ============
+
+The gain lies within -0.35 to +0.55 dB, Q within 1.894 to 2.089 and f0 within 590.1 to 604.5 kHz, and every loop keeps 48.85 deg or more. THD is met at the three corners and at the four hot crossings, with either source. It is missed where the calibrated I_o is lowest, at fast_cold, fast_cold_low_supply and slow_passives_low, where the DAC gives about 0.76 uA and the 0.5 uA input is two thirds of the bias: 1.224 to 1.319 % with the 0.5 pF source and 1.506 to 1.840 % with none. The run's verdict is SIGNOFF OPEN, with those two rows in ``signoff/pending`` (failure note Gain and distortion at the crossings).
+
 Mismatch at slow and fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the expander's output device at 11 units and its switched capacitor at 27 um (commit ca89374, the design as built), ``make -j2 mismatch-corners JOBS=4`` ran the tune bench over 20 mismatch samples (seeds 1 to 20) at the slow and at the fast corner, passives included, on the extracted core with the calibration path as schematics. The tt row is the 20 samples of the clean-clone sign-off run on the same commit. Every sample locked, and every f0, Q and gain lies inside its limits. Each sigma is the standard deviation over the 20 samples (n - 1), and Q's is divided by the nominal's Q at that corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - f0 before calibration (%)
+     - f0 (kHz)
+     - Q
+     - gain (dB)
+     - samples at code 0 or 63
+   * - tt (sign-off run)
+     - 23 to 34
+     - -2.5 to +10.0 (sigma 3.0)
+     - 592.1 to 599.7
+     - 1.824 to 2.142 (sigma 4.3 %)
+     - -0.12 to +0.86
+     - 0
+   * - slow
+     - 44 to 59
+     - -23.4 to -11.8 (sigma 2.8)
+     - 590.9 to 599.3
+     - 1.788 to 2.133 (sigma 4.7 %)
+     - -0.39 to +0.70
+     - 0
+   * - fast
+     - 5 to 13
+     - +25.8 to +39.4 (sigma 3.4)
+     - 594.5 to 603.7
+     - 1.839 to 2.125 (sigma 3.9 %)
+     - -0.19 to +0.67
+     - 0
+
+The calibrated f0 spans -1.51 to +0.62 % over the 60 samples. The codes' own sigma is 2.6 codes at tt, 3.5 at slow and 2.0 at fast, so 3 sigma from the nominal codes, 52 and 9, reaches code 62.6 at slow and 3.0 at fast, against five codes of room aimed for at each end. Q's sigma is above the 4 % aimed for at tt and slow, as it was on commit 810f11f below. The gain at f0 stays inside +/- 1 dB in every sample, since the output device's eleventh unit centres it (failure note Gain and distortion at the crossings). The redrawn extraction orders its devices differently, so the same seeds draw other samples than on the drawings below.
 
 With the tone's steps of 4, 13, 13 and 6 units and the lossy integrator's devices two units wide (commit 810f11f, the design as built), ``make -j2 mismatch-corners JOBS=4`` ran the tune bench over 20 mismatch samples (seeds 1 to 20) at the slow and at the fast corner, passives included, on the extracted core with the calibration path as schematics. The tt row is the 20 samples of the clean-clone sign-off run on the same commit. Every sample locked, and every f0 and Q lies inside its limits. Each sigma is the standard deviation over the 20 samples (n - 1), and Q's is divided by the nominal's Q at that corner:
 

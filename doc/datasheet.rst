@@ -46,7 +46,7 @@ Pins
      - signal current, AC only. The filter adds its own class-A bias I_o. The peak signal must stay below I_o. The source must have no more than 0.5 pF to vss, because the input node is about 39 kohm.
    * - iout
      - output
-     - I_o plus the filtered signal, sunk from the next stage's pfet diode. The testbenches load it with a pfet diode of w = 40 um, l = 1 um on its own supply, which holds iout about one V_SG below that supply.
+     - 1.1 I_o plus the filtered signal, sunk from the next stage's pfet diode. The testbenches load it with a pfet diode of w = 40 um, l = 1 um on its own supply, which holds iout about one V_SG below that supply.
    * - iref
      - input
      - PTAT reference, 1 uA at 27 C, sourced into the DAC's nfet mirror
@@ -68,7 +68,7 @@ The analog top (``cells/sieve_lock.spice``) also brings out the ports between th
 Operation
 ---------
 
-Each state is a current I_o e^((v - vref)/n U_T) carried on a gate voltage. The compressor turns the input current I_o + x into v0, the lossy integrator on C1 forms v1 from v0 and v2, the lossless integrator on C2 forms v2 from v1, and the expander turns v1 back into the output current. Every term of each integrator is an exponential nfet pair sharing a source node, held by a local loop so that the device whose gate is the integrator's own state carries exactly I_o. Each loop's capacitor sits on its sink's gate. The compressor's is behind a triode nfet, which adds a zero, and the expander's gets a 28 x 28 um capacitor switched in while the calibration path is off, when the readout copy's current no longer holds the source node. The current of that capacitor also cancels most of the core's second harmonic (failure note Source-node loops under 45 deg). The balancing terms are driven from vref, the gate voltage of a diode of two units carrying 2 I_o on a raised source of about 0.25 V.
+Each state is a current I_o e^((v - vref)/n U_T) carried on a gate voltage. The compressor turns the input current I_o + x into v0, the lossy integrator on C1 forms v1 from v0 and v2, the lossless integrator on C2 forms v2 from v1, and the expander turns v1 back into the output current. Every term of each integrator is an exponential nfet pair sharing a source node, held by a local loop so that the device whose gate is the integrator's own state carries exactly I_o. Each loop's capacitor sits on its sink's gate. The compressor's is behind a triode nfet, which adds a zero, and the expander's gets a 27 x 27 um capacitor switched in while the calibration path is off, when the readout copy's current no longer holds the source node. The current of that capacitor also cancels most of the core's second harmonic (failure note Source-node loops under 45 deg), and it takes 0.4 to 0.5 dB off the output, which the expander's output device, 11 units against its reference's 10, makes up (failure note Gain and distortion at the crossings). The balancing terms are driven from vref, the gate voltage of a diode of two units carrying 2 I_o on a raised source of about 0.25 V.
 
 The centre frequency is f0 = I_o / (2 pi n U_T) sqrt(Q / (C1 C2)). Both I_ref and U_T are proportional to absolute temperature, so the uncalibrated f0 moves with C, n and the reference resistor. The DAC sets I_o = I_ref (0.65 + code / 90), so one step is 1/(58.5 + code) of the current in use, 1.7 % at code 0 and 0.8 % at code 63.
 
@@ -110,7 +110,7 @@ The counts are fixed, so the calibration time does not move with corner. While c
 Electrical characteristics
 --------------------------
 
-Figures on the extracted core, with the DAC, bias, tone, readout and latch as schematics. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high, I_ref 0.878 of nominal) and fast (ff, 1.98 V, 70 C, res and cap low, I_ref 1.173 of nominal). Minimum and maximum are taken over the three corners. The mismatch column gives 20 fixed-seed samples at tt from the same run, and 20 at slow and at fast from ``make mismatch-corners`` on the same commit. Every other figure comes from the whole ``signoff run signoff/sieve_lock.toml`` of a clean-clone run of ``.ci/run`` on commit 7a96a02.
+Figures on the extracted core, with the DAC, bias, tone, readout and latch as schematics. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -10 C, res and cap high, I_ref 0.878 of nominal) and fast (ff, 1.98 V, 70 C, res and cap low, I_ref 1.173 of nominal). Minimum and maximum are taken over the three corners. The mismatch column gives 20 fixed-seed samples at tt from the same run, and 20 at slow and at fast from ``make mismatch-corners`` on the same commit. Every other figure comes from the whole ``signoff run signoff/sieve_lock.toml`` of a clean-clone run of ``.ci/run`` on commit ca89374.
 
 .. list-table::
    :header-rows: 1
@@ -122,50 +122,50 @@ Figures on the extracted core, with the DAC, bias, tone, readout and latch as sc
      - specification
      - mismatch
    * - f0, calibrated
-     - 595.3 kHz
-     - 595.3 kHz
-     - 600.5 kHz
+     - 594.9 kHz
+     - 594.9 kHz
+     - 600.1 kHz
      - 576 to 624 kHz
-     - tt 593.3 to 598.9 kHz; slow 591.3 to 597.3 kHz; fast 593.3 to 605.7 kHz
+     - tt 592.1 to 599.7 kHz; slow 590.9 to 599.3 kHz; fast 594.5 to 603.7 kHz
    * - calibrated code
      - 9 (fast)
      - 28
      - 52 (slow)
      - 1 to 62
-     - tt 23 to 35; slow 45 to 62; fast 5 to 14
+     - tt 23 to 34; slow 44 to 59; fast 5 to 13
    * - f0 at code 32, before calibration
-     - -17.7 % (slow)
+     - -17.8 % (slow)
      - +3.6 %
-     - +32.5 % (fast)
+     - +32.4 % (fast)
      - reported
-     - sigma 3.1 % at tt, 2.9 % at slow, 3.5 % at fast
+     - sigma 3.0 % at tt, 2.8 % at slow, 3.4 % at fast
    * - Q
-     - 1.955
-     - 1.983
-     - 1.988
+     - 1.958
+     - 1.985
+     - 1.990
      - 1.7 to 2.3
-     - tt 1.868 to 2.134 (sigma 3.5 %); slow 1.839 to 2.119 (sigma 3.9 %); fast 1.875 to 2.123 (sigma 3.3 %)
+     - tt 1.824 to 2.142 (sigma 4.3 %); slow 1.788 to 2.133 (sigma 4.7 %); fast 1.839 to 2.125 (sigma 3.9 %)
    * - current gain at f0
-     - -0.83 dB
-     - -0.60 dB
-     - -0.60 dB
+     - -0.01 dB
+     - +0.22 dB
+     - +0.22 dB
      - -1 to +1 dB
-     - tt -1.69 to +0.42 dB; slow -2.00 to +0.31 dB; fast -1.68 to +0.17 dB
+     - tt -0.12 to +0.86 dB; slow -0.39 to +0.70 dB; fast -0.19 to +0.67 dB
    * - THD, 0.5 uA peak at 600 kHz
-     - 0.55 %
-     - 0.55 %
-     - 0.79 %
+     - 0.58 %
+     - 0.58 %
+     - 0.83 %
      - 1 % at most
      -
    * - noise, 300 kHz to 1.2 MHz, over the gain at f0 (tt and slow)
-     - 2.59 nA rms
-     - 2.68 nA rms
-     - 2.68 nA rms
+     - 2.58 nA rms
+     - 2.67 nA rms
+     - 2.67 nA rms
      - 3 nA rms at most
      -
    * - dynamic range, 1 % THD input over the noise (tt and slow)
-     - 44.1 dB
-     - 44.1 dB
+     - 44.2 dB
+     - 44.2 dB
      - 45.1 dB
      - 46 dB at least (stretch, not met)
      -
@@ -184,17 +184,19 @@ Figures on the extracted core, with the DAC, bias, tone, readout and latch as sc
    * - start-up from zero state, from the start of a 5 us supply ramp to iout within 1 %
      - 8.8 us
      - 11.2 us
-     - 15.5 us
+     - 15.2 us
      - 20 us at most
      -
    * - least phase margin of the local loops, codes 0 and 63
      - 50.34 deg
-     - 59.48 deg
-     - 59.48 deg
+     - 59.47 deg
+     - 59.47 deg
      - 45 deg at least
      -
 
-The supply current is the analog current from the calibration transient (17.22 uA) plus an estimate of 0.077 uA for the logic from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, which is not a simulation. ngspice has no periodic noise analysis, so the noise is taken from .noise with the calibration path off and the digital ports held. The full table of rows is left by ``make test`` in ``build/signoff/sieve_lock/spec/table.md``. Every row of the specification is met there, the stretch row of dynamic range is printed as not met, and ``signoff/pending`` lists the parts not built yet.
+At the seven crossings of supply, temperature and passives that ``make crossings`` adds to these corners (corners record, section Whole circuit at the crossings), the gain at the peak lies within -0.35 to +0.55 dB, Q within 1.894 to 2.089 and f0 within 590.1 to 604.5 kHz, and every loop keeps 48.85 deg or more. THD at the peak is met at the four hot crossings and missed at the three where the calibrated I_o is lowest (see Known limits).
+
+The supply current is the analog current from the calibration transient (17.22 uA) plus an estimate of 0.077 uA for the logic from OpenSTA's report_power on the synthesised cal_ctrl with its clock gate closed, which is not a simulation. ngspice has no periodic noise analysis, so the noise is taken from .noise with the calibration path off and the digital ports held. The full table of rows is left by ``make test`` in ``build/signoff/sieve_lock/spec/table.md``. Every row of the specification is met there, the stretch row of dynamic range is printed as not met, and ``signoff/pending`` lists the parts not built yet and the THD rows of the crossings configuration.
 
 Behavioural model
 -----------------
@@ -210,29 +212,29 @@ Behavioural model
      - fast
      - specification
    * - model_f0, worst f0 error of the model at codes 8, 16, 24, 40, 48 and 56
-     - 0.41 %
-     - 0.14 %
-     - 0.77 %
+     - 0.29 %
+     - 0.12 %
+     - 0.79 %
      - 2 % at most
    * - f0 at code 8, model / transistors
-     - 460.5 / 462.4 kHz
-     - 366.8 / 367.3 kHz
-     - 587.7 / 592.3 kHz
+     - 460.5 / 461.9 kHz
+     - 366.4 / 366.9 kHz
+     - 587.0 / 591.6 kHz
      -
    * - f0 at code 56, model / transistors
-     - 780.3 / 779.0 kHz
-     - 618.2 / 618.8 kHz
-     - 1000.8 / 994.3 kHz
+     - 780.3 / 778.1 kHz
+     - 617.4 / 618.1 kHz
+     - 999.7 / 993.2 kHz
      -
    * - model_drift, f0 over 10 C either side with the code held (code)
      - 0.01 % (29)
-     - 0.21 % (52)
+     - 0.21 % (53)
      - 0.63 % (9)
      - reported
    * - n at code 32
      - 1.653
-     - 1.701
-     - 1.607
+     - 1.700
+     - 1.609
      -
 
 Calibration logic
@@ -292,7 +294,7 @@ Output noise current density at typical and slow (the band of the noise row is m
 Application notes
 -----------------
 
-**Recalibration.** rst_n resets cal_ctrl asynchronously from any state, including after cal_done, and reopens its clock gate. When rst_n rises again the calibration restarts from code 32. The code is lost while rst_n is low, so the output is on frequency again 48.75 us after the release. The supply must have settled and the core reached its operating point before the release: the core settles within 15.5 us of the start of a 5 us supply ramp (start-up row), a slower ramp delays it, and the testbenches release reset 20 us after the ramp starts. rst_n must also be asserted after a supply dip below 1.62 V.
+**Recalibration.** rst_n resets cal_ctrl asynchronously from any state, including after cal_done, and reopens its clock gate. When rst_n rises again the calibration restarts from code 32. The code is lost while rst_n is low, so the output is on frequency again 48.75 us after the release. The supply must have settled and the core reached its operating point before the release: the core settles within 15.2 us of the start of a 5 us supply ramp (start-up row), a slower ramp delays it, and the testbenches release reset 20 us after the ramp starts. rst_n must also be asserted after a supply dip below 1.62 V.
 
 **Input during calibration.** The compressor cuts iin off through a transmission gate while cal_en is high, and the tone drives v0 directly, so a carrier at the input during calibration does not move the code (a carrier of 0.5 uA at 600 kHz is held at iin in the carrier bench). The output carries the tone's response while cal_en is high, and the next stage should ignore it until cal_done.
 
@@ -303,7 +305,7 @@ Application notes
 Layout
 ------
 
-The core measures 269.0 um by 235.0 um (63,370 um2 by the sign-off's count). Each group of exponential units that share a source node is one row of 5 um by 2-finger units in a mirrored common-centroid order with a dummy at each end, except the lossy group, whose devices are twice as wide and fill two equal rows, each in its own common-centroid order, every device sits in its own guard ring, and C1 and C2 are arrays of 26.55 um MIM units, C1 at both ends of two rows and C2 between. In each lossy row the input term (11 units) and the balance term (21 units) both have an odd count, so their middle units sit side by side, each half a pitch off the centre. No dummy ring surrounds the capacitor array. The picture is drawn from the built GDS by ``make layout-png`` (``layout/picture.py``).
+The core measures 268.0 um by 234.0 um (62,866 um2 by the sign-off's count). Each group of exponential units that share a source node is one row of 5 um by 2-finger units in a mirrored common-centroid order with a dummy at each end, except the lossy group, whose devices are twice as wide and fill two equal rows, each in its own common-centroid order, every device sits in its own guard ring, and C1 and C2 are arrays of 26.55 um MIM units, C1 at both ends of two rows and C2 between. In each lossy row the input term (11 units) and the balance term (21 units) both have an odd count, so their middle units sit side by side, each half a pitch off the centre. In the expander's row the output device has 11 units, and its odd unit sits at the row's centre. No dummy ring surrounds the capacitor array. The picture is drawn from the built GDS by ``make layout-png`` (``layout/picture.py``).
 
 The wiring capacitance of the sensitive nets, summed over every coupling that the extraction reports (``tclsh layout/net_capacitance.tcl build/layout/core_merged.spice NET ...``, present drawing), against the estimated wire loads that the schematic carries:
 
@@ -320,7 +322,7 @@ lossless inc               67                     60
 compressor src             134                    none
 lossy src                  630                    630
 lossless src               190                    180
-expander src               291                    none
+expander src               295                    none
 expander ocas              118                    none
 =========================  =====================  ======================
 
@@ -329,12 +331,12 @@ expander ocas              118                    none
 Known limits
 ------------
 
-THD at 0.5 uA peak (0.55 to 0.79 % over the corners) rests on a cancellation. The expander's added loop capacitor, switched in after calibration, draws from the expander's reference device a second harmonic that lies nearly opposite the core's own, and a share of the core's own comes from the source's capacitance at iin through v0, so the figures hold for the testbenches' 0.5 pF source. The same capacitor lowers the gain at f0 by about 0.4 dB. THD over mismatch is not simulated.
+THD at 0.5 uA peak is met at tt, slow and fast (0.58 to 0.83 % at 600 kHz) and at the hot crossings, and not at the crossings where the calibrated I_o is lowest. Cold transistors or low capacitance need the least I_o for 600 kHz, about 0.76 uA at ff and -10 C with the passives low and at ss and -10 C with the passives low, so the 0.5 uA input is two thirds of the bias there, and THD at the gain peak reads 1.22 to 1.32 %, reaching 1 % near 0.45 uA peak. The sign-off's corners calibrate to 0.95 to 1.0 uA. THD rests on a cancellation: the expander's switched loop capacitor draws from the expander's reference device a second harmonic that lies nearly opposite the core's own, and a share of the core's own comes from the source's capacitance at iin through v0. With no source capacitance, the least that the pins allow, THD reads 0.42 to 0.90 % at the three corners and 1.51 to 1.84 % at those three crossings. The figures at every crossing are in the corners record (section Whole circuit at the crossings), and the two THD rows of the crossings configuration stand in ``signoff/pending``. THD over mismatch is not simulated.
 
 An input well beyond I_o, or a supply dip below 1.62 V, can leave the filter in a sustained oscillation near f0 with no input. Asserting rst_n ends it, because the calibration restarts.
 
-Each integrator term lags 2 to 4 deg at 600 kHz. The loop's lag is cancelled by a loss of 1.175 I_o, so Q sits at 1.96 to 1.99 over the corners (sign-off run on commit 7a96a02). The output's own lag at its gain peak (16.7 to 23.4 deg) is cancelled in the calibration by the tone's lead on the holds, which is fixed; what of it moves with the ratio of parasitic to MIM capacitance leaves the lock point at -0.18 to +0.81 % over the corners and crossings (lock error testbench, extracted core of commit 810f11f). The lossy integrator's wider devices had added 3.4 to 4.6 deg to that lag and moved the lock point 1.6 % up, and the tone's steps were re-set to lead by 3.8 deg more (corners record, section Lock error).
+Each integrator term lags 2 to 4 deg at 600 kHz. The loop's lag is cancelled by a loss of 1.175 I_o, so Q sits at 1.96 to 1.99 over the corners (sign-off run on commit ca89374). The core's lag from the tone to the readout copy (17.9 to 24.5 deg) is cancelled in the calibration by the tone's lead on the holds, which is fixed; what of it moves with the ratio of parasitic to MIM capacitance leaves the lock point at -0.46 to +0.58 % over the corners and crossings (lock error testbench, extracted core of commit ca89374). The lossy integrator's wider devices had added 3.4 to 4.6 deg to that lag and moved the lock point 1.6 % up, and the tone's steps were re-set to lead by 3.8 deg more (corners record, section Lock error).
 
-Over 20 mismatch samples at tt (sign-off run on commit 7a96a02), Q spreads with a sigma of 3.5 % and f0 before calibration with a sigma of 3.1 %, against 4 % and 2 % aimed for; at slow and fast (``make mismatch-corners`` on the same commit) Q's sigma is 3.9 and 3.3 % and that of f0 before calibration 2.9 and 3.5 % (each the sample standard deviation over the 20 samples, Q's over the nominal's Q). Every sample keeps Q inside 1.7 to 2.3 (1.839 to 2.134 over the 60). The gain at f0 over the same samples reaches -1.69 dB at tt, -2.00 dB at slow and -1.68 dB at fast, outside the +/- 1 dB aimed for over mismatch; the specification holds the gain to +/- 1 dB at the corners, where it reads -0.60 to -0.83 dB. Over 20 samples at each corner the codes were 45 to 62 (slow, nominal 52) and 5 to 14 (fast, nominal 9), every sample locked, and none reached either end. The codes' own sigma over those samples is 3.9 codes at slow and 2.1 at fast, so 3 sigma from the nominal codes reaches code 63.8 at slow, past the top of the range, and code 2.6 at fast, short of the 5 codes beyond 3 sigma aimed for at each end. The calibrated f0 over the 60 samples lies within 591.3 to 605.7 kHz (-1.45 to +0.95 %).
+Over 20 mismatch samples at tt (sign-off run on commit ca89374), Q spreads with a sigma of 4.3 % and f0 before calibration with a sigma of 3.0 %, against 4 % and 2 % aimed for; at slow and fast (``make mismatch-corners`` on the same commit) Q's sigma is 4.7 and 3.9 % and that of f0 before calibration 2.8 and 3.4 % (each the sample standard deviation over the 20 samples, Q's over the nominal's Q). On the drawing before (commit 7a96a02) Q's sigma read 3.5, 3.9 and 3.3 %; the redrawn extraction orders its devices differently, so the same seeds draw other samples, and the runs do not separate the drawing's part from the draw's. Every sample keeps Q inside 1.7 to 2.3 (1.788 to 2.142 over the 60) and the gain at f0 inside +/- 1 dB (-0.39 to +0.86 dB). The codes were 23 to 34 (tt, nominal 28), 44 to 59 (slow, nominal 52) and 5 to 13 (fast, nominal 9), every sample locked, and none reached either end. The codes' own sigma over those samples is 3.5 codes at slow and 2.0 at fast, so 3 sigma from the nominal codes reaches code 62.6 at slow and code 3.0 at fast, short of the 5 codes beyond 3 sigma aimed for at each end. The calibrated f0 over the 60 samples lies within 590.9 to 603.7 kHz (-1.51 to +0.62 %).
 
 At fast with I_o at 1.35 of nominal and iout held at 0.6 V, the output cascode has about -4 mV of saturation margin at the lowest output current (design review row R1), so the output compliance holds at slow and typical and not yet at fast.

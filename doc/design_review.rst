@@ -110,7 +110,7 @@ The first cut was then read against its own runs at the three corners, and seven
      - Every figure in the README and the datasheet names its run. The figures of the whole circuit come from ``signoff run``, which sets the specification's corners, passives included.
      - The README's table, read against the sign-off run's values.
 
-The drawn core was then read as netlists and its extraction re-run one change at a time, and rows 18 to 24 keep what it found. Rows 22 and 24 concern the calibration path and were taken up with it afterwards; their figures name their own runs. Row R1 is the review of the one cell whose circuit changed here, the expander's output cascode bias, by a reviewer who was given only the specification and the cell with its equations. Figures marked CI come from the clean-clone run of ``.ci/run`` on commit a21d469. Rows L1 and L2 were found afterwards, in the loop testbench's measurement and in the datasheet.
+The drawn core was then read as netlists and its extraction re-run one change at a time, and rows 18 to 24 keep what it found. Rows 22 and 24 concern the calibration path and were taken up with it afterwards; their figures name their own runs. Row R1 is the review of the one cell whose circuit changed here, the expander's output cascode bias, by a reviewer who was given only the specification and the cell with its equations. Figures marked CI come from the clean-clone run of ``.ci/run`` on commit a21d469. Rows L1 and L2 were found afterwards, in the loop testbench's measurement and in the datasheet, and row C1 in the whole circuit's crossings testbench.
 
 .. list-table::
    :header-rows: 1
@@ -171,3 +171,8 @@ The drawn core was then read as netlists and its extraction re-run one change at
      - medium
      - Peak input below I_o; rst_n after an overload or a supply dip; start-up from a 5 us ramp.
      - Datasheet, read against the start-up row.
+   * - C1
+     - Cold, low-capacitance crossings calibrate I_o to 0.76 uA: THD 1.3 %. Hot slow crossings: gain -1.18 dB.
+     - high
+     - Expander output 11 units against 10; THD there pending.
+     - ``make crossings``: gain -0.35 to +0.55 dB.

@@ -180,4 +180,4 @@ The tone's steps were then changed so that the lock point sits where it sat befo
 Cancelled at the expander
 -------------------------
 
-The units' law was not improved. The expander's loop capacitor, enlarged and switched in while the calibration path is off to give its loop 45 deg of margin, draws from xref a current C n U_T d/dt ln(I_o + iout) whose second harmonic lies nearly opposite the core's. At 28 x 28 um it adds 1.59 % of HD2 at -15 deg against the core's 1.66 % at 152 deg (tt, code 28 held), and THD at 0.5 uA peak is met at every corner, at the price of about 0.4 dB of gain. The table by capacitor size and the runs are in the failure note Source-node loops under 45 deg.
+The units' law was not improved. The expander's loop capacitor, enlarged and switched in while the calibration path is off to give its loop 45 deg of margin, draws from xref a current C n U_T d/dt ln(I_o + iout) whose second harmonic lies nearly opposite the core's. At 28 x 28 um it adds 1.59 % of HD2 at -15 deg against the core's 1.66 % at 152 deg (tt, code 28 held), and THD at 0.5 uA peak is met at tt, slow and fast, at the price of about 0.4 dB of gain. It is not met at the crossings where the calibrated I_o is lowest (failure note Gain and distortion at the crossings). The table by capacitor size and the runs are in the failure note Source-node loops under 45 deg.

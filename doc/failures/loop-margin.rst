@@ -83,7 +83,7 @@ switched capacitor at 40 x 40 um                                            1.50
 
 The 16 x 16 um capacitor adds an HD2 vector of 0.54 % at -14 deg, and the 28 x 28 um one 1.59 % at -15 deg, close to proportional to the capacitance and nearly opposite the core's 1.66 % at 152 deg. The same decks at slow (code 52) and fast (code 9) read 0.956, 0.724, 0.550, 0.663 and 1.014 % (slow) and 1.227, 1.070, 0.910, 0.800 and 0.837 % (fast) for 16, 20, 24, 28 and 32 um. 28 x 28 um leaves the least THD at the worst corner. The switch's resistance is part of the cancellation: with the switch at w = 2 um, l = 0.5 um instead, 28 x 28 um reads 0.744, 0.571 and 0.920 %.
 
-The capacitor costs gain. Its current also takes a part in phase with the signal out of xref, so the output falls by 0.41 dB at tt with 28 x 28 um against the switch held off (0.25 dB with the wider switch), and the gain at f0 now reads -0.60 dB at tt and -0.83 dB at slow. The cancellation also counts on the source's own capacitance at iin, which gives a share of the core's HD2 through v0 (note on distortion at the compressor and the output), so THD holds for the 0.5 pF source of the testbenches.
+The capacitor costs gain. Its current also takes a part in phase with the signal out of xref, so the output falls by 0.41 dB at tt with 28 x 28 um against the switch held off (0.25 dB with the wider switch), and the gain at f0 now reads -0.60 dB at tt and -0.83 dB at slow. The cancellation also counts on the source's own capacitance at iin, which gives a share of the core's HD2 through v0 (note on distortion at the compressor and the output), so THD holds for the 0.5 pF source of the testbenches. The loss put the gain past -1 dB at the hot slow crossings, and the capacitor is now 27 x 27 um with the expander's output device at 11 units (failure note Gain and distortion at the crossings).
 
 Check
 -----

@@ -17,29 +17,29 @@ The analog IP is `cells/sieve_lock.spice`, one hand-written SPICE subcircuit a b
 
 ## Results
 
-The filter core (compressor, both integrators and expander with C1 and C2) is drawn in `layout/core.tcl` and signed off in its own configuration, `signoff/core.toml` (SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, pex, 63,370 um2, both planted faults caught). Its row core_q, the Q of the extracted core at the code that puts its gain peak nearest 600 kHz, reads 1.955 to 1.987 over tt, slow and fast. Every whole-circuit figure below comes from the extracted core with the DAC, bias, tone, readout and latch as schematics. Note that signoff's own table labels the rows of this configuration "on the schematic", because the configuration is of kind models, while the core it simulates is the project's extraction (`build/signoff/sieve_lock/netlists/core.spice` opens with "core, extracted by the project").
+The filter core (compressor, both integrators and expander with C1 and C2) is drawn in `layout/core.tcl` and signed off in its own configuration, `signoff/core.toml` (SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, pex, 62,866 um2, both planted faults caught). Its row core_q, the Q of the extracted core at the code that puts its gain peak nearest 600 kHz, reads 1.958 to 1.991 over tt, slow and fast. Every whole-circuit figure below comes from the extracted core with the DAC, bias, tone, readout and latch as schematics. Note that signoff's own table labels the rows of this configuration "on the schematic", because the configuration is of kind models, while the core it simulates is the project's extraction (`build/signoff/sieve_lock/netlists/core.spice` opens with "core, extracted by the project").
 
-The figures come from the whole `signoff run` of both configurations in a clean-clone run of `.ci/run` on commit 7a96a02, except the mismatch entries at slow and fast, which come from `make mismatch-corners` on the same commit (20 samples of tune at each corner). Every row is met and both verdicts are SIGNOFF PASS. The dynamic range is a stretch row, printed and not met. `signoff/pending` lists the parts not built yet: the DAC's and the latch's own drawn configurations, and the balanced core's splitter and fold.
+The figures come from the whole `signoff run` of both configurations in a clean-clone run of `.ci/run` on commit ca89374, except the mismatch entries at slow and fast, which come from `make mismatch-corners` on the same commit (20 samples of tune at each corner). Every row is met and both verdicts are SIGNOFF PASS. The dynamic range is a stretch row, printed and not met. `signoff/pending` lists the parts not built yet (the DAC's and the latch's own drawn configurations, and the balanced core's splitter and fold) and the THD rows that the crossings configuration misses.
 
 | row | specification | tt | slow | fast | mismatch |
 |---|---|---|---|---|---|
-| f0, calibrated | 576 to 624 kHz | 595.3 | 597.7 | 600.5 | tt 593.3 to 598.9, slow 591.3 to 597.3, fast 593.3 to 605.7 (20 each) |
-| calibrated code | 1 to 62 | 28 | 52 | 9 | tt 23 to 35, slow 45 to 62, fast 5 to 14 |
-| Q | 1.7 to 2.3 | 1.983 | 1.955 | 1.988 | tt 1.868 to 2.134, slow 1.839 to 2.119, fast 1.875 to 2.123, all inside |
-| gain at f0 | -1 to +1 dB | -0.60 | -0.83 | -0.70 | tt -1.69 to +0.42, slow -2.00 to +0.31, fast -1.68 to +0.17 |
-| THD, 0.5 uA peak | 1 % at most | 0.55 | 0.69 | 0.79 | |
-| noise, 300 kHz to 1.2 MHz, input-referred | 3 nA rms at most | 2.68 | 2.59 | | |
-| dynamic range (stretch) | 46 dB at least | 44.1 (not met) | 45.1 (not met) | | |
+| f0, calibrated | 576 to 624 kHz | 594.9 | 597.3 | 600.1 | tt 592.1 to 599.7, slow 590.9 to 599.3, fast 594.5 to 603.7 (20 each) |
+| calibrated code | 1 to 62 | 28 | 52 | 9 | tt 23 to 34, slow 44 to 59, fast 5 to 13 |
+| Q | 1.7 to 2.3 | 1.985 | 1.958 | 1.990 | tt 1.824 to 2.142, slow 1.788 to 2.133, fast 1.839 to 2.125, all inside |
+| gain at f0 | -1 to +1 dB | +0.22 | -0.01 | +0.12 | tt -0.12 to +0.86, slow -0.39 to +0.70, fast -0.19 to +0.67 |
+| THD, 0.5 uA peak at 600 kHz | 1 % at most | 0.58 | 0.64 | 0.83 | |
+| noise, 300 kHz to 1.2 MHz, input-referred | 3 nA rms at most | 2.67 | 2.58 | | |
+| dynamic range (stretch) | 46 dB at least | 44.2 (not met) | 45.1 (not met) | | |
 | calibration time | 80 us at most | 48.75 | 48.75 | 48.75 | |
 | supply current after calibration | 20 uA at most | 17.30 | | | |
-| least phase margin of the local loops | 45 deg at least | 59.48 | 50.34 | 57.17 | |
-| start-up from zero state, 5 us supply ramp | 20 us at most | 11.2 | 15.5 | 8.8 | |
-| model f0 against transistors, codes 8 to 56 | 2 % at most | 0.41 | 0.14 | 0.77 | |
+| least phase margin of the local loops | 45 deg at least | 59.47 | 50.34 | 57.16 | |
+| start-up from zero state, 5 us supply ramp | 20 us at most | 11.2 | 15.2 | 8.8 | |
+| model f0 against transistors, codes 8 to 56 | 2 % at most | 0.29 | 0.12 | 0.79 | |
 | model f0 drift over 10 C either side (reported) | | 0.01 | 0.21 | 0.63 | |
 | logic bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | |
 | setup and hold slack at slow and fast, routing violations | 0 ns or more, 0 | 59.52 ns, 0.301 ns, 0 | | | |
 
-THD is met through the expander's loop capacitor. The capacitor was enlarged to 28 x 28 um and is switched in while the calibration path is off, to give the expander's source-node loop its margin, and its current draws from the reference device a second harmonic nearly opposite the core's own (failure note Source-node loops under 45 deg). It costs about 0.4 dB of gain at f0, and the cancellation holds for the testbenches' 0.5 pF source at iin. The supply figure is 17.22 uA of analog current from the transient plus an OpenSTA estimate of 0.077 uA for the logic with its clock gate closed. The model is compared with the transistors at six codes at which none of its parameters is set. That clean-clone run of `.ci/run` took 18.6 minutes on 8 cores, within the aim of 30, with nothing else simulating beside it. An earlier run with the same calibration decks took 38.0 minutes, so the time depends on the machine (failure note Extracted core too slow to simulate).
+THD is met at the three corners through the expander's loop capacitor, 27 x 27 um, switched in while the calibration path is off to give the expander's source-node loop its margin. Its current draws from the reference device a second harmonic nearly opposite the core's own (failure note Source-node loops under 45 deg) and takes 0.4 to 0.5 dB off the output, which the expander's output device, 11 units against its reference's 10, makes up, so iout carries 1.1 I_o. `make crossings` runs the whole circuit at the three corners and seven crossings of supply, temperature and passives (corners record, section Whole circuit at the crossings). There the gain lies within -0.35 to +0.55 dB and every loop keeps 48.85 deg or more, and THD is met except at the three cold or low-capacitance crossings, where the calibrated I_o is about 0.76 uA and THD reads 1.22 to 1.32 % (1.51 to 1.84 % with no source capacitance). Those two rows stand in `signoff/pending` (failure note Gain and distortion at the crossings). The supply figure is 17.22 uA of analog current from the transient plus an OpenSTA estimate of 0.077 uA for the logic with its clock gate closed. The model is compared with the transistors at six codes at which none of its parameters is set. That clean-clone run of `.ci/run` took 25.1 minutes on 8 cores, within the aim of 30, with nothing else simulating beside it. An earlier run with the same calibration decks took 38.0 minutes, so the time depends on the machine (failure note Extracted core too slow to simulate).
 
 ## Tools
 
@@ -58,7 +58,8 @@ The project needs these tools, which the `chip` machine provides: ngspice 45 wit
 | `make test` | the test command: builds everything, runs the project's own tests, runs `signoff run` whole on signoff/core.toml and signoff/sieve_lock.toml and prints `signoff/pending` |
 | `make review` | the block benches of the design review's findings |
 | `make mismatch-corners` | 20 mismatch samples of the tune bench at slow and fast, outside CI |
+| `make crossings` | the whole circuit at the three corners and seven crossings, judged by the rows of `benches/crossings/filter_crossings.toml`, outside CI |
 
-The crossings of the specification's ranges run outside CI through `benches/crossings/crossings.toml` (calibration path) and `benches/crossings/core_crossings.toml` (core), and are recorded in doc/corners.rst.
+The crossings of the specification's ranges run outside CI through `benches/crossings/crossings.toml` (calibration path), `benches/crossings/core_crossings.toml` (core), `benches/crossings/lock_crossings.toml` (lock error) and `benches/crossings/filter_crossings.toml` (whole circuit), and are recorded in doc/corners.rst.
 
 `.ci/run` installs what is missing and calls `make test`.
